@@ -1,0 +1,69 @@
+* Ludref level shifter, VDDD to VDD
+
+* PUB is the gate of the weak pull-up on LATCHB, the OUTB side of the latch.
+* Tie it to VSS on the EN shifter, so that this shifter powers up OFF and
+* falls back to OFF when VDDD is lost. Tie it to VDD on the five trim
+* shifters, which then draw no static current in either state.
+.subckt ludref_ls IN OUT OUTB VDDD VDD VSS PUB
+
+* Invert IN on VDDD
+* 0.5/0.45 is enough for the single gate on INB
+XMN_INV INB IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* 1/0.4, twice the NMOS, because the thick-oxide PMOS is weak at VDDD 1.08 V
+XMP_INV INB IN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+
+* Pull the latch down from the VDDD domain
+* 2/0.45 sinks about six times the current of a load PMOS at ss, -40 C, VDDD 1.08 V and VDD 3.6 V
+XMN_SET LATCHB IN VSS VSS sg13_hv_nmos w=2u l=0.45u
+* same as XMN_SET, so both edges have the same margin
+XMN_RESET LATCH INB VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* Hold the state with cross-coupled loads
+* 0.3/4 keeps the load weak against a pull-down with little overdrive
+XMP_LOADB LATCHB LATCH VDD VDD sg13_hv_pmos w=0.3u l=4u
+* equal to XMP_LOADB, so the trim shifters stay symmetric
+XMP_LOAD LATCH LATCHB VDD VDD sg13_hv_pmos w=0.3u l=4u
+
+* Preset OFF at power-up
+* 4 x 4 um (25 fF) lifts LATCHB to about 80 % of a VDD ramp before any device
+* conducts. The bottom plate goes to VDD to keep its substrate load off the latch.
+XC_UP LATCHB VDD cap_cmim w=4u l=4u
+* 0.3/2 is enough, as it only has to win once LATCHB is high and XMP_LOAD is off
+XMN_HOLD LATCH LATCHB VSS VSS sg13_hv_nmos w=0.3u l=2u
+
+* Pull LATCHB weakly to VDD
+* Ten devices of 0.3/10 in series hold the EN shifter's ON current to a few
+* hundred nA, small beside the 30 uA that the reference draws while enabled.
+* A longer stack would draw less, but its floating joints made every
+* operating point of the whole reference several times slower.
+XMP_WEAK1 WEAK1 PUB VDD VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK2 WEAK2 PUB WEAK1 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK3 WEAK3 PUB WEAK2 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK4 WEAK4 PUB WEAK3 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK5 WEAK5 PUB WEAK4 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK6 WEAK6 PUB WEAK5 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK7 WEAK7 PUB WEAK6 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK8 WEAK8 PUB WEAK7 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK9 WEAK9 PUB WEAK8 VDD sg13_hv_pmos w=0.3u l=10u
+XMP_WEAK10 LATCHB PUB WEAK9 VDD sg13_hv_pmos w=0.3u l=10u
+
+* Drive the outputs
+* 1/0.45 switches 100 fF of trim-tree gates in a few ns
+XMN_OUT OUT LATCHB VSS VSS sg13_hv_nmos w=1u l=0.45u
+* 2/0.4, twice the NMOS for a similar rise and fall
+XMP_OUT OUT LATCHB VDD VDD sg13_hv_pmos w=2u l=0.4u
+* same as XMN_OUT
+XMN_OUTB OUTB LATCH VSS VSS sg13_hv_nmos w=1u l=0.45u
+* same as XMP_OUT
+XMP_OUTB OUTB LATCH VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* Add estimated wire loads
+* About 0.1 fF per um. LATCHB runs about 30 um to the stack, LATCH about
+* 20 um and the other nets about 10 um.
+XCW_INB INB VSS cparasitic c=1f
+XCW_LATCH LATCH VSS cparasitic c=2f
+XCW_LATCHB LATCHB VSS cparasitic c=3f
+XCW_OUT OUT VSS cparasitic c=1f
+XCW_OUTB OUTB VSS cparasitic c=1f
+
+.ends ludref_ls

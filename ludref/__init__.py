@@ -1,0 +1,1 @@
+"""Ludref measurement and bench support."""

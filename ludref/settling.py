@@ -1,0 +1,48 @@
+"""Settling time of a waveform."""
+
+import math
+
+
+def settling_time(times, values, start, band, final=None):
+    """Return the time from start until values stay within band of final.
+
+    final defaults to the last sample. The waveform must end settled, so
+    a band that the last samples leave raises an error.
+    """
+    times = [float(value) for value in times]
+    values = [float(value) for value in values]
+
+    # check the waveform
+    if len(times) != len(values):
+        raise ValueError(f"{len(times)} times against {len(values)} values")
+    if len(times) < 2:
+        raise ValueError("a waveform needs at least two samples")
+    for value in times + values:
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite value {value} in the waveform")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("times are not in order")
+    if band <= 0:
+        raise ValueError(f"band {band} is not positive")
+    if not times[0] <= start < times[-1]:
+        raise ValueError(f"start {start} lies outside the waveform")
+    if final is None:
+        final = values[-1]
+    if abs(values[-1] - final) > band:
+        raise ValueError("the waveform has not settled by its last sample")
+
+    # find the last sample outside the band
+    last_out = None
+    for index in range(len(times)):
+        if times[index] >= start and abs(values[index] - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+
+    # interpolate where it crosses into the band
+    t0, t1 = times[last_out], times[last_out + 1]
+    v0, v1 = values[last_out], values[last_out + 1]
+    edge = final + band if v0 > final else final - band
+    fraction = 0.0 if v1 == v0 else (edge - v0) / (v1 - v0)
+    fraction = min(max(fraction, 0.0), 1.0)
+    return t0 + fraction * (t1 - t0) - start

@@ -1,0 +1,42 @@
+"""Trim-code search over a table of code and VREF."""
+
+import math
+
+CODES = 32
+NOMINAL_CODE = 16
+
+
+def _table(codes, voltages):
+    codes = list(codes)
+    voltages = [float(value) for value in voltages]
+    if len(codes) != len(voltages):
+        raise ValueError(f"{len(codes)} codes against {len(voltages)} voltages")
+    if not codes:
+        raise ValueError("the trim table is empty")
+    table = {}
+    for code, voltage in zip(codes, voltages):
+        if isinstance(code, bool) or int(code) != code or not 0 <= code < CODES:
+            raise ValueError(f"code {code} is not a whole number from 0 to {CODES - 1}")
+        if not math.isfinite(voltage):
+            raise ValueError(f"non-finite VREF {voltage} at code {code}")
+        if int(code) in table:
+            raise ValueError(f"code {code} appears twice")
+        table[int(code)] = voltage
+    return table
+
+
+def choose_code(codes, voltages, target):
+    """Return the code whose VREF lies nearest target; the lower code wins a tie."""
+    table = _table(codes, voltages)
+    return min(sorted(table), key=lambda code: abs(table[code] - target))
+
+
+def step_and_range(codes, voltages):
+    """Return the mean step and the half span over VREF at code 16, in % of it."""
+    table = _table(codes, voltages)
+    missing = sorted(set(range(CODES)) - set(table))
+    if missing:
+        raise ValueError(f"codes {missing} are missing from the table")
+    span = table[CODES - 1] - table[0]
+    step = span / (CODES - 1)
+    return step, span / 2 / table[NOMINAL_CODE] * 100

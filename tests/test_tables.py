@@ -1,0 +1,58 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ludref.ngspice import SimulationError, read_table
+from ludref.settling import settling_time
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def test_wrdata_table_reads_both_columns():
+    times, values = read_table(CASES / "wake_exponential.txt")
+    assert len(times) == len(values) == 201
+    assert times[10] == pytest.approx(1e-6)
+    assert values[-1] == pytest.approx(0.5 * (1 - math.exp(-19e-6 / 0.5e-6)))
+
+
+def test_case_waveform_settles_as_computed():
+    # sampled every 100 ns, so interpolation holds the answer to one sample
+    times, values = read_table(CASES / "wake_exponential.txt")
+    settle = settling_time(times, values, 1e-6, 1e-3, final=0.5)
+    assert settle == pytest.approx(0.5e-6 * math.log(500), abs=0.1e-6)
+
+
+@pytest.mark.parametrize("name", ["wake_garbled.txt", "wake_empty.txt", "no_such_file.txt"])
+def test_bad_tables_raise(name):
+    with pytest.raises((SimulationError, OSError)):
+        read_table(CASES / name)
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "wake_post.py")],
+        env=environment, capture_output=True, text=True, cwd=ROOT,
+    )
+
+
+def test_wake_post_prints_settling_in_us(tmp_path):
+    (tmp_path / "wake.txt").write_text((CASES / "wake_exponential.txt").read_text())
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(
+        line.split(" = ") for line in result.stdout.splitlines() if " = " in line
+    )
+    # the default final is the last sample, 19 tau after the edge
+    assert float(figures["settle_us"]) == pytest.approx(0.5 * math.log(500), abs=0.1)
+    assert float(figures["final_mv"]) == pytest.approx(500.0, abs=0.01)
+
+
+def test_wake_post_fails_without_waveform(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
