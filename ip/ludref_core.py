@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # Core netlist generator
 
+import sys
 from pathlib import Path
 
-OUTPUT = Path("ip/ludref_core.spice")
+DEFAULT_OUTPUT = Path("ip/ludref_core.spice")
 
 # Bipolar units
 # Every npn13G2 instance draws its own 10 % sigma on IS, so Q1 is four
@@ -70,9 +71,11 @@ def build():
 
 
 def main():
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else DEFAULT_OUTPUT
+    output.parent.mkdir(parents=True, exist_ok=True)
     lines = build()
-    OUTPUT.write_text("\n".join(lines))
-    print(f"wrote {OUTPUT}: {Q1_UNITS + Q2_UNITS} npn13G2, {R1_UNITS + R2_UNITS + 1} resistors")
+    output.write_text("\n".join(lines))
+    print(f"wrote {output}: {Q1_UNITS + Q2_UNITS} npn13G2, {R1_UNITS + R2_UNITS + 1} resistors")
 
 
 if __name__ == "__main__":

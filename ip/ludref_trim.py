@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # Trim netlist generator
 
+import sys
 from pathlib import Path
 
-OUTPUT = Path("ip/ludref_trim.spice")
+DEFAULT_OUTPUT = Path("ip/ludref_trim.spice")
 
 # String sizes
 # Every segment is the w=1u l=2.6u unit of R1 and R2 in the core, so the
@@ -104,12 +105,14 @@ def build():
 
 
 def main():
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else DEFAULT_OUTPUT
+    output.parent.mkdir(parents=True, exist_ok=True)
     text = build()
-    OUTPUT.write_text(text)
+    output.write_text(text)
     resistors = sum(line.startswith("XR") for line in text.splitlines())
     switches = sum(line.startswith("XS") for line in text.splitlines())
     loads = sum(line.startswith("XCW_") for line in text.splitlines())
-    print(f"wrote {OUTPUT}: {resistors} resistors, {switches} switches, {loads} wire loads")
+    print(f"wrote {output}: {resistors} resistors, {switches} switches, {loads} wire loads")
 
 
 if __name__ == "__main__":

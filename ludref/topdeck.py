@@ -77,7 +77,7 @@ def write(path, title):
         "XLOAD vref 0 cap_cmim w=36.45u l=36.45u",
         "",
         ".nodeset " + " ".join(f"v({node})={value}" for node, value in NODESETS.items()),
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 rshunt=1e14",
         ".end",
     ]
     with open(path, "w") as deck:

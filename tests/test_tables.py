@@ -15,15 +15,15 @@ ROOT = Path(__file__).parent.parent
 
 def test_wrdata_table_reads_both_columns():
     times, values = read_table(CASES / "wake_exponential.txt")
-    assert len(times) == len(values) == 201
-    assert times[10] == pytest.approx(1e-6)
-    assert values[-1] == pytest.approx(0.5 * (1 - math.exp(-19e-6 / 0.5e-6)))
+    assert len(times) == len(values) == 401
+    assert times[200] == pytest.approx(20e-6)
+    assert values[-1] == pytest.approx(0.5 * (1 - math.exp(-20e-6 / 0.5e-6)))
 
 
 def test_case_waveform_settles_as_computed():
     # sampled every 100 ns, so interpolation holds the answer to one sample
     times, values = read_table(CASES / "wake_exponential.txt")
-    settle = settling_time(times, values, 1e-6, 1e-3, final=0.5)
+    settle = settling_time(times, values, 20e-6, 1e-3, final=0.5)
     assert settle == pytest.approx(0.5e-6 * math.log(500), abs=0.1e-6)
 
 
@@ -48,7 +48,8 @@ def test_wake_post_prints_settling_in_us(tmp_path):
     figures = dict(
         line.split(" = ") for line in result.stdout.splitlines() if " = " in line
     )
-    # the default final is the last sample, 19 tau after the edge
+    # the EN edge of the wake deck is at 20 us, and the default final is the
+    # last sample, 40 tau after it
     assert float(figures["settle_us"]) == pytest.approx(0.5 * math.log(500), abs=0.1)
     assert float(figures["final_mv"]) == pytest.approx(500.0, abs=0.01)
 

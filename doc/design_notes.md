@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a design failure met while building Ludref: what failed, why, how it was mended, and the run that showed it. Runs named `signoff sim ... BENCH --corner C` were made with the configuration in signoff/ludref.toml on the schematic. Runs named "scratch" were plain ngspice decks outside the project that instantiated the blocks of ip/ directly.
+
+## Mirror units left the saturation region by 0.13 V
+
+The first mirror unit was 2/8 um. At 3.4 uA it ran with 0.96 V of overdrive, so its VDSAT was 0.63 V against 0.76 V of VSD, a margin of 0.13 V at the typical corner. The unit was widened to 4/8 um (overdrive 0.67 V, VDSAT 0.45 V), and the PMOS diode that makes PC was lengthened, which leaves the units 0.28 to 0.5 V above VDSAT at the three corners. Shown by the scratch operating-point dump of the whole loop at tt, 3.3 V, 27 C.
+
+## The cascode bias pulled PC to 0.3 V at slow_cold
+
+Two 0.3/10 um devices in series for the PC diode gave 0.9 V of unit VSD at typical but pulled PC to 0.30 V at ss, 2.7 V, -40 C, which left the NMOS copy that feeds the diode at the edge of saturation. The second device was shortened to 4 um (14 um of series length in all). Scratch operating-point dump at slow_cold.
+
+## Pair B sat 53 mV from triode at fast_hot
+
+Pair B has both gates near 0 V, so its drains must stay below its gates plus a threshold. At ff, 125 C the threshold falls to 0.53 V and the folded nodes sat at 0.40 V, leaving 53 mV of VDS above VDSAT. Pair B's bulk was moved from its sources to VDD. The body effect lifts its sources by about 0.15 V, and the margin is now above 0.2 V at every corner. Scratch operating-point dump at fast_hot.
+
+## Operating points converged to zero current or not at all
+
+The DVCC, mirror and core form a self-biased loop whose zero-current state is also a solution, and at ff, 125 C a plain operating point of the whole loop ran for over ten minutes without converging. Every DC bench now loads running-state guesses (benches/nodeset.spice and the node table in ludref/topdeck.py), and each bench prints V(X), the I x R3 drop that is 0.66 to 0.67 mV only when the loop runs. Scratch run at ff, 3.6 V, 125 C, then `signoff sim signoff/ludref.toml line --corner fast_hot`.
+
+## A transient that starts with every current at zero failed at 125 C
+
+The supply and wake decks first started at full VDD with EN low. At 125 C the transient's operating point failed with "timestep too small", because the npn13G2 self-heating model stalls with no current. Both decks now ramp VDD from 0 V over 10 us before EN rises, as the chip's supply does. `signoff sim signoff/ludref.toml supply --corner typical` (the ipd run at 125 C, 3.6 V) failed, and passed after the change.
+
+## A DC temperature sweep after a transient started from a corrupted state
+
+In one ngspice 45 session, a `dc temp` sweep that follows a transient began at VREF = 1.04 V at 25 C and pulled the neighbouring points with it, which gave a box TC of 6378 ppm/C. The same sweep from a fresh session was correct. The tc bench now issues `reset` before each sweep and sets the code and supply again. `signoff sim signoff/ludref.toml tc --corner typical`: 6378 ppm/C before, 38.9 ppm/C after.
+
+## Each trim code cost a 15 s operating point
+
+A DC sweep of the trim code flips the trim shifters' latches inside Newton iterations, and ngspice fell back to gmin stepping at every code, which took 15 s each and 8 minutes for a trim table. The trim table is now taken from one transient that holds each code for 2 us (a 2.5 mV step settles to 10 uV in that time at slow_cold). `signoff sim signoff/ludref.toml trim --corner typical`: 7 min 52 s before, 58 s after.
+
+## The EN shifter's 50-device pull-up slowed every operating point
+
+The first level shifter pulled its OUTB side up through 50 series 0.3/10 um devices to keep its ON current under 100 nA. The floating joints of that stack made each operating point of the whole reference several times slower (1.4 s against 0.36 s for two shifters alone). The stack is now ten devices, which raises the EN shifter's ON current to a few hundred nA, still small beside the 30 uA that the reference draws while enabled. Scratch runs of two shifters alone.
+
+## The level shifter came up ON during a supply ramp
+
+The first shifter draft settled ON for 1.5 us while VDD ramped from 0 V in 10 us at typical, before its pull-up corrected it. A 25 fF cap_cmim from LATCHB to VDD now lifts LATCHB with the ramp, and OUT stays below 13 mV at every corner. Scratch ramp runs of the shifter alone.
+
+## Output settling uses most of the stretch wake-up time
+
+With IOUT stepped on, VREF needs 3.0 us at code 16 and 3.2 us at code 31 to settle within 1 mV at slow_cold, because the tap resistance (172 kOhm at res_wcs) and 2.5 pF give a time constant of 0.44 us. The tree adds little. This meets the 10 us row and leaves the 3 us stretch row out of reach without more current in R5. Scratch runs of ludref_trim with an ideal current into TOP.
