@@ -27,8 +27,8 @@ XCP SUG VDD cap_cmim w=6u l=6u
 XCN SUGB VSS cap_cmim w=6u l=6u
 
 * injector, enabled only with EN high
-* pulls the PG line to ground in well under a microsecond against the 2.4 pF
-XMI1 PG SUG INJ VSS sg13_hv_nmos w=2u l=0.45u
+* long and narrow, so PG falls at a few V/us and the latch clears before VREF overshoots
+XMI1 PG SUG INJ VSS sg13_hv_nmos w=0.3u l=10u
 XMI2 INJ EN VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * wire loads

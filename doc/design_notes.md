@@ -41,3 +41,15 @@ The first shifter draft settled ON for 1.5 us while VDD ramped from 0 V in 10 us
 ## Output settling uses most of the stretch wake-up time
 
 With IOUT stepped on, VREF needs 3.0 us at code 16 and 3.2 us at code 31 to settle within 1 mV at slow_cold, because the tap resistance (172 kOhm at res_wcs) and 2.5 pF give a time constant of 0.44 us. The tree adds little. This meets the 10 us row and leaves the 3 us stretch row out of reach without more current in R5. Scratch runs of ludref_trim with an ideal current into TOP.
+
+## VREF overshot to 1.86 V on wake-up
+
+The first injector (2/0.45 um) pulled the PG line to ground within nanoseconds, before the latch could clear, so every mirror copy ran at hundreds of microamps and VREF rose to 1.86 V for about 1.5 us after EN at fast_hot. The converter's sampling input would have seen that. The injector is now 0.3/10 um, so PG falls at a few V/us and the sense current clears the latch near the operating point. VREF now peaks at 522 mV, and the settling time at typical fell from 4.2 to 3.9 us. Seen in the waveform of `signoff sim signoff/ludref.toml wake --corner fast_hot`, mended and checked with the same bench at typical.
+
+## The mismatch samples found no operating point
+
+With the kit's MOS mismatch library, gmin stepping and source stepping both failed on the whole reference, and all 30 samples of the trim bench stopped at the transient's operating point. The level shifters' latches and the high-impedance joints of their pull-up stacks were the trouble: the shifters alone converged only by source stepping. Every simulation now sets `rshunt=1e14`, a 100 TOhm resistor from each node to ground, which lets every sample converge and moves VREF by under 1 uV (461.2370 against 461.2365 mV at code 0 for 1e14 and 1e15 Ohm). The trim bench with 30 samples at typical: every sample failed before, every sample converged after.
+
+## Untrimmed spread above its budget
+
+The 30 mismatch samples give an untrimmed sigma of 11.1 mV at code 16, against the 4.3 mV that the plan budgets. A hand estimate puts most of it in the DVCC's folded sinks: 6/4 um NMOS devices at 2.55 uA have a threshold sigma near 2 mV between the pair and about twice the pairs' transconductance, which refers 3.7 mV to the input and about 7 mV to VREF through R5/R1. Every sample still trims to within 498.8 to 501.3 mV, with codes from 10 to 26. Longer sinks would cut this but need more headroom at FO and FD, or more tail current. `signoff sim signoff/ludref.toml trim --corner typical` with 30 samples.
