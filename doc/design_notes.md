@@ -53,3 +53,15 @@ With the kit's MOS mismatch library, gmin stepping and source stepping both fail
 ## Untrimmed spread above its budget
 
 The 30 mismatch samples give an untrimmed sigma of 11.1 mV at code 16, against the 4.3 mV that the plan budgets. A hand estimate puts most of it in the DVCC's folded sinks: 6/4 um NMOS devices at 2.55 uA have a threshold sigma near 2 mV between the pair and about twice the pairs' transconductance, which refers 3.7 mV to the input and about 7 mV to VREF through R5/R1. Every sample still trims to within 498.8 to 501.3 mV, with codes from 10 to 26. Longer sinks would cut this but need more headroom at FO and FD, or more tail current. `signoff sim signoff/ludref.toml trim --corner typical` with 30 samples.
+
+## First-order temperature figures
+
+The core has no curvature branch yet, so the box TC after trim is the first-order figure of the kit's npn13G2 with the real DVCC, mirror and resistor units. With ideal amplifier and mirror (a scratch deck of the core alone with ideal current sources), the best split of 106 and 470 units gave 37.7 ppm/C at typical. The whole reference gives the figures below, each after trimming at 27 C and 3.3 V and sweeping -40 to 125 C at the corner's supply, from `signoff sim signoff/ludref.toml tc --corner CORNER`.
+
+| Corner | Code | Box TC |
+| --- | --- | --- |
+| typical | 18 | 38.9 ppm/C |
+| slow_cold | 17 | 41.8 ppm/C |
+| fast_hot | 18 | 47.2 ppm/C |
+
+Over 30 mismatch samples at typical, the mean plus three sigma is 89.9 ppm/C. Every figure meets its row, and none meets the 25 ppm/C stretch row, which waits for the curvature branch.
