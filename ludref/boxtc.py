@@ -1,21 +1,12 @@
 """Box-method temperature coefficient."""
 
-import math
+from ludref.columns import paired_columns
 
 
 def box_tc_ppm(temperatures, voltages):
     """Return (Vmax - Vmin) / (Vmean x (Tmax - Tmin)) in ppm/C."""
-    temperatures = [float(value) for value in temperatures]
-    voltages = [float(value) for value in voltages]
-
     # check the table
-    if len(temperatures) != len(voltages):
-        raise ValueError(f"{len(temperatures)} temperatures against {len(voltages)} voltages")
-    if len(temperatures) < 2:
-        raise ValueError("a box TC needs at least two temperatures")
-    for value in temperatures + voltages:
-        if not math.isfinite(value):
-            raise ValueError(f"non-finite value {value} in the table")
+    temperatures, voltages = paired_columns(temperatures, voltages, "temperatures", "voltages")
     if len(set(temperatures)) != len(temperatures):
         raise ValueError("a temperature appears twice")
     span = max(temperatures) - min(temperatures)

@@ -57,12 +57,12 @@ class Session:
             raise SimulationError(f"ngspice failed during '{text}': {failure.group(0).strip()}")
         return output
 
-    def value(self, expression):
-        """Return one real value computed by ngspice."""
-        output = self.command(f"let ludref_value = {expression}\nprint ludref_value")
-        match = re.search(r"^ludref_value\s*=\s*(\S+)", output, re.MULTILINE)
+    def figure(self, text, name):
+        """Run commands and return the number that they print under name."""
+        output = self.command(text)
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
         if not match:
-            raise SimulationError(f"no value printed for {expression}")
+            raise SimulationError(f"ngspice printed no {name} during '{text}'")
         return float(match.group(1))
 
     def close(self):

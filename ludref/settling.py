@@ -1,6 +1,6 @@
 """Settling time of a waveform."""
 
-import math
+from ludref.columns import paired_columns
 
 
 def settling_time(times, values, start, band, final=None):
@@ -9,17 +9,8 @@ def settling_time(times, values, start, band, final=None):
     final defaults to the last sample. The waveform must end settled, so
     a band that the last samples leave raises an error.
     """
-    times = [float(value) for value in times]
-    values = [float(value) for value in values]
-
     # check the waveform
-    if len(times) != len(values):
-        raise ValueError(f"{len(times)} times against {len(values)} values")
-    if len(times) < 2:
-        raise ValueError("a waveform needs at least two samples")
-    for value in times + values:
-        if not math.isfinite(value):
-            raise ValueError(f"non-finite value {value} in the waveform")
+    times, values = paired_columns(times, values, "times", "values")
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise ValueError("times are not in order")
     if band <= 0:

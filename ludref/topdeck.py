@@ -1,9 +1,7 @@
 """Whole-reference netlist for the command benches."""
 
 import os
-import re
 
-from ludref.ngspice import SimulationError, read_table
 
 # Trim table timing
 # A 2.5 mV code step through about 170 kOhm and 2.5 pF settles to 10 uV in
@@ -110,8 +108,4 @@ def trim_table(session):
 
 def measure_at(session, time):
     """Return VREF at one time of the last transient."""
-    output = session.command(f"meas tran ludref_sample find v(vref) at={time:.9g}")
-    match = re.search(r"^ludref_sample\s*=\s*(\S+)", output, re.MULTILINE)
-    if not match:
-        raise SimulationError(f"no VREF sample at {time}")
-    return float(match.group(1))
+    return session.figure(f"meas tran ludref_sample find v(vref) at={time:.9g}", "ludref_sample")
