@@ -5,7 +5,7 @@ CONFIG := signoff/ludref.toml
 BENCHES := trim tc line wake ramp supply loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
 
-.PHONY: all deps netlists characterise test pytest signoff clean
+.PHONY: all deps netlists characterise test pytest signoff plots clean
 
 all: deps netlists characterise
 
@@ -36,6 +36,10 @@ pytest:
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Draw the datasheet plots doc/*.png from the last signoff run's tc and wake folders
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ludref/spec doc
 
 clean:
 	rm -rf build
