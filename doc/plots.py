@@ -21,7 +21,7 @@ def temperature_sweep(spec, corner):
     points = [(float(t), float(v)) for t, v in POINT.findall(log.read_text())]
     if len(points) != 34:
         raise SystemExit(f"{log} holds {len(points)} temperatures, not 34")
-    return zip(*points)
+    return zip(*sorted(points))
 
 
 def waveform(spec, corner):
@@ -34,37 +34,29 @@ def waveform(spec, corner):
     return times, values
 
 
+def save(curves, xlabel, ylabel, path, xlim=None):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner, (xs, ys) in curves.items():
+        axes.plot(xs, ys, label=corner)
+    if xlim:
+        axes.set_xlim(*xlim)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}")
+
+
 def main():
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/ludref/spec")
     output = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc")
-
-    # plot VREF against temperature
     print(f"reading {spec}", flush=True)
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        temperatures, volts = temperature_sweep(spec, corner)
-        axes.plot(temperatures, volts, marker=".", label=corner)
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("VREF after trim (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(output / "vref_temperature.png", dpi=90)
-    print(f"wrote {output / 'vref_temperature.png'}")
-
-    # plot the wake-up
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        times, volts = waveform(spec, corner)
-        axes.plot(times, volts, label=corner)
-    axes.set_xlim(19, 30)
-    axes.set_xlabel("Time (us), EN rises at 20 us")
-    axes.set_ylabel("VREF (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(output / "wake.png", dpi=90)
-    print(f"wrote {output / 'wake.png'}")
+    save({corner: temperature_sweep(spec, corner) for corner in CORNERS},
+         "Temperature (C)", "VREF after trim (mV)", output / "vref_temperature.png")
+    save({corner: waveform(spec, corner) for corner in CORNERS},
+         "Time (us), EN rises at 20 us", "VREF (mV)", output / "wake.png", xlim=(19, 30))
 
 
 if __name__ == "__main__":

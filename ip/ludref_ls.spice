@@ -32,20 +32,12 @@ XC_UP LATCHB VDD cap_cmim w=4u l=4u
 XMN_HOLD LATCH LATCHB VSS VSS sg13_hv_nmos w=0.3u l=2u
 
 * Pull LATCHB weakly to VDD
-* Ten devices of 0.3/10 in series hold the EN shifter's ON current to a few
-* hundred nA, small beside the 30 uA that the reference draws while enabled.
-* A longer stack would draw less, but its floating joints made every
-* operating point of the whole reference several times slower.
-XMP_WEAK1 WEAK1 PUB VDD VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK2 WEAK2 PUB WEAK1 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK3 WEAK3 PUB WEAK2 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK4 WEAK4 PUB WEAK3 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK5 WEAK5 PUB WEAK4 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK6 WEAK6 PUB WEAK5 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK7 WEAK7 PUB WEAK6 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK8 WEAK8 PUB WEAK7 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK9 WEAK9 PUB WEAK8 VDD sg13_hv_pmos w=0.3u l=10u
-XMP_WEAK10 LATCHB PUB WEAK9 VDD sg13_hv_pmos w=0.3u l=10u
+* One 0.3/100 device holds the EN shifter's ON current to a few hundred nA,
+* small beside the 30 uA that the reference draws while enabled. It is one
+* device rather than a stack of short ones: the joints of a stack float on
+* the trim shifters, whose pull-up is off, and they stopped the operating
+* point of the whole reference from converging at fast_hot.
+XMP_WEAK LATCHB PUB VDD VDD sg13_hv_pmos w=0.3u l=100u
 
 * Drive the outputs
 * 1/0.45 switches 100 fF of trim-tree gates in a few ns
@@ -58,7 +50,7 @@ XMN_OUTB OUTB LATCH VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMP_OUTB OUTB LATCH VDD VDD sg13_hv_pmos w=2u l=0.4u
 
 * Add estimated wire loads
-* About 0.1 fF per um. LATCHB runs about 30 um to the stack, LATCH about
+* About 0.1 fF per um. LATCHB runs about 30 um to the pull-up, LATCH about
 * 20 um and the other nets about 10 um.
 XCW_INB INB VSS cparasitic c=1f
 XCW_LATCH LATCH VSS cparasitic c=2f

@@ -32,7 +32,11 @@ A DC sweep of the trim code flips the trim shifters' latches inside Newton itera
 
 ## The EN shifter's 50-device pull-up slowed every operating point
 
-The first level shifter pulled its OUTB side up through 50 series 0.3/10 um devices to keep its ON current under 100 nA. The floating joints of that stack made each operating point of the whole reference several times slower (1.4 s against 0.36 s for two shifters alone). The stack is now ten devices, which raises the EN shifter's ON current to a few hundred nA, still small beside the 30 uA that the reference draws while enabled. Scratch runs of two shifters alone.
+The first level shifter pulled its OUTB side up through 50 series 0.3/10 um devices to keep its ON current under 100 nA. The floating joints of that stack made each operating point of the whole reference several times slower (1.4 s against 0.36 s for two shifters alone). The stack became ten devices, which raises the EN shifter's ON current to a few hundred nA, still small beside the 30 uA that the reference draws while enabled. Scratch runs of two shifters alone. It is now one long device (see the next note).
+
+## The operating point failed at fast_hot
+
+In the first run of the whole CI, the line and loop benches found no operating point at fast_hot: gmin stepping, source stepping and the transient operating point all failed, and each failed attempt took four and a half minutes, so the loop bench's five analyses ran for over 20 minutes. The cause was the pull-up stack of the level shifters. On the five trim shifters the stack is off, so its nine joints float, held only by leakage and the 100 TOhm shunts. A scratch copy of the line deck with the stack removed from the trim shifters converged by dynamic gmin stepping with and without the shunts. The pull-up is now one 0.3/100 um device, which has no joints and passes about the same current as the stack (298 against 305 nA into a grounded LATCHB at typical and 3.3 V, a scratch deck of the two alone). `signoff sim signoff/ludref.toml line --corner fast_hot`: no operating point before, 490.05 mV in 6 s after; the loop bench at fast_hot: over 20 minutes without an operating point before, 83.9 degrees in 19 s after.
 
 ## The level shifter came up ON during a supply ramp
 
