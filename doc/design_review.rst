@@ -76,7 +76,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - The I1:I2 mirror mismatch was missing from the untrimmed budget.
      - minor
      - Added to the budget.
-     - trim bench with 30 samples: run. The untrimmed sigma came out at 11.1 mV against the 4.3 mV budget, inside the trim reach in every sample.
+     - trim bench with 30 samples: run. The untrimmed sigma came out at 11.9 mV against the 4.3 mV budget (CI run of commit 8a9398d), inside the trim reach in every sample.
    * - M9
      - VBE1 at slow_cold is 0.78 V, not 0.82 V.
      - minor

@@ -56,7 +56,7 @@ def main():
     save({corner: temperature_sweep(spec, corner) for corner in CORNERS},
          "Temperature (C)", "VREF after trim (mV)", output / "vref_temperature.png")
     save({corner: waveform(spec, corner) for corner in CORNERS},
-         "Time (us), EN rises at 20 us", "VREF (mV)", output / "wake.png", xlim=(19, 30))
+         "Time (us), EN rises at 20 us", "VREF at code 16 (mV)", output / "wake.png", xlim=(19, 30))
 
 
 if __name__ == "__main__":

@@ -36,9 +36,45 @@ A CMOS differential voltage current conveyor (DVCC) takes the place of the error
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, kit junction areas) simulated in ngspice 45 with the kit's models, through `signoff sim signoff/ludref.toml BENCH --corner CORNER`, one run per bench and corner. The mismatch rows come from the run with 30 fixed-seed samples at the typical corner. No figure comes from an extracted layout or from a model yet.
+Every figure below comes from the schematic (estimated wire loads, kit junction areas) simulated in ngspice 45 with the kit's models, in the `signoff run signoff/ludref.toml` of one CI run: `.ci/run` on a clean clone of commit 8a9398d on 2026-12-25, which ended in SIGNOFF OPEN with 25 of 26 spec items passed and model_agreement open. The mismatch rows come from 30 fixed-seed samples at the typical corner. No figure comes from an extracted layout or from a model yet.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+| --- | --- | --- | --- | --- | --- |
+| function_typical: VREF after trim | 498 to 502 mV | 500.55 (code 18) | | | met |
+| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 500.55 (code 18) | 500.77 (code 17) | 498.82 (code 18) | met |
+| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 499.17 to 501.19 (codes 8 to 28) | | | met |
+| vref_untrimmed: VREF at code 16 | reported | 495.60 | 498.29 | 493.88 | reported |
+| vref_untrimmed_sigma: 30 samples | reported | 11.87 mV (472.1 to 520.6 mV) | | | reported |
+| trim_step | 2.25 to 2.75 mV | 2.478 | 2.491 | 2.469 | met |
+| trim_range | at least 7.5 % | 7.749 | 7.747 | 7.750 | met |
+| tc_box: -40 to 125 C after trim | at most 60 ppm/C | 39.0 | 41.8 | 47.2 | met |
+| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 95.1 (samples 34.3 to 90.3) | | | met |
+| tc_box_stretch | at most 25 ppm/C | 39.0 | 41.8 | 47.2 | missed, stretch |
+| line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.024 | 0.033 | 0.014 | met |
+| iq: enabled, 27 C, 3.3 V | at most 40 uA | 29.96 | | | met |
+| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 8.15 | met |
+| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 3.94 | 3.82 | 4.44 | met |
+| wake_time_stretch | at most 3 us | 3.94 | 3.82 | 4.44 | missed, stretch |
+| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 495.60 | 495.05 | 490.05 | met |
+| startup_off: start-up current once running | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
+| pm_reference_loop | at least 55 deg | 83.0 | 82.2 | 83.9 | met |
+| pm_x_loop | at least 55 deg | 88.8 | 89.2 | 87.5 | met |
+| model_agreement | at most 1 mV | | | | not built, pending |
+| toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 495.08 | | met |
+| toggle_off_full_battery_cold: VREF with EN low | at most 5 mV | | 0.002 | | met |
+| toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV | | 2.476 | | met |
+| toggle_trim_up_full_battery_cold: code 15 to 16 | 2.25 to 2.75 mV | | 2.476 | | met |
+| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 7.77 | met |
+| ipd_vddd_lost: VDD current, VDDD and EN removed while running | at most 100 nA | | | 7.69 | met |
+| running_line, running_loop, running_lone_dvcc, running_wake: V(X) | 0.5 to 0.9 mV | 0.669 | 0.669 | 0.662 | met |
+
+The last seven rows are the project's own: the level shifters' hardest flip, power-down with VDDD absent or lost, and a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state.
+
+![VREF after trim against temperature](doc/vref_temperature.png)
+
+![VREF after EN rises](doc/wake.png)
+
+Both plots are drawn by `make plots` (doc/plots.py) from the tc and wake folders of the same CI run, on the schematic. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V; the wake-up runs at code 16.
 
 The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). Trim figures are taken at 27 C and 3.3 V at each corner. Rows that name one corner are judged there only. The stretch rows gate nothing. Gate-source voltages reach 3.6 V at full battery, above the 3.3 V maximum VGS of the process specification.
 
@@ -51,7 +87,7 @@ make        # installs the Python packages and runs every bench at the typical c
 make test   # runs the pytest cases, then signoff run signoff/ludref.toml
 ```
 
-`make test` is what CI runs. It takes about 20 minutes on 8 cores, most of it in the 30 mismatch samples of the trim and temperature benches.
+`make test` is what CI runs. The CI run above took 470 s on 8 cores.
 
 ## Layout of the repository
 

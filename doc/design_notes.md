@@ -56,7 +56,7 @@ With the kit's MOS mismatch library, gmin stepping and source stepping both fail
 
 ## Untrimmed spread above its budget
 
-The 30 mismatch samples give an untrimmed sigma of 11.1 mV at code 16, against the 4.3 mV that the plan budgets. A hand estimate puts most of it in the DVCC's folded sinks: 6/4 um NMOS devices at 2.55 uA have a threshold sigma near 2 mV between the pair and about twice the pairs' transconductance, which refers 3.7 mV to the input and about 7 mV to VREF through R5/R1. Every sample still trims to within 498.8 to 501.3 mV, with codes from 10 to 26. Longer sinks would cut this but need more headroom at FO and FD, or more tail current. `signoff sim signoff/ludref.toml trim --corner typical` with 30 samples.
+The 30 mismatch samples give an untrimmed sigma of 11.1 mV at code 16, against the 4.3 mV that the plan budgets. A hand estimate puts most of it in the DVCC's folded sinks: 6/4 um NMOS devices at 2.55 uA have a threshold sigma near 2 mV between the pair and about twice the pairs' transconductance, which refers 3.7 mV to the input and about 7 mV to VREF through R5/R1. Every sample still trims to within 498.8 to 501.3 mV, with codes from 10 to 26. Longer sinks would cut this but need more headroom at FO and FD, or more tail current. `signoff sim signoff/ludref.toml trim --corner typical` with 30 samples. After the shifters' pull-up became one device, the samples drew other values: the CI run of commit 8a9398d gives a sigma of 11.87 mV (472.1 to 520.6 mV before trim), and every sample trims to within 499.17 to 501.19 mV with codes from 8 to 28. The spread stays open for the next revision of the DVCC.
 
 ## First-order temperature figures
 
@@ -68,4 +68,4 @@ The core has no curvature branch yet, so the box TC after trim is the first-orde
 | slow_cold | 17 | 41.8 ppm/C |
 | fast_hot | 18 | 47.2 ppm/C |
 
-Over 30 mismatch samples at typical, the mean plus three sigma is 89.9 ppm/C. Every figure meets its row, and none meets the 25 ppm/C stretch row, which waits for the curvature branch.
+Over 30 mismatch samples at typical, the mean plus three sigma was 89.9 ppm/C in that run, and 95.1 ppm/C (samples from 34.3 to 90.3 ppm/C) in the CI run of commit 8a9398d, whose corner figures are within 0.2 ppm/C of the table. Every figure meets its row, and none meets the 25 ppm/C stretch row, which waits for the curvature branch.
