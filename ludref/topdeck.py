@@ -11,27 +11,6 @@ EDGE = 2e-9
 STEP = 50e-9
 SETTLE_GUARD = 5e-9
 
-# Node guesses near the running state, so the operating point does not
-# settle in the zero-current state of the self-biased loop.
-NODESETS = {
-    "xdut.y1": "0.65",
-    "xdut.y2": "0.65",
-    "xdut.pg": "{vdd-1.4}",
-    "xdut.pc": "1.0",
-    "xdut.ib": "0.8",
-    "xdut.isu": "0.85",
-    "xdut.iout": "0.54",
-    "vref": "0.5",
-    "xdut.xdvcc.nc": "1.1",
-    "xdut.xdvcc.fo": "0.3",
-    "xdut.xdvcc.fd": "0.3",
-    "xdut.xdvcc.dd": "{vdd-1.4}",
-    "xdut.xdvcc.sa": "1.4",
-    "xdut.xdvcc.sb": "0.8",
-    "xdut.xstartup.sug": "0",
-    "xdut.xstartup.sugb": "{vdd}",
-}
-
 
 def write(path, title):
     """Write a deck of the whole reference with EN high and the trim pins at 0."""
@@ -49,6 +28,9 @@ def write(path, title):
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(root, 'ip', 'ludref.spice')}",
+        "* running-state guesses, shared with the deck benches; the simulator",
+        "* options come with the header",
+        f".include {os.path.join(root, 'benches', 'nodeset.spice')}",
         "",
         "* supplies and pins, EN and T through 1 kOhm",
         "VDD vdd 0 {vdd}",
@@ -73,9 +55,6 @@ def write(path, title):
         "",
         "* sampling input of the converter",
         "XLOAD vref 0 cap_cmim w=36.45u l=36.45u",
-        "",
-        ".nodeset " + " ".join(f"v({node})={value}" for node, value in NODESETS.items()),
-        ".options method=gear reltol=1e-4 rshunt=1e14",
         ".end",
     ]
     with open(path, "w") as deck:
