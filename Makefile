@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 CONFIG := signoff/ludref.toml
-BENCHES := trim tc line wake ramp supply loop
+DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml
+BENCHES := trim tc line wake ramp ramp_late supply vddd loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
+CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSING_BENCHES := trim line wake ramp ramp_late supply vddd loop
 
-.PHONY: all deps netlists characterise test pytest signoff plots clean
+.PHONY: all deps netlists layout layout-png characterise test pytest signoff crossings plots shares clean
 
 all: deps netlists characterise
 
@@ -22,20 +25,46 @@ build/gen/ludref_core.spice: ip/ludref_core.py
 build/gen/ludref_trim.spice: ip/ludref_trim.py
 	$(PYTHON) ip/ludref_trim.py $@
 
+# Draw the GDS of every drawn leaf with the klayout module in PYTHON_EXE
+# The script is fast, so it always runs, and a planted fault's patch is never
+# hidden behind an older GDS.
+layout:
+	@if [ -z "$(PYTHON_EXE)" ]; then \
+		echo "make layout: set PYTHON_EXE to a Python that has the klayout module" >&2; exit 1; \
+	fi
+	$(PYTHON_EXE) layout/ludref_gds.py
+
+# Draw doc/ludref_core_layout.png and doc/ludref_dvcc_layout.png from the built GDS
+layout-png: layout
+	$(PYTHON_EXE) layout/ludref_png.py ludref_core
+	$(PYTHON_EXE) layout/ludref_png.py ludref_dvcc
+
 # Run every bench once at the typical corner
-characterise: netlists
+characterise: netlists layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at typical"; \
 		signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
 	done
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	for config in $(DRAWN); do signoff run $$config || exit 1; done
+
+# Run the benches at the four crossings, outside CI; JOBS=N limits the cores
+crossings: netlists layout
+	signoff sim crossings/ludref_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		$(if $(JOBS),-j $(JOBS)) --out build/crossings
+	$(PYTHON) crossings/table.py build/crossings/spec/values.csv $(CROSSINGS) > build/crossings/crossings.md
+	cat build/crossings/crossings.md
+
+# Split the untrimmed spread by device group, outside CI (about 7 minutes on 3 cores)
+shares:
+	$(PYTHON) benches/shares.py
 
 # Draw the datasheet plots doc/*.png from the last signoff run's tc and wake folders
 plots:

@@ -1,7 +1,7 @@
 Ludref plan review
 ==================
 
-The plan was reviewed before any design work by passes that saw only the specification, the plan and the locked limits, and worked by hand calculation with the kit's device parameters. A second set of cases came later from reading the plan against the specification. The table keeps each finding that held, the fix, and the test or run that covers it. "Run" means that the named bench ran at the named corners in this project and its row is met; "not run yet" means that the covering part is not built.
+The plan was reviewed before any design work by passes that saw only the specification, the plan and the locked limits, and worked by hand calculation with the kit's device parameters. A second set of cases came later from reading the plan against the specification. The T cases come from a second pass over the revised plan with the first circuit's measured figures. The table keeps each finding that held, the fix, and the test or run that covers it. "Run" means that the named bench ran at the named corners in this project and its row is met; "not run yet" means that the covering part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - S2
      - The box-TC budget did not close: the first-order curvature alone is 3.7 mV over -40 to 125 C.
      - serious
-     - I1 = 3 I lowers the curvature; a curvature branch follows before the core is drawn, with 30 ppm/C at every corner.
+     - I1 = 3 I lowers the curvature. A curvature branch follows once the specification stands, with 20 ppm/C at every corner, as a mode for the 25 ppm/C stretch row.
      - tc bench at every corner: run, tc_box met and tc_box_stretch missed. The curvature branch is not built yet (pending).
    * - S3
      - One Q1 instance gives about 145 ppm/C mean plus three sigma over mismatch, because every npn13G2 instance draws its own IS.
@@ -56,12 +56,12 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - A symmetric EN shifter has no defined state with VDDD absent.
      - minor
      - The EN shifter has a cap that presets it off during a ramp and a weak pull-up that holds it off.
-     - ramp bench with VDDD 20 us late: run at every corner.
+     - ramp_late bench, VDDD 20 us late (start_ramp_vddd_late, startup_off_vddd_late): run at every corner.
    * - M5
      - Full-swing gates see 3.6 V, above the 3.3 V maximum VGS.
      - minor
-     - None in the design; the README states the stress.
-     - README (the datasheet is pending)
+     - None in the design; the README states the stress. Every device is at or above the rated length for 3.3 V (0.6 um NMOS, 0.5 um PMOS), which does not lower the stress.
+     - README, Results (the datasheet is pending)
    * - M6
      - Code 31 is +7.5 % and code 0 is -8 %, not +/-8 %.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - The I1:I2 mirror mismatch was missing from the untrimmed budget.
      - minor
      - Added to the budget.
-     - trim bench with 30 samples: run. The untrimmed sigma came out at 11.9 mV against the 4.3 mV budget (CI run of commit 8a9398d), inside the trim reach in every sample.
+     - trim bench with 30 samples: run. The untrimmed sigma was 11.9 mV in the first circuit (CI run of commit 8a9398d) and is 3.45 mV after the DVCC resize (CI run of commit 5ba4f1e, see T1).
    * - M9
      - VBE1 at slow_cold is 0.78 V, not 0.82 V.
      - minor
@@ -90,15 +90,40 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - R1
      - The level shifters' hardest flip is at ss, -40 C with VDDD at 1.08 V and VDD at 3.6 V, which no corner tied to 2.7 V covers.
      - serious
-     - Shifters sized for that case (pull-downs 2/0.45 um against 0.3/4 um loads), and a bench that toggles EN and every trim pin there.
+     - Shifters sized for that case (pull-downs 6/0.6 um against 0.3/4 um loads), and a bench that toggles EN and every trim pin there.
      - toggle bench at slow_cold with VDD = 3.6 V: run, four project rows met.
    * - R2
      - Rows that the specification sets on extracted transistors are judged on the schematic, since the plan had no top-level run with the extracted core.
      - serious
-     - A configuration of kind analog will run trimmed VREF, box TC, line, wake-up, ramp and model agreement with the extracted ludref_dvcc and ludref_core under the same limits.
-     - not run yet: listed in signoff/pending until the core is drawn
+     - Both leaves are drawn, and their layout keys make every bench of the whole reference run them extracted under the same limits. Each leaf also has a configuration of kind analog.
+     - run in CI (commit 5ba4f1e): every bench of signoff/ludref.toml simulates the extracted ludref_core and ludref_dvcc at every corner, and signoff/ludref_core.toml and signoff/ludref_dvcc.toml pass DRC, LVS and their rows.
    * - R3
      - With VDD present and VDDD switched off, a plain cross-coupled EN shifter holds its last state, so the reference stays on at about 30 uA.
      - serious
      - A weak pull-up on the latch's OUTB side and an NMOS from the OUT side to VSS gated by it make the shifter fall to off.
-     - supply bench (ipd_vddd_absent, ipd_vddd_lost at fast_hot): run, 7.8 nA and 7.7 nA.
+     - vddd bench (ipd_vddd_absent, ipd_vddd_lost at fast_hot): run, 4.4 nA and 4.3 nA.
+   * - T1
+     - The untrimmed spread was 11.9 mV, so three sigma under the fast_hot mean (493.9 mV) fell to 458 mV, below the 463 mV from which code 31 still reaches 498 mV. Resizing the folded sinks alone could leave several mV unexplained.
+     - serious
+     - Each group's share was measured with the kit's per-instance mismatch switch before any resize. The sinks carried 62 % of the variance and are now degenerated by 100 kOhm at four times their area. The pairs, the load mirror and the mirror units were enlarged. The sigma is 4.02 mV, and mean minus three sigma at fast_hot is 478 mV.
+     - `make shares` (the share table in doc/design_notes.md) and the trim bench with 30 samples in CI: the project row vref_untrimmed_sigma_budget holds the sigma to 4.3 mV.
+   * - T2
+     - A curvature current drawn from Y2 lowers VREF, so a convex term at the wrong sign doubles the bow, and at the right sign its slope at 27 C moves the R1:R2 split.
+     - serious once built
+     - The sign and the slope are stated in the plan. The layout script takes the unit counts from the core's generator, so a new split redraws the core.
+     - not run yet: it waits for the curvature branch, which is listed in signoff/pending.
+   * - T3
+     - Level shifters, power-down switches, the start-up latch and the trim tree used 0.45 um NMOS and 0.4 um PMOS against the 0.6 and 0.5 um that the process specification rates for 3.3 V of VGS.
+     - minor
+     - Every sg13_hv device is drawn at 0.6 um (NMOS) or 0.5 um (PMOS) or longer. The shifters' pull-downs were widened to 6/0.6 um, which flips the latch down to a VDDD of 0.83 V at ss, -40 C and 3.6 V, as the 2/0.45 um device did. The remaining gate stress at 3.6 V is stated in the README.
+     - toggle bench at slow_cold with VDD = 3.6 V (four project rows), and the supply, vddd, ramp, ramp_late and wake benches at every corner: run in CI.
+   * - T4
+     - A first-order lag fitted to the settling time cannot follow the wake-up, which shows about 1 us of dead time and an overshoot.
+     - minor
+     - The model's wake is a second-order response with a smooth onset, fitted to the wake waveform.
+     - not run yet: it waits for the Verilog-A model, which is listed in signoff/pending.
+   * - T5
+     - Not a fault of the circuit: the model's box TC is the same at every code and supply by construction.
+     - none
+     - The model's long record is VREF itself at every code, both supply ends and 1 C steps.
+     - not run yet: it waits for the Verilog-A model.

@@ -24,21 +24,11 @@ R2_UNITS = 470
 # One wide rppd of about 200 Ohm keeps the I x R3 residual near 0.7 mV.
 R3 = "w=10u l=7.4u"
 
-# Wire load estimates in fF
-# Y1 and Y2 run across the 6 x 6 bipolar array and to the DVCC inputs. A
-# resistor joint is a short Metal1 jumper.
-Y1_FF = 20.0
-Y2_FF = 25.0
-Q2_FF = 15.0
-X_FF = 10.0
-JOINT_FF = 0.3
-
 
 def string(lines, name, top, bottom, units):
     nodes = [top] + [f"{name}_{index:03d}" for index in range(1, units)] + [bottom]
     for index in range(units):
         lines.append(f"X{name}_{index + 1:03d} {nodes[index]} {nodes[index + 1]} VSS rppd {UNIT}")
-    return nodes[1:-1]
 
 
 def build():
@@ -54,17 +44,11 @@ def build():
     lines += [f"XQ2_{index + 1:02d} Q2 Q2 VSS VSS npn13G2 Nx=1" for index in range(Q2_UNITS)]
 
     lines += ["", f"* R1, {R1_UNITS} units from Y2 to Q2, carries the PTAT current"]
-    r1_joints = string(lines, "R1", "Y2", "Q2", R1_UNITS)
+    string(lines, "R1", "Y2", "Q2", R1_UNITS)
     lines += ["", f"* R2, {R2_UNITS} units from Y2 to VSS, carries the CTAT current"]
-    r2_joints = string(lines, "R2", "Y2", "VSS", R2_UNITS)
+    string(lines, "R2", "Y2", "VSS", R2_UNITS)
 
     lines += ["", "* R3, wide and alone, sets V(X) = I x R3", f"XR3 X VSS VSS rppd {R3}"]
-
-    lines += ["", "* wire loads"]
-    for net, value in (("Y1", Y1_FF), ("Y2", Y2_FF), ("Q2", Q2_FF), ("X", X_FF)):
-        lines.append(f"XCW_{net} {net} VSS cparasitic c={value}f")
-    for joint in r1_joints + r2_joints:
-        lines.append(f"XCW_{joint} {joint} VSS cparasitic c={JOINT_FF}f")
 
     lines += ["", ".ends ludref_core", ""]
     return lines

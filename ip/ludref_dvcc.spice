@@ -4,67 +4,69 @@
 
 * X device, one mirror unit and its cascode
 * same W/L as the mirror unit, so I_X is the current the mirror copies
-XMX1 XA PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMX1 XA PG VDD VDD sg13_hv_pmos w=6u l=12u
 * wide cascode keeps headroom above X near 0 V
 XMX2 X PC XA VDD sg13_hv_pmos w=4u l=2u
 
 * tail sources, half a unit each
 * uncascoded to leave pair A about 0.9 V of room at slow_cold
-XMTA SA PG VDD VDD sg13_hv_pmos w=2u l=8u
-XMTB SB PG VDD VDD sg13_hv_pmos w=2u l=8u
+XMTA SA PG VDD VDD sg13_hv_pmos w=3u l=12u
+XMTB SB PG VDD VDD sg13_hv_pmos w=3u l=12u
 
 * pair A on the core nodes
-* 80 um2 a device holds the offset near 0.7 mV, and weak inversion keeps VSG low
-XMA1 FO Y1 SA SA sg13_hv_pmos w=10u l=4u ng=2
-XMA2 FD Y2 SA SA sg13_hv_pmos w=10u l=4u ng=2
+* 160 um2 a device holds each pair's offset near 0.5 mV sigma, and weak inversion keeps VSG low
+XMA1 FO Y1 SA SA sg13_hv_pmos w=20u l=8u ng=2
+XMA2 FD Y2 SA SA sg13_hv_pmos w=20u l=8u ng=2
 
 * pair B on the X sense and ground
 * same size as pair A so both convert alike
 * bulk at VDD lifts SB by the body effect, which keeps FO and FD saturating pair B at fast_hot
-XMB1 FD XS SB VDD sg13_hv_pmos w=10u l=4u ng=2
-XMB2 FO VSS SB VDD sg13_hv_pmos w=10u l=4u ng=2
+XMB1 FD XS SB VDD sg13_hv_pmos w=20u l=8u ng=2
+XMB2 FO VSS SB VDD sg13_hv_pmos w=20u l=8u ng=2
 
 * bias diode fed by IB
-XMNB IB IB VSS VSS sg13_hv_nmos w=4u l=4u
+* two thirds of a sink with 1.5 times its degeneration, so the sinks copy 1.5 IB
+XRNB SNB VSS VSS rppd w=1u l=576u
+XMNB IB IB SNB VSS sg13_hv_nmos w=8u l=8u
 
 * folded sinks, 1.5 times IB
 * each takes half of both tails plus a quarter-unit fold current
-XMN1 FO IB VSS VSS sg13_hv_nmos w=6u l=4u
-XMN2 FD IB VSS VSS sg13_hv_nmos w=6u l=4u
+* 100 kOhm of degeneration (0.26 V) divides their threshold mismatch at
+* VREF by 3.3. Gate area alone would need ten times as much, and its
+* charge on IB held the fold nodes high for microseconds after EN rose.
+XRN1 SN1 VSS VSS rppd w=1u l=384u
+XMN1 FO IB SN1 VSS sg13_hv_nmos w=12u l=8u
+XRN2 SN2 VSS VSS rppd w=1u l=384u
+XMN2 FD IB SN2 VSS sg13_hv_nmos w=12u l=8u
 
 * cascode bias from a quarter-unit copy into a long diode
-* the long diode sets FO and FD near 0.35 V, below pair B's gates plus threshold
-XMPC NC PG VDD VDD sg13_hv_pmos w=1u l=8u
-XMNC NC NC VSS VSS sg13_hv_nmos w=0.7u l=10u
+* the long diode sets FO and FD near 0.65 V, above the sinks' VDSAT plus
+* their degeneration and below pair B's gates plus threshold
+XMPC NC PG VDD VDD sg13_hv_pmos w=1.5u l=12u
+XMNC NC NC VSS VSS sg13_hv_nmos w=0.7u l=30u
 
 * folded cascodes
 XMC1 PG NC FO VSS sg13_hv_nmos w=2u l=2u
 XMC2 DD NC FD VSS sg13_hv_nmos w=2u l=2u
 
 * load mirror at the unit's current density
+* 32 um2 a device keeps its share of the VREF spread under 1 mV
 * PG then sits at the X device's own VSG, which removes systematic offset
-XMPL1 DD DD VDD VDD sg13_hv_pmos w=1u l=8u
-XMPL2 PG DD VDD VDD sg13_hv_pmos w=1u l=8u
+XMPL1 DD DD VDD VDD sg13_hv_pmos w=2u l=16u
+XMPL2 PG DD VDD VDD sg13_hv_pmos w=2u l=16u
 
 * compensation on PG
 * returned to VDD so supply steps move PG with the sources
-XCC PG VDD cap_cmim w=40u l=40u
+* 30 x 30 um with the mirror's 72 um2 gates gives the PG node the same total as before
+XCC PG VDD cap_cmim w=30u l=30u
 
 * power-down
 * EN low lifts PG to VDD and ENB grounds the bias lines
-XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.45u
-XMEB IB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMEC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
-
-* wire loads
-XCW_PG PG VSS cparasitic c=30f
-XCW_XA XA VSS cparasitic c=3f
-XCW_SA SA VSS cparasitic c=8f
-XCW_SB SB VSS cparasitic c=8f
-XCW_FO FO VSS cparasitic c=8f
-XCW_FD FD VSS cparasitic c=8f
-XCW_DD DD VSS cparasitic c=4f
-XCW_NC NC VSS cparasitic c=5f
-XCW_IB IB VSS cparasitic c=5f
+* 0.5 um is the rated PMOS length for a full-supply gate, and 1 um lifts PG and XCC well within the off time
+XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+* 0.6 um is the rated NMOS length, and 1 um is ample to ground a micro-amp bias line
+XMEB IB ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
+* same as XMEB
+XMEC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 .ends ludref_dvcc

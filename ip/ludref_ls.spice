@@ -7,16 +7,18 @@
 .subckt ludref_ls IN OUT OUTB VDDD VDD VSS PUB
 
 * Invert IN on VDDD
-* 0.5/0.45 is enough for the single gate on INB
-XMN_INV INB IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-* 1/0.4, twice the NMOS, because the thick-oxide PMOS is weak at VDDD 1.08 V
-XMP_INV INB IN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+* 0.7/0.6 is enough for the one gate on INB
+XMN_INV INB IN VSS VSS sg13_hv_nmos w=0.7u l=0.6u
+* 1.5/0.5, twice the NMOS, because the thick-oxide PMOS is weak at VDDD 1.08 V
+XMP_INV INB IN VDDD VDDD sg13_hv_pmos w=1.5u l=0.5u
 
 * Pull the latch down from the VDDD domain
-* 2/0.45 sinks about six times the current of a load PMOS at ss, -40 C, VDDD 1.08 V and VDD 3.6 V
-XMN_SET LATCHB IN VSS VSS sg13_hv_nmos w=2u l=0.45u
+* 6/0.6 still flips the latch with VDDD down to 0.83 V at ss, -40 C and
+* VDD 3.6 V, as the 2/0.45 device did. At 0.6 um a 2 um device sinks 27 %
+* less at VDDD 1.08 V, and 4 um, which restores that current, stops at 0.84 V.
+XMN_SET LATCHB IN VSS VSS sg13_hv_nmos w=6u l=0.6u
 * same as XMN_SET, so both edges have the same margin
-XMN_RESET LATCH INB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMN_RESET LATCH INB VSS VSS sg13_hv_nmos w=6u l=0.6u
 
 * Hold the state with cross-coupled loads
 * 0.3/4 keeps the load weak against a pull-down with little overdrive
@@ -40,14 +42,14 @@ XMN_HOLD LATCH LATCHB VSS VSS sg13_hv_nmos w=0.3u l=2u
 XMP_WEAK LATCHB PUB VDD VDD sg13_hv_pmos w=0.3u l=100u
 
 * Drive the outputs
-* 1/0.45 switches 100 fF of trim-tree gates in a few ns
-XMN_OUT OUT LATCHB VSS VSS sg13_hv_nmos w=1u l=0.45u
-* 2/0.4, twice the NMOS for a similar rise and fall
-XMP_OUT OUT LATCHB VDD VDD sg13_hv_pmos w=2u l=0.4u
+* 1.2/0.6 switches 100 fF of trim-tree gates in a few ns, as 1/0.45 did
+XMN_OUT OUT LATCHB VSS VSS sg13_hv_nmos w=1.2u l=0.6u
+* 2.5/0.5, twice the NMOS for a similar rise and fall
+XMP_OUT OUT LATCHB VDD VDD sg13_hv_pmos w=2.5u l=0.5u
 * same as XMN_OUT
-XMN_OUTB OUTB LATCH VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMN_OUTB OUTB LATCH VSS VSS sg13_hv_nmos w=1.2u l=0.6u
 * same as XMP_OUT
-XMP_OUTB OUTB LATCH VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMP_OUTB OUTB LATCH VDD VDD sg13_hv_pmos w=2.5u l=0.5u
 
 * Add estimated wire loads
 * About 0.1 fF per um. LATCHB runs about 30 um to the pull-up, LATCH about

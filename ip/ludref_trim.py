@@ -16,12 +16,13 @@ TAP_BASE = 184
 BITS = 5
 
 # Switch sizes
-# Minimum L and w=1u give about 1.7 kOhm per switch at slow_cold (VGS near
-# 2.2 V), so the five-switch path is near 8.5 kOhm, 5 % of the tap. Wider
-# switches settle no faster, because the gate and junction capacitance of
-# the whole tree hangs on the upper taps and outweighs the lower resistance.
-# Leakage stays at tens of fA per switch at fast_hot.
-SWITCH = "w=1u l=0.45u"
+# L = 0.6 um is the rated length for 3.3 V of VGS, and the gates see the full
+# supply. w=1u gives about 2.3 kOhm per switch at slow_cold (VGS near 2.2 V),
+# so the five-switch path is near 11 kOhm, 7 % of the tap. Wider switches
+# settle no faster, because the gate and junction capacitance of the whole
+# tree hangs on the upper taps and outweighs the lower resistance. Leakage
+# stays at tens of fA per switch at fast_hot.
+SWITCH = "w=1u l=0.6u"
 
 # Wire load estimates in fF
 # A joint is a 2 um Metal1 jumper between heads with its contacts. A tap

@@ -1,6 +1,22 @@
-"""Settling time of a waveform."""
+"""Settling time and peak of a step response."""
 
 from ludref.columns import paired_columns
+
+
+def checked_waveform(times, values, start):
+    """Return the columns as floats, or raise ValueError for a waveform that can't be read."""
+    times, values = paired_columns(times, values, "times", "values")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("times are not in order")
+    if not times[0] <= start < times[-1]:
+        raise ValueError(f"start {start} lies outside the waveform")
+    return times, values
+
+
+def peak_value(times, values, start):
+    """Return the largest value at or after start."""
+    times, values = checked_waveform(times, values, start)
+    return max(value for time, value in zip(times, values) if time >= start)
 
 
 def settling_time(times, values, start, band, final=None):
@@ -10,13 +26,9 @@ def settling_time(times, values, start, band, final=None):
     a band that the last samples leave raises an error.
     """
     # check the waveform
-    times, values = paired_columns(times, values, "times", "values")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError("times are not in order")
+    times, values = checked_waveform(times, values, start)
     if band <= 0:
         raise ValueError(f"band {band} is not positive")
-    if not times[0] <= start < times[-1]:
-        raise ValueError(f"start {start} lies outside the waveform")
     if final is None:
         final = values[-1]
     if abs(values[-1] - final) > band:

@@ -8,6 +8,7 @@ import pytest
 
 from ludref.ngspice import SimulationError, read_table
 from ludref.settling import settling_time
+from waveforms import second_order
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -54,6 +55,38 @@ def test_wake_post_prints_settling_in_us(tmp_path):
     assert float(figures["final_mv"]) == pytest.approx(500.0, abs=0.01)
 
 
+def test_wake_post_prints_peak_of_overshoot(tmp_path):
+    # zeta = 0.456 overshoots 500 mV by 20 %, after the EN edge at 20 us
+    times, values = second_order(0.456, 1e6, 0.5, start=20e-6, stop=40e-6, points=4001)
+    rows = [f" {t:.6e}  {value:.9e}" for t, value in zip(times, values)]
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(
+        line.split(" = ") for line in result.stdout.splitlines() if " = " in line
+    )
+    expected = 500 * (1 + math.exp(-math.pi * 0.456 / math.sqrt(1 - 0.456 ** 2)))
+    assert float(figures["peak_mv"]) == pytest.approx(expected, abs=0.1)
+    assert float(figures["peak_mv"]) == pytest.approx(600.0, abs=0.5)
+
+
+def test_wake_post_prints_final_as_peak_without_overshoot(tmp_path):
+    (tmp_path / "wake.txt").write_text((CASES / "wake_exponential.txt").read_text())
+    result = run_post(tmp_path)
+    figures = dict(
+        line.split(" = ") for line in result.stdout.splitlines() if " = " in line
+    )
+    assert float(figures["peak_mv"]) == pytest.approx(float(figures["final_mv"]), abs=1e-3)
+
+
 def test_wake_post_fails_without_waveform(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("name", ["wake_garbled.txt", "wake_empty.txt"])
+def test_wake_post_fails_on_bad_waveform(tmp_path, name):
+    (tmp_path / "wake.txt").write_text((CASES / name).read_text())
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "peak_mv" not in result.stdout

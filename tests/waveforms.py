@@ -1,0 +1,19 @@
+"""Step responses with known answers for the tests."""
+
+import math
+
+
+def second_order(zeta, natural_hz, final, start=1e-6, stop=20e-6, points=40001):
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    phase = math.acos(zeta)
+    times = [stop * index / (points - 1) for index in range(points)]
+    values = []
+    for t in times:
+        if t < start:
+            values.append(0.0)
+            continue
+        elapsed = t - start
+        envelope = math.exp(-zeta * omega * elapsed) / math.sqrt(1 - zeta ** 2)
+        values.append(final * (1 - envelope * math.sin(damped * elapsed + phase)))
+    return times, values

@@ -36,66 +36,129 @@ A CMOS differential voltage current conveyor (DVCC) takes the place of the error
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, kit junction areas) simulated in ngspice 45 with the kit's models, in the `signoff run signoff/ludref.toml` of one CI run: `.ci/run` on a clean clone of commit 8a9398d on 2026-12-25, which ended in SIGNOFF OPEN with 25 of 26 spec items passed and model_agreement open. The mismatch rows come from 30 fixed-seed samples at the typical corner. No figure comes from an extracted layout or from a model yet.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 5ba4f1e on 2026-12-25, with an empty HOME, which took 3231 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF OPEN with 29 of 30 spec items met and model_agreement open (it stands in signoff/pending), and the planted start-up fault was caught. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
+
+In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up and trim are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the four schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. No figure comes from a model yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
 | function_typical: VREF after trim | 498 to 502 mV | 500.55 (code 18) | | | met |
 | vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 500.55 (code 18) | 500.77 (code 17) | 498.82 (code 18) | met |
-| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 499.17 to 501.19 (codes 8 to 28) | | | met |
-| vref_untrimmed: VREF at code 16 | reported | 495.60 | 498.29 | 493.88 | reported |
-| vref_untrimmed_sigma: 30 samples | reported | 11.87 mV (472.1 to 520.6 mV) | | | reported |
-| trim_step | 2.25 to 2.75 mV | 2.478 | 2.491 | 2.469 | met |
+| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.88 to 501.18 (codes 15 to 21) | | | met |
+| vref_untrimmed: VREF at code 16 | reported | 495.61 | 498.31 | 493.89 | reported |
+| vref_untrimmed_sigma: 30 samples | reported | 3.45 mV | | | reported |
+| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 3.45 mV | | | met |
+| trim_step | 2.25 to 2.75 mV | 2.478 | 2.490 | 2.469 | met |
 | trim_range | at least 7.5 % | 7.749 | 7.747 | 7.750 | met |
 | tc_box: -40 to 125 C after trim | at most 60 ppm/C | 39.0 | 41.8 | 47.2 | met |
-| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 95.1 (samples 34.3 to 90.3) | | | met |
+| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 73.8 (samples 35.0 to 69.4) | | | met |
 | tc_box_stretch | at most 25 ppm/C | 39.0 | 41.8 | 47.2 | missed, stretch |
-| line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.024 | 0.033 | 0.014 | met |
-| iq: enabled, 27 C, 3.3 V | at most 40 uA | 29.96 | | | met |
-| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 8.15 | met |
-| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 3.94 | 3.82 | 4.44 | met |
-| wake_time_stretch | at most 3 us | 3.94 | 3.82 | 4.44 | missed, stretch |
-| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 495.60 | 495.05 | 490.05 | met |
+| line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.025 | 0.035 | 0.015 | met |
+| iq: enabled, 27 C, 3.3 V | at most 40 uA | 29.90 | | | met |
+| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 4.71 | met |
+| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 4.25 | 4.41 | 5.08 | met |
+| wake_time_stretch | at most 3 us | 4.25 | 4.41 | 5.08 | missed, stretch |
+| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 495.61 | 495.07 | 490.06 | met |
 | startup_off: start-up current once running | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
-| pm_reference_loop | at least 55 deg | 83.0 | 82.2 | 83.9 | met |
-| pm_x_loop | at least 55 deg | 88.8 | 89.2 | 87.5 | met |
+| pm_reference_loop | at least 55 deg | 71.1 | 69.9 | 72.5 | met |
+| pm_x_loop | at least 55 deg | 88.8 | 89.2 | 88.0 | met |
 | model_agreement | at most 1 mV | | | | not built, pending |
-| toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 495.08 | | met |
-| toggle_off_full_battery_cold: VREF with EN low | at most 5 mV | | 0.002 | | met |
+| toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 495.10 | | met |
+| toggle_off_full_battery_cold: VREF with EN low | at most 5 mV | | 0.003 | | met |
 | toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV | | 2.476 | | met |
 | toggle_trim_up_full_battery_cold: code 15 to 16 | 2.25 to 2.75 mV | | 2.476 | | met |
-| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 7.77 | met |
-| ipd_vddd_lost: VDD current, VDDD and EN removed while running | at most 100 nA | | | 7.69 | met |
+| start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 495.61 | 495.07 | 490.06 | met |
+| startup_off_vddd_late | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
+| start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV | | | 490.05 | met |
+| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 4.56 | met |
+| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA | | | 3.34, 4.49 | met |
 | running_line, running_loop, running_lone_dvcc, running_wake: V(X) | 0.5 to 0.9 mV | 0.669 | 0.669 | 0.662 | met |
 
-The last seven rows are the project's own: the level shifters' hardest flip, power-down with VDDD absent or lost, and a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state.
+The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, and a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state.
+
+The wake bench also prints the peak of VREF after EN rises: 638 mV at typical, 538 mV at slow_cold and 614 mV at fast_hot in the same run. The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 843 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
+
+### Before and after trim
+
+The 30 mismatch samples of the trim bench in the same CI run give these figures at 27 C and 3.3 V.
+
+| VREF | Mean | Sigma | Range |
+| --- | --- | --- | --- |
+| untrimmed, code 16 | 495.24 mV | 3.45 mV | 488.14 to 501.50 mV |
+| after trim | 500.33 mV | 0.64 mV | 498.88 to 501.18 mV (codes 15 to 21) |
+
+Code 16 can be corrected from 465 to 543 mV, so the lowest untrimmed corner mean (493.89 mV at fast_hot) keeps more than eight sigma of margin to the end of the trim reach. The same seeds on the schematic of every block gave an untrimmed sigma of 4.02 mV (`signoff sim signoff/ludref.toml trim --corner typical --samples 30` on commit f3b7c9c), because the extracted netlist draws its per-instance mismatch in another order.
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 
 ![VREF after EN rises](doc/wake.png)
 
-Both plots are drawn by `make plots` (doc/plots.py) from the tc and wake folders of the same CI run, on the schematic. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V; the wake-up runs at code 16.
+Both plots are drawn by `make plots` (doc/plots.py) from the tc and wake folders of the same CI run, with the extracted core and DVCC. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V, and the wake-up runs at code 16.
 
-The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). Trim figures are taken at 27 C and 3.3 V at each corner. Rows that name one corner are judged there only. The stretch rows gate nothing. Gate-source voltages reach 3.6 V at full battery, above the 3.3 V maximum VGS of the process specification.
+The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). Trim figures are taken at 27 C and 3.3 V at each corner. Rows that name one corner are judged there only. The stretch rows gate nothing. The four crossings that these corners leave out are run by `make crossings`, outside CI, and their table is in doc/design_notes.md.
+
+Every MOS device is drawn at or above the lengths at which the process specification rates sg13_hv for 3.3 V of VGS (0.6 um NMOS, 0.5 um PMOS, its HV-NMOS and HV-PMOS sections). Gate-source voltages still reach 3.6 V at a full battery, 0.3 V above that rating, which a longer channel does not remove. Q2 runs at 0.58 V at 27 C and 0.42 V at 125 C, below the 0.65 V from which the kit's npn13G2 model was fitted, so the figures at high temperature rest on an extrapolation of that model.
+
+## Layout
+
+ludref_core and ludref_dvcc are drawn from the kit's PCells by one script. `make layout` runs layout/ludref_gds.py with the klayout module of `PYTHON_EXE` and writes build/gds/ludref_core.gds and build/gds/ludref_dvcc.gds, which are never committed. The core takes its unit counts and sizes from ip/ludref_core.py, and the DVCC (layout/dvcc_layout.py) reads every device's W, L and ng from ip/ludref_dvcc.spice, so a size change redraws a cell when you run the script again. `make layout-png` draws the two pictures below from the GDS.
+
+![Layout of ludref_core](doc/ludref_core_layout.png)
+
+In the core, the 36 npn13G2 units of Q1 and Q2 sit on the left in a 6 x 6 common centroid, with Q1 on the four centre places, inside a ring of 28 dummy units whose collector, base and emitter are on VSS. R1 and R2 are interleaved on the right in 12 rows of 48 units of the 1 x 2.6 um rppd, with a dummy unit on VSS at each end of every row. The R1 places are mirrored through the centre, so the centroids of R1 and R2 coincide (column 23.5, row 5.5). R3 stands alone at the lower right, and a substrate ring surrounds each group.
+
+![Layout of ludref_dvcc](doc/ludref_dvcc_layout.png)
+
+The DVCC's rows hold, from the top, the X device with its cascode, the tails, the cascode-bias copy and the PG switch beside the NMOS cascodes, then the load mirror, pair A and pair B, the folded sinks, and the degeneration resistors beside the compensation cap.
+
+| Group | Arrangement |
+| --- | --- |
+| Pair A, pair B | each a common-centroid quad (ABBA) of half devices with a dummy at each end, in an NWell tie ring (pair A's well on its tail node SA) inside a substrate guard ring |
+| Sinks | XMN1 and XMN2 as an ABBA quad of half devices, with the bias diode XMNB's halves at both ends and a dummy beyond each |
+| Degeneration | XRN1 and XRN2 from 16 segments each (w = 1 um, l = 24 um), interdigitated and mirrored about the middle of the row, with XRNB's 24 segments split between the two ends and a dummy segment at each end |
+| Load mirror | XMPL1 and XMPL2 as an ABBA quad of half devices with dummies, in an NWell tie ring inside a substrate guard ring |
+
+Every port of both cells is a label on its metal in the top cell. Each cell has a configuration of kind analog with the three corners, the kit's DRC, LVS and one row on the cell alone. The figures come from the same CI run, on the extracted layouts.
+
+| Item | ludref_core | ludref_dvcc |
+| --- | --- | --- |
+| Area | 179.16 x 75.22 um (13,476 um2) | 116.65 x 135.07 um (15,756 um2) |
+| DRC, the kit's deck | no violation | no violation |
+| LVS | 613 devices and 4 ports match | 24 devices and 11 ports match |
+| Wiring capacitance | 745 fF | 788 fF |
+| Row, typical / slow_cold / fast_hot | core_vref16: 496.68 / 496.34 / 490.93 mV (465 to 543 mV) | pm_x_loop_drawn: 88.9 / 89.2 / 87.9 deg (at least 55) |
+| Planted fault | X label on the VSS net, caught by LVS | none |
+
+The core's row (benches/core.sp) feeds I into Y2 and X and 3 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
+
+Each rppd unit's body comes out of the extraction as a net of its own, held only by capacitance, so the extracted core makes the whole reference several times slower to simulate than its schematic. That is why CI takes 54 minutes (doc/design_notes.md).
 
 ## Building and testing
 
-You need ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and the `signoff` command, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3, a Python with the klayout module in `PYTHON_EXE` (.ci/run installs klayout into python3 where none is given), Magic, Netgen and KLayout, and the `signoff` command, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
 
 ```
-make        # installs the Python packages and runs every bench at the typical corner
-make test   # runs the pytest cases, then signoff run signoff/ludref.toml
+make             # installs the Python packages, draws both leaves and runs every bench at the typical corner
+make layout      # draws build/gds/ludref_core.gds and build/gds/ludref_dvcc.gds
+make layout-png  # draws doc/ludref_core_layout.png and doc/ludref_dvcc_layout.png from them
+make test        # draws the layouts, runs the pytest cases, then signoff run on every configuration in signoff/
+make crossings   # the benches at the four crossings, outside CI
+make shares      # the untrimmed spread split by device group, outside CI
 ```
 
-`make test` is what CI runs. The CI run above took 470 s on 8 cores.
+`make test` is what CI runs. The CI run above took 3231 s on 8 cores, against the 30 minutes that the specification aims at.
+
+`make crossings` runs the trim, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
 | ip/ | one subcircuit a file; ludref_core.spice and ludref_trim.spice are typed out by the scripts beside them |
-| benches/ | ngspice decks, and the Python commands of the trim and tc benches |
-| ludref/ | measurement code: box TC, settling time, trim-code search, the ngspice session |
+| layout/ | the GDS generator of the drawn leaves and the layout picture script |
+| benches/ | ngspice decks, the Python commands of the trim and tc benches, and the spread share script |
+| ludref/ | measurement code: box TC, settling time and peak, trim-code search, the ngspice session |
 | tests/ | pytest cases (inputs in tests/cases/) and planted faults (tests/faults/) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the plan review |
+| crossings/ | the configuration and table script of the crossings run, outside CI |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, the plan review and the pictures |

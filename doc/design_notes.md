@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building Ludref: what failed, why, how it was mended, and the run that showed it. Runs named `signoff sim ... BENCH --corner C` were made with the configuration in signoff/ludref.toml on the schematic. Runs named "scratch" were plain ngspice decks outside the project that instantiated the blocks of ip/ directly.
+Each entry is a design failure met while building Ludref: what failed, why, how it was mended, and the run that showed it. Runs named `signoff sim ... BENCH --corner C` were made with the configuration in signoff/ludref.toml, on the schematic until ludref_dvcc was drawn and on its extracted netlist after that. Runs named "scratch" were plain ngspice decks outside the project that instantiated the blocks of ip/ directly.
 
 ## Mirror units left the saturation region by 0.13 V
 
@@ -56,7 +56,33 @@ With the kit's MOS mismatch library, gmin stepping and source stepping both fail
 
 ## Untrimmed spread above its budget
 
-The 30 mismatch samples give an untrimmed sigma of 11.1 mV at code 16, against the 4.3 mV that the plan budgets. A hand estimate puts most of it in the DVCC's folded sinks: 6/4 um NMOS devices at 2.55 uA have a threshold sigma near 2 mV between the pair and about twice the pairs' transconductance, which refers 3.7 mV to the input and about 7 mV to VREF through R5/R1. Every sample still trims to within 498.8 to 501.3 mV, with codes from 10 to 26. Longer sinks would cut this but need more headroom at FO and FD, or more tail current. `signoff sim signoff/ludref.toml trim --corner typical` with 30 samples. After the shifters' pull-up became one device, the samples drew other values: the CI run of commit 8a9398d gives a sigma of 11.87 mV (472.1 to 520.6 mV before trim), and every sample trims to within 499.17 to 501.19 mV with codes from 8 to 28. The spread stays open for the next revision of the DVCC.
+The first circuit gave an untrimmed sigma of 11.87 mV at code 16 over 30 mismatch samples (CI run of commit 8a9398d), against a budget of 4.3 mV. At fast_hot the untrimmed mean is the lowest of the corners, so a three-sigma part fell below the 463 mV from which code 31 still reaches 498 mV.
+
+The spread was split by device group with `make shares` (benches/shares.py). It copies the project, sets the kit's per-instance switch `mm_ok=0` on every device outside one group, and takes VREF at code 16 from the line bench's operating point over the 30 fixed seeds at typical. Each group is a separate set of random draws, so the shares need not add up to 100 %.
+
+| Group | Devices | a431dc2 | share | f3b7c9c | share |
+| --- | --- | --- | --- | --- | --- |
+| all | every device | 11.87 mV | 100 % | 4.02 mV | 100 % |
+| dvcc_sinks | XMN1, XMN2 | 9.36 mV | 62 % | 1.22 mV | 9 % |
+| dvcc_pairs | XMA1, XMA2, XMB1, XMB2 | 2.40 mV | 4 % | 1.20 mV | 9 % |
+| dvcc_degeneration | XRN1, XRN2, XRNB | | | 0.48 mV | 1 % |
+| dvcc_load | XMPL1, XMPL2 | | | 0.70 mV | 3 % |
+| dvcc_rest | every other DVCC device | 1.42 mV | 1 % | 0.02 mV | 0 % |
+| core_hbt | Q1 and Q2 units | 2.83 mV | 6 % | 2.83 mV | 50 % |
+| core_resistors | R1, R2, R3 | 0.23 mV | 0 % | 0.23 mV | 0 % |
+| mirror | ludref_mirror | 1.59 mV | 2 % | 1.05 mV | 7 % |
+| trim | R5 string and tree | 0.44 mV | 0 % | 0.44 mV | 1 % |
+| shifters_startup | ludref_ls, ludref_startup | 0.00 mV | 0 % | 0.00 mV | 0 % |
+
+In a431dc2 the load mirror was part of dvcc_rest. The operating point explains the sinks' share. The 6/4 um sinks had 2.0 mV of threshold sigma between them, and at 2.56 uA their transconductance (22.7 uS) was 2.5 times that of a pair device (9.1 uS). That referred 5 mV to the DVCC's input and, through R5/R1 (1.9), 9.4 mV to VREF.
+
+Three attempts were made.
+
+1. Sinks 12/30 um (W/L 0.4, so 0.4 V of overdrive and a transconductance ratio of 1.5), the cascode diode XMNC lengthened to hold FO near 0.5 V, pairs at four times the area, the load mirror at four times and the mirror units at 2.25 times. The spread estimate was about 3.6 mV, but the wake-up at typical grew from 3.9 to 6.9 us with a 602 mV peak. The gates of the sinks and their bias diode put about 3 pF on IB. After EN rose, the tails conducted as soon as PG fell, while IB took more than a microsecond to charge, so the pairs drove FO and FD up to the tail nodes. The cascodes were then off, PG floated low, and VREF overshot until the fold nodes had discharged. Scratch runs of the wake deck with each change alone showed the sinks' gate area adding 1.4 us and the mirror units' gate area on PG 0.9 us, while the larger pairs alone made the wake slightly faster.
+2. Sinks at their first 6/4 um size with 100 kOhm of rppd degeneration (w=0.5u l=192u), which divides their threshold mismatch by 1 + gm R (3.3) without adding gate area, the bias diode degenerated in proportion, XMNC lengthened to 30 um to lift FO to 0.65 V, and the compensation cap cut from 40 x 40 to 30 x 30 um so that PG carries the same total capacitance with the larger mirror gates. The wake was back at 3.8 us, but `make shares` gave 5.41 mV in all: the sinks still 2.47 mV and the narrow resistors' own mismatch about 1 mV.
+3. Sinks at 12/8 um (four times the area at the same W/L) with w=1u l=384u degeneration (100 kOhm) and the bias diode at 8/8 um with w=1u l=576u. This gives 4.02 mV in `make shares` and 4.02 mV in `signoff sim signoff/ludref.toml trim --corner typical --samples 30` (mean 495.41 mV, 485.79 to 501.61 mV before trim). After trim every sample lies within 498.97 to 501.18 mV (mean 500.00 mV, sigma 0.71 mV) with codes from 15 to 22. At fast_hot the untrimmed mean is 490.06 mV, so mean minus three sigma is 478 mV, well above 463 mV. The wake at typical takes 4.19 us, and the reference loop keeps 71.6 to 74.3 degrees at the three corners, all on the schematic.
+
+The degenerated sinks need 0.26 V more at FO and FD. The operating points of the three corners (scratch dumps of every DVCC and mirror device) leave the sinks 0.15 to 0.28 V above VDSAT, pair B at least 0.46 V and pair A at least 0.23 V, the last at fast_hot where V(Y1) is lowest. The HBTs now carry half the variance. The plan fixes them at four and 32 units, so the next cut would come from more Q1 units, which changes the drawn core. The project row vref_untrimmed_sigma_budget holds the sigma to 4.3 mV in CI.
 
 ## First-order temperature figures
 
@@ -69,3 +95,138 @@ The core has no curvature branch yet, so the box TC after trim is the first-orde
 | fast_hot | 18 | 47.2 ppm/C |
 
 Over 30 mismatch samples at typical, the mean plus three sigma was 89.9 ppm/C in that run, and 95.1 ppm/C (samples from 34.3 to 90.3 ppm/C) in the CI run of commit 8a9398d, whose corner figures are within 0.2 ppm/C of the table. Every figure meets its row, and none meets the 25 ppm/C stretch row, which waits for the curvature branch.
+
+## Short devices were below the rated gate length
+
+The level shifters, the power-down switches of the DVCC and mirror, the start-up latch and the trim tree used 0.45 um NMOS and 0.4 um PMOS devices, while the process specification rates sg13_hv for 3.3 V of VGS only from 0.6 um (NMOS) and 0.5 um (PMOS), and their gates see the full supply. Every such device now has the rated length. The longer channels do not lower the stress of a 3.6 V supply across the gate oxide.
+
+| Devices | Before | After | Reason |
+| --- | --- | --- | --- |
+| ludref_ls XMN_SET, XMN_RESET | 2/0.45 | 6/0.6 | keeps the flip margin (below) |
+| ludref_ls XMN_INV, XMP_INV | 0.5/0.45, 1/0.4 | 0.7/0.6, 1.5/0.5 | same drive, PMOS twice the NMOS |
+| ludref_ls XMN_OUT(B), XMP_OUT(B) | 1/0.45, 2/0.4 | 1.2/0.6, 2.5/0.5 | same drive at full gate swing |
+| ludref_dvcc XMEN, XMEB, XMEC | 1/0.45 | 1/0.5, 1/0.6, 1/0.6 | length only |
+| ludref_mirror XMEP, XMES | 1/0.45 | 1/0.5, 1/0.6 | length only |
+| ludref_startup latch, reset, XMI2 | 1/0.45, 2/0.45 | 1/0.5 (PMOS), 1/0.6 and 2/0.6 (NMOS) | length only |
+| ludref_trim switches | 1/0.45 | 1/0.6 | length only |
+
+The shifter's pull-down is the device that matters. At ss, -40 C and VDDD 1.08 V it has about 0.23 V of overdrive, and a 2/0.6 um device sinks 50 uA against 69 uA for the old 2/0.45 um one, 27 % less. A 4/0.6 um device restores the current at 1.08 V (71 uA, against 10.4 uA for the 0.3/4 um load PMOS at VDD 3.6 V), but narrow devices gain less than their width at this overdrive, and it loses more towards threshold. In a scratch deck of two shifters alone at ss, -40 C and VDD 3.6 V, with VDDD stepped down, the old shifter still flipped at 0.83 V, the 4/0.6 um one stopped at 0.84 V, and the 6/0.6 um one flipped at 0.83 V again, so that size was taken. The trim switches now have about 2.3 kOhm each at slow_cold (scratch, VGS 2.2 V) against 1.7 kOhm, which adds about 3 kOhm to a tap of 170 kOhm and carries no DC current.
+
+At the three corners every row still holds on the schematic. The figures below come from `signoff sim signoff/ludref.toml BENCH --corner CORNER` for each bench (the toggle bench at slow_cold with `--at vdd=3.6`), and the ramp, ramp_late, supply and vddd benches from the decks of the next note. The power-down current at fast_hot fell from 8.15 nA (CI run of commit 8a9398d) to 4.49 nA, because the longer switches leak less.
+
+| Figure | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| trim code, VREF after trim (mV) | 18, 500.54 | 17, 500.76 | 18, 498.81 |
+| VREF at code 16 (mV) | 495.60 | 498.30 | 493.88 |
+| trim step (mV), range (%) | 2.478, 7.749 | 2.490, 7.747 | 2.469, 7.750 |
+| line regulation (mV/V) | 0.024 | 0.033 | 0.014 |
+| wake settling (us), peak (mV) | 3.96, 520.4 | 3.87, 495.1 | 4.45, 513.3 |
+| ramp VREF (mV), VDDD up and VDDD late | 495.60, 495.60 | 495.05, 495.05 | 490.06, 490.06 |
+| start-up current once running (nA) | 3.1e-7 | 3.1e-11 | 8.9e-4 |
+| iq at 27 C, 3.3 V (uA) | 29.96 | 27.61 | 32.83 |
+| ipd, VDDD absent, VDDD lost at 125 C, 3.6 V (nA) | 1.89, 1.90, 1.78 | 1.00, 1.06, 0.95 | 4.49, 4.37, 4.27 |
+| reference loop, X loop phase margin (deg) | 83.0, 88.8 | 82.2, 89.2 | 83.9, 87.6 |
+
+The toggle bench at ss, -40 C, VDD 3.6 V and VDDD 1.08 V gives 495.08 mV after EN falls and rises again, 0.002 mV while EN is low, and trim steps of 2.4755 mV down and 2.4754 mV up, the same as before.
+
+The clean run of every row that `signoff run signoff/ludref.toml --only lock,rebuilt,faults` makes before planting its fault met every binding row on the schematic, with model_agreement still unmeasured. Its 30 mismatch samples at typical trim to 499.16 to 501.19 mV, with an untrimmed sigma of 11.87 mV and a box TC of 95.1 ppm/C mean plus three sigma, as before the change. The planted start-up fault was still caught.
+
+## The supply transients stopped in an npn13G2 at ff and 125 C
+
+At the crossings, the supply deck, which then held two references, stopped with 'Timestep too small' in Q1 of the second copy just after VDDD was lost: at 50.2 us with the old device sizes at ff, bcs, 2.7 V and at ff, wcs, 3.6 V (both 125 C), and at 50.17 us with the new sizes at ff, wcs, 3.6 V. The same stop had been seen at ff, bcs, 2.7 V and 125 C in the ramp deck at 20.3 us and in the supply deck at 30.3 us, each just after VDDD rose late, and those two did not recur here. Splitting the copies into decks of their own did not cure it, because the deck with the VDDD loss alone still stopped at 50.28 us at ff, bcs, 2.7 V and 125 C.
+
+The waveform up to that point shows the core at rest (Q1 at 2.7 uA and 17 mK of self-heating). The EN shifter's pull-up raises LATCHB slowly after VDDD goes, the step grows to 40 to 60 ns, and the failure comes as the latch starts its regenerative flip. The operating point of every deck at 125 C prints ngspice's note that the self-heating temperature limiter received NaN, and that limiter (DEVlimitlog) replaces a NaN by zero only the first time in a run. A NaN in a thermal node during a failed step is therefore kept, and each retry fails until the step reaches 1.25e-19 s, with Q1 named. The same deck runs through with selft=0 on the core's units, and with the step held to 10 ns.
+
+Two changes were made to the benches, because an instance parameter of the schematic would not reach the netlist that signoff extracts from the layout of the core:
+
+- Each supply transient holds one reference. The late-VDDD ramp is the ramp_late bench, and the VDDD loss is the vddd bench. With two copies in one deck at ff, wcs, 3.6 V and 125 C, the run still crawled around the VDDD loss with 10 ns steps (ended unfinished after 12 minutes) and took 449 s with a 1 us VDDD edge, while either copy alone finished in 10 to 15 s with 100 ns steps.
+- The ramp, ramp_late, supply and vddd decks hold the step to 10 ns, about two thermal time constants of an npn13G2 unit (11 K/mW and 0.43 pJ/K).
+
+The fix is sound because it changes no element or model of the circuit and applies to an extracted netlist unchanged, and it leaves the figures where they were. The VDD current after VDDD is lost at ff, bcs, 2.7 V and 125 C is 3.1203 nA with 10 ns steps and 3.1203 nA with selft=0 and 100 ns steps, and the fast_hot figures of the supply bench match the earlier two-copy runs to four digits. The self-heating that the model adds is a few hundredths of a kelvin at these currents. The price is run time: the vddd deck at that crossing takes 46 s, against 10 s with selft=0.
+
+The ff, bcs, 2.7 V, 125 C case is kept in CI as the fast corner at 2.7 V (rows start_ramp_vddd_late_low_battery_hot and ipd_vddd_lost). The ff, wcs, 3.6 V, 125 C case cannot be written as a row of the sign-off configuration, whose fast corner has bcs passives, so it stays in the crossings run.
+
+## Wake-up overshoot and tail at the crossings
+
+The start-up injector XMI1 has its gate on SUG, which follows VDD, and the latch cuts it off once the sense branch carries about a quarter of its current. The injector therefore pulls PG down harder at a high supply, and how far PG has gone when the latch clears sets the shape of the wake-up. The figures come from scratch copies of the wake deck with more nodes saved, on the schematic of commit 519b0aa before the DVCC resize, at the crossings of the crossings run and at fast_hot.
+
+| Case | Latch clears | PG then, and at rest | VREF peak | Settling |
+| --- | --- | --- | --- | --- |
+| ss, wcs, 3.6 V, -40 C | 20.45 us | 2.064 V, 2.216 V | 600.6 mV | 4.00 us |
+| ff, bcs, 3.6 V, 125 C (fast_hot) | 20.52 us | 2.263 V, 2.256 V | 513.3 mV | 4.45 us |
+| ff, bcs, 2.7 V, 125 C | 20.78 us | 1.585 V, 1.356 V | 490.0 mV | 6.12 us |
+
+At ss, 3.6 V and -40 C the cold latch is slow, so PG has gone 0.15 V past its operating point when the injector stops, and VREF overshoots to 600.6 mV (21 %) before the loop pulls it back. At ff, 2.7 V and 125 C the injector gets 0.9 V less gate drive (5.3 against 9.8 uA at the start) and the latch clears while PG is still 0.23 V above its operating point and PC 1.8 V above its own. The cascode bias PC is a quarter-unit branch with the gates of every cascode on it, so it settles late, and until it does, the X device and the mirror units sit near the edge of saturation at 2.7 V. From there the reference loop closes the rest on its own, with a closed-loop time constant of about 0.75 us. The tail halves about every 0.5 us at both fast_hot and this crossing, close to the 0.85 us that the loop's 188 kHz unity-gain frequency gives. About 5.4 time constants are needed from roughly 220 mV short, against about 3 from 22 mV over at fast_hot, which gives 6.1 against 4.4 us. Nothing overshoots, because the loop approaches from below with 84 degrees of phase margin.
+
+A scratch run with XMI1 twice as wide cut the tail at ff, 2.7 V and 125 C to 4.81 us, but raised the overshoot at ss, 3.6 V and -40 C to 737 mV. Both crossings meet the 10 us row, so the injector was left as it is, and wake.peak_mv now reports the peak.
+
+## Crossings
+
+Before the corners count as closed, the benches are run at the four crossings that the corners leave out. VDDD follows the process (1.08 V at ss, 1.32 V at ff). The trim figures are taken at 27 C and 3.3 V, as at the corners.
+
+| Crossing | Process, passives | VDD, temperature |
+| --- | --- | --- |
+| slow_cold_high | ss, wcs | 3.6 V, -40 C |
+| fast_hot_low | ff, bcs | 2.7 V, 125 C |
+| slow_cold_bcs | ss, bcs | 2.7 V, -40 C |
+| fast_hot_wcs | ff, wcs | 3.6 V, 125 C |
+
+The table comes from `make crossings JOBS=5` (crossings/ludref_crossings.toml) on commit 0c820a9, with ludref_core and ludref_dvcc extracted from their layouts and every other block on its schematic. It took about 35 minutes on five cores.
+
+| Crossing | Code | VREF trimmed (mV) | VREF code 16 (mV) | Line (mV/V) | Wake (us) | Wake peak (mV) | Ramp VREF (mV) | Start-up (nA) | Ramp VREF, VDDD late (mV) | Start-up, VDDD late (nA) | IQ (uA) | IPD (nA) | IPD, VDDD lost (nA) | PM reference (deg) | PM X (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 17 | 500.77 | 498.31 | 0.035 | 4.13 | 843.2 | 495.10 | 3.1e-11 | 495.10 | 3.1e-11 | 27.68 | 0.06 | 0.07 | 69.9 | 88.8 |
+| fast_hot_low | 18 | 498.82 | 493.89 | 0.015 | 3.92 | 490.3 | 490.05 | 8.9e-04 | 490.05 | 8.9e-04 | 31.95 | 3.56 | 3.34 | 72.6 | 88.3 |
+| slow_cold_bcs | 18 | 498.82 | 493.88 | 0.035 | 3.78 | 517.2 | 491.72 | 3.1e-11 | 491.72 | 3.1e-11 | 32.60 | 0.05 | 0.06 | 69.6 | 89.3 |
+| fast_hot_wcs | 17 | 500.78 | 498.31 | 0.014 | 5.85 | 671.8 | 496.21 | 8.9e-04 | 496.21 | 8.9e-04 | 27.13 | 4.71 | 4.48 | 73.0 | 87.7 |
+
+IQ and IPD are taken at the crossing's own supply and temperature, not at the conditions of the iq and ipd rows. V(X) lay between 0.656 and 0.677 mV in the line, loop and wake benches at every crossing, so each ran in its operating state. Every figure is within the specification's limit for it.
+
+The first run of the crossings, on the schematic of commit 519b0aa before the DVCC resize, gave wake-up times of 3.46 to 6.12 us with peaks of 490.0 to 600.6 mV and reference-loop margins of 82.0 to 84.2 degrees. The resized DVCC lowers the margins to 69.6 to 73.0 degrees and shortens the tail at fast_hot_low from 6.12 to 3.92 us, but raises the overshoot at a full battery (next note).
+
+## Wake-up overshoot at a full battery
+
+After the DVCC resize the wake-up overshoots further at 3.6 V. The start-up injector's gate is on SUG, which follows VDD, so it pulls PG down about twice as hard at 3.6 V as at 2.7 V, and the DVCC, whose sink bias IB now charges about 0.85 pF of gate, takes longer to pull PG back. VREF still settles well within the 10 us row. The peaks below come from `signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot --at vdd=2.7,3.6 --schematic` on commit 0c820a9.
+
+| Injector XMI1 | typical 2.7 V | typical 3.6 V | slow_cold 2.7 V | slow_cold 3.6 V | fast_hot 2.7 V | fast_hot 3.6 V |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0.3/10 um, peak | 507 mV | 719 mV | 533 mV | 824 mV | 490 mV | 612 mV |
+| 0.3/10 um, settling | 4.36 us | 4.20 us | 4.30 us | 4.14 us | 4.61 us | 5.10 us |
+| 0.3/20 um, peak | 496 mV | 629 mV | 502 mV | 703 mV | 490 mV | 544 mV |
+| 0.3/20 um, settling | 3.85 us | 4.50 us | 4.67 us | 4.39 us | 6.21 us | 5.30 us |
+
+With both leaves extracted, the crossings run gives 843 mV at ss, wcs, 3.6 V and -40 C. A weaker injector trades the overshoot against the tail at ff and 2.7 V, so it was left at 0.3/10 um. The cure at the cause is an injector current that does not follow VDD, which changes the start-up and is left for its next revision. The specification sets no limit on the peak, and the wake bench reports it as wake.peak_mv.
+
+## PMOS and resistor implants left slivers under pSD.b
+
+The first DVCC layout had 191 pSD.b and 114 EXTB.b errors. The PMOS devices stood 0.5 um apart, which leaves 0.14 um between the pSD that each PCell draws, and the rppd segments stood at a 1.4 um pitch, which leaves 0.22 um of pSD and 0.2 um of EXTBlock between them, all under the 0.31 um rule. Each PMOS block now has one pSD over all its devices, and the segments sit at a 1.36 um pitch, so their pSD, SalBlock and EXTBlock abut and merge. Shown by `signoff run signoff/ludref_dvcc.toml --only drc,lvs`.
+
+## The tie rings left Metal1 notches at their corners
+
+The same run gave 56 M1.b errors at the corners of the ptap1 and ntap1 rings. The PCells inset their own metal by different amounts on a strip's long and short sides, so the four strips of a ring met with steps and gaps of 0.05 to 0.06 um. A single Metal1 ring with a 0.03 um inset is now drawn over the four strips. Shown by the same run, which then reported no M1.b error.
+
+## Short tracks and trunk ends failed the metal rules
+
+Three nets with one pin (X, EN and PC) had Metal2 tracks 0.5 um long, 0.13 um2 against the 0.144 um2 minimum area (M2.d), and 26 Metal3 trunk ends left 0.035 um of metal beyond their last Via2, where M3.c1 asks 0.05 um. Tracks now overhang their outermost via by 0.35 um and trunks by 0.2 um. The Metal2 pads of the guard rings' ties failed M2.d in the same way once the guards were added, and are now 0.4 um square. Shown by `signoff run signoff/ludref_dvcc.toml --only drc,lvs`.
+
+## The lone-DVCC bench settled with its X device off
+
+The first run of the lone-DVCC bench found PG at 3.22 V and V(X) at 6e-9 mV. The tails and the bias current hang from PG, so PG at VDD with every current off is also a solution, and the operating point found it. The bench now sets running-state guesses for PG and the inner nodes (DD, SA, SB, FO, FD and NC), which the extracted netlist keeps under their schematic names. `signoff sim signoff/ludref_dvcc.toml xloop --corner typical`: V(X) 6e-9 mV before, 0.67 mV after.
+
+## A fixed bias current hid the X loop's low-frequency gain
+
+With IB fed by a fixed 1.7 uA bench current, the lone DVCC's X loop read 12.8 dB of gain at 1 Hz and 103 degrees of margin at 642 Hz. The mirror's IB is a cascoded half unit on PG, so the sinks' current follows PG, and that path sets the loop gain below the crossover. The bench now feeds IB from such a copy built of kit devices and reads 34.4 dB and 88.9 degrees, as the whole reference's loop bench reads for its lone DVCC (88.8 degrees). `signoff sim signoff/ludref_dvcc.toml xloop --corner typical` before and after the change.
+
+## One operating point of the extracted core took 31 s
+
+The first `signoff sim signoff/ludref.toml line --corner typical` with the extracted core ran for over ten minutes without a result, where the schematic takes 6 s. Magic extracts the body of each rppd unit as a net of its own, so the core's netlist holds 601 body nets that reach the rest of the circuit only through 7409 coupling capacitors. In an operating point each body net is held by rshunt (1e14 Ohm) alone, and its 1e-14 S lies below ngspice's default pivot tolerance of 1e-13, so the solver refused those pivots and its ordering filled in (451,000 entries for 5,711 equations). One operating point of the core alone took 31 s, 14 s of it reordering and 17 s factoring. Every simulation now sets `pivtol=1e-15`, which gives 40,000 fill-in entries and 1 s for the same point with the same node voltages. The KLU solver was tried first and needed 0.08 s, but with it 7 of the first 27 mismatch samples of the trim bench found no operating point, and 8 of 27 failed in the same way with the schematic core, all of which converge with the default solver. Scratch operating-point decks copied from the folders of `signoff sim signoff/ludref_core.toml core --corner typical` and of the trim bench's samples, then `signoff sim signoff/ludref.toml line --corner typical`: 495.60 mV in 25 s.
+
+## The extracted core slows the whole reference five to 28 times
+
+With `pivtol=1e-15` the operating points of all 30 mismatch samples converged in scratch copies of the trim deck with the extracted core. Each factorisation still handles 44,000 entries against 8,000 with the schematic core, because the coupling capacitors of the body nets knit the rows into one mesh. A scratch copy of the trim deck's 64 us transient took 139 s against 28 s with the schematic core (4573 timepoints in both), and `signoff sim signoff/ludref.toml trim --corner typical --samples 0` took 778 s against 28 s, with the same trimmed VREF of 500.55 mV at code 18. KLU ran the same transient in 59 s but loses the mismatch samples, as the entry above says. The 33 trim runs alone would then need about 7 hours of CPU time, or about 54 minutes on 8 cores, against the 30 minutes that CI may take. A full `signoff run signoff/ludref.toml` with the extracted core has therefore not been made, and this stays open until the simulated view of the core is lighter.
+
+The figures above came before the DVCC was drawn and with the machine shared by other runs. In the CI run of commit 5ba4f1e, with both leaves extracted and 8 cores to itself, the spec check of signoff/ludref.toml took 2930 s and the whole of CI 3231 s. A scratch copy of the trim command on one core took 216 s with Magic's netlist, 95 s with the body nets tied to VSS, and 35 s with every block on its schematic (commit 0c820a9). The rows are judged on signoff's own extraction as it stands, and the CI time stays open in signoff/pending.
+
+## Hop sides lost their alternation and shorted the strings
+
+A rewrite of the resistor threading gave every unit of a row its entry at the bottom, where consecutive units must enter on alternate sides. The hops then joined both ends of some units, and `signoff run signoff/ludref_core.toml --only drc,lvs` found 577 separate rppd units against 3 merged strings in the schematic, with 39 resistor ends shorted to VSS. The side is now taken from the unit's position in its row's chain, and the same run matched 613 devices and 4 ports.
