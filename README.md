@@ -87,7 +87,7 @@ The 30 mismatch samples of the trim bench in the same CI run give these figures 
 | untrimmed, code 16 | 495.24 mV | 3.45 mV | 488.14 to 501.50 mV |
 | after trim | 500.33 mV | 0.64 mV | 498.88 to 501.18 mV (codes 15 to 21) |
 
-Code 16 can be corrected from 465 to 543 mV, so the lowest untrimmed corner mean (493.89 mV at fast_hot) keeps more than eight sigma of margin to the end of the trim reach. The same seeds on the schematic of every block gave an untrimmed sigma of 4.02 mV (`signoff sim signoff/ludref.toml trim --corner typical --samples 30` on commit f3b7c9c), because the extracted netlist draws its per-instance mismatch in another order.
+Code 16 can be corrected from 465 to 543 mV, so the lowest untrimmed corner mean (493.89 mV at fast_hot) keeps more than eight sigma of margin to the end of the trim reach. The same seeds with every block on its schematic give an untrimmed sigma of 4.02 mV (the all row of `make shares` on commit f4e1253, VREF at code 16 from the line bench's operating point), because the extracted netlist draws its per-instance mismatch in another order.
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 

@@ -60,7 +60,7 @@ The first circuit gave an untrimmed sigma of 11.87 mV at code 16 over 30 mismatc
 
 The spread was split by device group with `make shares` (benches/shares.py). It copies the project, sets the kit's per-instance switch `mm_ok=0` on every device outside one group, and takes VREF at code 16 from the line bench's operating point over the 30 fixed seeds at typical. Each group is a separate set of random draws, so the shares need not add up to 100 %.
 
-| Group | Devices | a431dc2 | share | f3b7c9c | share |
+| Group | Devices | a431dc2 | share | f4e1253 | share |
 | --- | --- | --- | --- | --- | --- |
 | all | every device | 11.87 mV | 100 % | 4.02 mV | 100 % |
 | dvcc_sinks | XMN1, XMN2 | 9.36 mV | 62 % | 1.22 mV | 9 % |
@@ -74,7 +74,7 @@ The spread was split by device group with `make shares` (benches/shares.py). It 
 | trim | R5 string and tree | 0.44 mV | 0 % | 0.44 mV | 1 % |
 | shifters_startup | ludref_ls, ludref_startup | 0.00 mV | 0 % | 0.00 mV | 0 % |
 
-In a431dc2 the load mirror was part of dvcc_rest. The operating point explains the sinks' share. The 6/4 um sinks had 2.0 mV of threshold sigma between them, and at 2.56 uA their transconductance (22.7 uS) was 2.5 times that of a pair device (9.1 uS). That referred 5 mV to the DVCC's input and, through R5/R1 (1.9), 9.4 mV to VREF.
+The a431dc2 column is the first circuit and the f4e1253 column the resized DVCC, both from `make shares`; the second took 8 minutes on three cores. In a431dc2 the load mirror was part of dvcc_rest. The operating point explains the sinks' share. The 6/4 um sinks had 2.0 mV of threshold sigma between them, and at 2.56 uA their transconductance (22.7 uS) was 2.5 times that of a pair device (9.1 uS). That referred 5 mV to the DVCC's input and, through R5/R1 (1.9), 9.4 mV to VREF.
 
 Three attempts were made.
 
@@ -148,7 +148,7 @@ The ff, bcs, 2.7 V, 125 C case is kept in CI as the fast corner at 2.7 V (rows s
 
 ## Wake-up overshoot and tail at the crossings
 
-The start-up injector XMI1 has its gate on SUG, which follows VDD, and the latch cuts it off once the sense branch carries about a quarter of its current. The injector therefore pulls PG down harder at a high supply, and how far PG has gone when the latch clears sets the shape of the wake-up. The figures come from scratch copies of the wake deck with more nodes saved, on the schematic of commit 519b0aa before the DVCC resize, at the crossings of the crossings run and at fast_hot.
+The start-up injector XMI1 has its gate on SUG, which follows VDD, and the latch cuts it off once the sense branch carries about a quarter of its current. The injector therefore pulls PG down harder at a high supply, and how far PG has gone when the latch clears sets the shape of the wake-up. The figures come from scratch copies of the wake deck with more nodes saved, on the schematic before the DVCC resize, at the crossings of the crossings run and at fast_hot. That working commit (519b0aa) was not kept in history, so these figures cannot be made again from a commit of this repository; the resized circuit's own figures follow in the next two notes.
 
 | Case | Latch clears | PG then, and at rest | VREF peak | Settling |
 | --- | --- | --- | --- | --- |
@@ -171,7 +171,7 @@ Before the corners count as closed, the benches are run at the four crossings th
 | slow_cold_bcs | ss, bcs | 2.7 V, -40 C |
 | fast_hot_wcs | ff, wcs | 3.6 V, 125 C |
 
-The table comes from `make crossings JOBS=5` (crossings/ludref_crossings.toml) on commit 0c820a9, with ludref_core and ludref_dvcc extracted from their layouts and every other block on its schematic. It took about 35 minutes on five cores.
+The table comes from `make crossings JOBS=5` (crossings/ludref_crossings.toml) on commit f4e1253, with ludref_core and ludref_dvcc extracted from their layouts and every other block on its schematic. It took 27 minutes on five cores.
 
 | Crossing | Code | VREF trimmed (mV) | VREF code 16 (mV) | Line (mV/V) | Wake (us) | Wake peak (mV) | Ramp VREF (mV) | Start-up (nA) | Ramp VREF, VDDD late (mV) | Start-up, VDDD late (nA) | IQ (uA) | IPD (nA) | IPD, VDDD lost (nA) | PM reference (deg) | PM X (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -182,11 +182,11 @@ The table comes from `make crossings JOBS=5` (crossings/ludref_crossings.toml) o
 
 IQ and IPD are taken at the crossing's own supply and temperature, not at the conditions of the iq and ipd rows. V(X) lay between 0.656 and 0.677 mV in the line, loop and wake benches at every crossing, so each ran in its operating state. Every figure is within the specification's limit for it.
 
-The first run of the crossings, on the schematic of commit 519b0aa before the DVCC resize, gave wake-up times of 3.46 to 6.12 us with peaks of 490.0 to 600.6 mV and reference-loop margins of 82.0 to 84.2 degrees. The resized DVCC lowers the margins to 69.6 to 73.0 degrees and shortens the tail at fast_hot_low from 6.12 to 3.92 us, but raises the overshoot at a full battery (next note).
+The first run of the crossings, on the schematic before the DVCC resize (the same working commit, not kept in history), gave wake-up times of 3.46 to 6.12 us with peaks of 490.0 to 600.6 mV and reference-loop margins of 82.0 to 84.2 degrees. The resized DVCC lowers the margins to 69.6 to 73.0 degrees and shortens the tail at fast_hot_low from 6.12 to 3.92 us, but raises the overshoot at a full battery (next note).
 
 ## Wake-up overshoot at a full battery
 
-After the DVCC resize the wake-up overshoots further at 3.6 V. The start-up injector's gate is on SUG, which follows VDD, so it pulls PG down about twice as hard at 3.6 V as at 2.7 V, and the DVCC, whose sink bias IB now charges about 0.85 pF of gate, takes longer to pull PG back. VREF still settles well within the 10 us row. The peaks below come from `signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot --at vdd=2.7,3.6 --schematic` on commit 0c820a9.
+After the DVCC resize the wake-up overshoots further at 3.6 V. The start-up injector's gate is on SUG, which follows VDD, so it pulls PG down about twice as hard at 3.6 V as at 2.7 V, and the DVCC, whose sink bias IB now charges about 0.85 pF of gate, takes longer to pull PG back. VREF still settles well within the 10 us row. The peaks below come from `signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot --at vdd=2.7,3.6 --schematic` on commit f4e1253, and the 0.3/20 um rows from the same command on a scratch copy of that commit with only XMI1's length changed.
 
 | Injector XMI1 | typical 2.7 V | typical 3.6 V | slow_cold 2.7 V | slow_cold 3.6 V | fast_hot 2.7 V | fast_hot 3.6 V |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -225,7 +225,7 @@ The first `signoff sim signoff/ludref.toml line --corner typical` with the extra
 
 With `pivtol=1e-15` the operating points of all 30 mismatch samples converged in scratch copies of the trim deck with the extracted core. Each factorisation still handles 44,000 entries against 8,000 with the schematic core, because the coupling capacitors of the body nets knit the rows into one mesh. A scratch copy of the trim deck's 64 us transient took 139 s against 28 s with the schematic core (4573 timepoints in both), and `signoff sim signoff/ludref.toml trim --corner typical --samples 0` took 778 s against 28 s, with the same trimmed VREF of 500.55 mV at code 18. KLU ran the same transient in 59 s but loses the mismatch samples, as the entry above says. The 33 trim runs alone would then need about 7 hours of CPU time, or about 54 minutes on 8 cores, against the 30 minutes that CI may take. A full `signoff run signoff/ludref.toml` with the extracted core has therefore not been made, and this stays open until the simulated view of the core is lighter.
 
-The figures above came before the DVCC was drawn and with the machine shared by other runs. In the CI run of commit 5ba4f1e, with both leaves extracted and 8 cores to itself, the spec check of signoff/ludref.toml took 2930 s and the whole of CI 3231 s. A scratch copy of the trim command on one core took 216 s with Magic's netlist, 95 s with the body nets tied to VSS, and 35 s with every block on its schematic (commit 0c820a9). The rows are judged on signoff's own extraction as it stands, and the CI time stays open in signoff/pending.
+The figures above came before the DVCC was drawn and with the machine shared by other runs. In the CI run of commit 5ba4f1e, with both leaves extracted and 8 cores to itself, the spec check of signoff/ludref.toml took 2930 s and the whole of CI 3231 s. `signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1` on one core took 288 s with both leaves extracted and 47 s with `--schematic` (commit f4e1253, with the other seven cores busy with the crossings run). On an earlier working commit with the same circuit, which was not kept in history, a scratch copy of the same trim run took 216 s with Magic's netlist, 95 s with the core's body nets tied to VSS, and 35 s on the schematic. The rows are judged on signoff's own extraction as it stands, and the CI time stays open in signoff/pending.
 
 ## Hop sides lost their alternation and shorted the strings
 
