@@ -76,7 +76,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - The I1:I2 mirror mismatch was missing from the untrimmed budget.
      - minor
      - Added to the budget.
-     - trim bench with 30 samples: run. The untrimmed sigma was 11.9 mV in the first circuit (CI run of commit 8a9398d) and is 3.45 mV after the DVCC resize (CI run of commit 5ba4f1e, see T1).
+     - trim bench with 30 samples: run. The untrimmed sigma was 11.9 mV in the first circuit (CI run of commit 8a9398d) and is 3.45 mV after the DVCC resize (CI run of commit e9f09d1, see T1).
    * - M9
      - VBE1 at slow_cold is 0.78 V, not 0.82 V.
      - minor
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - Rows that the specification sets on extracted transistors are judged on the schematic, since the plan had no top-level run with the extracted core.
      - serious
      - Both leaves are drawn, and their layout keys make every bench of the whole reference run them extracted under the same limits. Each leaf also has a configuration of kind analog.
-     - run in CI (commit 5ba4f1e): every bench of signoff/ludref.toml simulates the extracted ludref_core and ludref_dvcc at every corner, and signoff/ludref_core.toml and signoff/ludref_dvcc.toml pass DRC, LVS and their rows.
+     - run in CI (commit e9f09d1): every bench of signoff/ludref.toml simulates the extracted ludref_core and ludref_dvcc at every corner, and signoff/ludref_core.toml and signoff/ludref_dvcc.toml pass DRC, LVS and their rows.
    * - R3
      - With VDD present and VDDD switched off, a plain cross-coupled EN shifter holds its last state, so the reference stays on at about 30 uA.
      - serious

@@ -36,7 +36,7 @@ A CMOS differential voltage current conveyor (DVCC) takes the place of the error
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 5ba4f1e on 2026-12-25, with an empty HOME, which took 3231 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF OPEN with 29 of 30 spec items met and model_agreement open (it stands in signoff/pending), and the planted start-up fault was caught. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit e9f09d1 on 2026-12-25, with an empty HOME, which took 2780 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF OPEN with 29 of 30 spec items met and model_agreement open (it stands in signoff/pending), and the planted start-up fault was caught. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
 
 In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up and trim are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the four schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. No figure comes from a model yet.
 
@@ -146,7 +146,7 @@ make crossings   # the benches at the four crossings, outside CI
 make shares      # the untrimmed spread split by device group, outside CI
 ```
 
-`make test` is what CI runs. The CI run above took 3231 s on 8 cores, against the 30 minutes that the specification aims at.
+`make test` is what CI runs. The CI run above took 2780 s on 8 cores, against the 30 minutes that the specification aims at.
 
 `make crossings` runs the trim, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 

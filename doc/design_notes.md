@@ -225,7 +225,7 @@ The first `signoff sim signoff/ludref.toml line --corner typical` with the extra
 
 With `pivtol=1e-15` the operating points of all 30 mismatch samples converged in scratch copies of the trim deck with the extracted core. Each factorisation still handles 44,000 entries against 8,000 with the schematic core, because the coupling capacitors of the body nets knit the rows into one mesh. A scratch copy of the trim deck's 64 us transient took 139 s against 28 s with the schematic core (4573 timepoints in both), and `signoff sim signoff/ludref.toml trim --corner typical --samples 0` took 778 s against 28 s, with the same trimmed VREF of 500.55 mV at code 18. KLU ran the same transient in 59 s but loses the mismatch samples, as the entry above says. The 33 trim runs alone would then need about 7 hours of CPU time, or about 54 minutes on 8 cores, against the 30 minutes that CI may take. A full `signoff run signoff/ludref.toml` with the extracted core has therefore not been made, and this stays open until the simulated view of the core is lighter.
 
-The figures above came before the DVCC was drawn and with the machine shared by other runs. In the CI run of commit 5ba4f1e, with both leaves extracted and 8 cores to itself, the spec check of signoff/ludref.toml took 2930 s and the whole of CI 3231 s. `signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1` on one core took 288 s with both leaves extracted and 47 s with `--schematic` (commit f4e1253, with the other seven cores busy with the crossings run). On an earlier working commit with the same circuit, which was not kept in history, a scratch copy of the same trim run took 216 s with Magic's netlist, 95 s with the core's body nets tied to VSS, and 35 s on the schematic. The rows are judged on signoff's own extraction as it stands, and the CI time stays open in signoff/pending.
+The figures above came before the DVCC was drawn and with the machine shared by other runs. In the CI run of commit e9f09d1, with both leaves extracted and 8 cores to itself, the spec check of signoff/ludref.toml took 2478 s and the whole of CI 2780 s. `signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1` on one core took 288 s with both leaves extracted and 47 s with `--schematic` (commit f4e1253, with five other cores busy with the crossings run). On an earlier working commit with the same circuit, which was not kept in history, a scratch copy of the same trim run took 216 s with Magic's netlist, 95 s with the core's body nets tied to VSS, and 35 s on the schematic. The rows are judged on signoff's own extraction as it stands, and the CI time stays open in signoff/pending.
 
 ## Hop sides lost their alternation and shorted the strings
 
