@@ -6,28 +6,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import kit_library  # noqa: E402
+from kit import (ACTIVE, CONTACT, LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL5, NWELL, POLY,  # noqa: E402
+                 PSD, THICK_OXIDE, TOP_METAL1, VIA1, VIA2, PCellVariants, kit_library)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "ip" / "ludref_dvcc.spice"
 OUTPUT = ROOT / "build" / "gds" / "ludref_dvcc.gds"
 CELL_NAME = "ludref_dvcc"
 
-# Layers (GDS layer, datatype)
-ACTIVE = (1, 0)
-POLY = (5, 0)
-CONTACT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL5 = (67, 0)
-TOP_METAL1 = (126, 0)
-NWELL = (31, 0)
-PSD = (14, 0)
-THICK_OXIDE = (44, 0)
-LABEL_DATATYPE = 25
 
 # Dimensions in nm
 DEVICE_GAP = 500
@@ -143,14 +129,7 @@ class Kit:
         self.layout = self.db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(CELL_NAME)
-        self.variants = {}
-
-    def variant(self, pcell, params):
-        key = (pcell, tuple(sorted(params.items())))
-        if key not in self.variants:
-            pcell_id = self.library.layout().pcell_id(pcell)
-            self.variants[key] = self.layout.add_pcell_variant(self.library, pcell_id, params)
-        return self.variants[key]
+        self.variant = PCellVariants(self.library, self.layout)
 
     def boxes(self, cell_index, layer):
         index = self.layout.find_layer(*layer)

@@ -5,6 +5,23 @@ import os
 import sys
 from pathlib import Path
 
+# Drawing layers of the kit (GDS layer, datatype)
+ACTIVE = (1, 0)
+POLY = (5, 0)
+CONTACT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL5 = (67, 0)
+TOP_METAL1 = (126, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+THICK_OXIDE = (44, 0)
+# a port label is a text on its metal's layer with this datatype
+LABEL_DATATYPE = 25
+
 
 def kit_library():
     """Register the kit's PCells and return klayout.db and the SG13_dev library."""
@@ -15,3 +32,19 @@ def kit_library():
     import klayout.db as db
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     return db, db.Library.library_by_name("SG13_dev")
+
+
+class PCellVariants:
+    """One cell of a kit PCell for each set of parameters, made once per layout."""
+
+    def __init__(self, library, layout):
+        self.library = library
+        self.layout = layout
+        self.cells = {}
+
+    def __call__(self, pcell, params):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.cells:
+            pcell_id = self.library.layout().pcell_id(pcell)
+            self.cells[key] = self.layout.add_pcell_variant(self.library, pcell_id, params)
+        return self.cells[key]

@@ -13,15 +13,9 @@ import ludref_core  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
-from kit import kit_library  # noqa: E402
+from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
 
-# Layers
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+LABEL = {layer: (layer[0], LABEL_DATATYPE) for layer in (METAL1, METAL2, METAL3)}
 VIA_SIZE = 0.19
 PAD_SIZE = 0.5
 GRID = 0.005
@@ -87,17 +81,9 @@ class Canvas:
 
     def __init__(self, db, library, layout, cell):
         self.db = db
-        self.library = library
         self.layout = layout
         self.cell = cell
-        self.variants = {}
-
-    def variant(self, device, parameters):
-        key = (device, tuple(sorted(parameters.items())))
-        if key not in self.variants:
-            pcell = self.library.layout().pcell_id(device)
-            self.variants[key] = self.layout.add_pcell_variant(self.library, pcell, parameters)
-        return self.variants[key]
+        self.variant = PCellVariants(library, layout)
 
     def extent(self, device, parameters):
         return self.layout.cell(self.variant(device, parameters)).dbbox()
@@ -480,22 +466,14 @@ def draw_core(canvas):
     })
 
 
-# Cells
-# The DVCC module reads its device sizes from ip/ludref_dvcc.spice and
-# writes its own GDS.
-CELLS = {"ludref_core": draw_core, "ludref_dvcc": None}
-
-
-def build(name):
-    if name == "ludref_dvcc":
-        dvcc_layout.build()
-        return
+def build_core():
+    name = "ludref_core"
     db, library = kit_library()
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     print(f"{name}:")
-    CELLS[name](Canvas(db, library, layout, cell))
+    draw_core(Canvas(db, library, layout, cell))
 
     # flatten so that every tool reads one cell
     cell.flatten(-1, True)
@@ -507,12 +485,18 @@ def build(name):
           f"{box.width() * box.height():.0f} um2")
 
 
+# Cells
+# The DVCC module reads its device sizes from ip/ludref_dvcc.spice and
+# writes its own GDS.
+CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build}
+
+
 def main():
     names = sys.argv[1:] or list(CELLS)
     for name in names:
         if name not in CELLS:
             sys.exit(f"ludref_gds: no cell {name}; this script draws {', '.join(CELLS)}")
-        build(name)
+        CELLS[name]()
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from ludref.settling import peak_value
-from waveforms import second_order
+from waveforms import exponential, second_order
 
 
 def test_underdamped_step_peaks_at_its_overshoot():
@@ -15,8 +15,7 @@ def test_underdamped_step_peaks_at_its_overshoot():
 
 
 def test_monotonic_rise_peaks_at_its_end():
-    times = [index * 1e-7 for index in range(201)]
-    values = [0.5 * (1 - math.exp(-t / 1e-6)) for t in times]
+    times, values = exponential(0.0, 1e-6, 0.5, points=201)
     assert peak_value(times, values, 0.0) == pytest.approx(values[-1])
 
 

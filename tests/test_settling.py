@@ -3,15 +3,7 @@ import math
 import pytest
 
 from ludref.settling import settling_time
-
-
-def exponential(start, tau, final, initial=0.0, stop=20e-6, points=20001):
-    times = [stop * index / (points - 1) for index in range(points)]
-    values = [
-        initial if t < start else final + (initial - final) * math.exp(-(t - start) / tau)
-        for t in times
-    ]
-    return times, values
+from waveforms import exponential
 
 
 def test_rising_exponential():

@@ -3,6 +3,15 @@
 import math
 
 
+def exponential(start, tau, final, initial=0.0, stop=20e-6, points=20001):
+    times = [stop * index / (points - 1) for index in range(points)]
+    values = [
+        initial if t < start else final + (initial - final) * math.exp(-(t - start) / tau)
+        for t in times
+    ]
+    return times, values
+
+
 def second_order(zeta, natural_hz, final, start=1e-6, stop=20e-6, points=40001):
     omega = 2 * math.pi * natural_hz
     damped = omega * math.sqrt(1 - zeta ** 2)

@@ -156,7 +156,7 @@ make shares      # the untrimmed spread split by device group, outside CI
 | --- | --- |
 | ip/ | one subcircuit a file; ludref_core.spice and ludref_trim.spice are typed out by the scripts beside them |
 | layout/ | the GDS generator of the drawn leaves and the layout picture script |
-| benches/ | ngspice decks, the Python commands of the trim and tc benches, and the spread share script |
+| benches/ | ngspice decks, the Python commands of the trim and tc benches, the spread share script, and ludref.benches.toml, the library, simulator options and bench list that signoff/ludref.toml and the crossings both include |
 | ludref/ | measurement code: box TC, settling time and peak, trim-code search, the ngspice session |
 | tests/ | pytest cases (inputs in tests/cases/) and planted faults (tests/faults/) |
 | crossings/ | the configuration and table script of the crossings run, outside CI |
