@@ -146,7 +146,7 @@ make crossings   # the benches at the four crossings, outside CI
 make shares      # the untrimmed spread split by device group, outside CI
 ```
 
-`make test` is what CI runs. The CI run above took 2780 s on 8 cores, against the 30 minutes that the specification aims at.
+`make test` is what CI runs. The CI run above took 2780 s on 8 cores, and the next one, on commit 3701104 with the same figures, 3230 s, against the 30 minutes that the specification aims at.
 
 `make crossings` runs the trim, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 
