@@ -8,13 +8,13 @@ GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := trim line wake ramp ramp_late supply vddd loop
 
-.PHONY: all deps netlists layout layout-png characterise test pytest signoff crossings plots shares clean
+.PHONY: all deps netlists layout layout-png characterise test pytest signoff crossings plots shares record clean
 
 all: deps netlists characterise
 
 # Install the Python packages that the measurements and plots import
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib klayout
 
 # Type out the regular netlists again; signoff compares them with ip/
 netlists: $(GENERATED)
@@ -69,6 +69,11 @@ shares:
 # Draw the datasheet plots doc/*.png from the last signoff run's tc and wake folders
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ludref/spec doc
+
+# Record the model at every code, both supply ends and 1 C steps, with the
+# parameters that the last sign-off run fitted, and draw doc/model_record.png
+record:
+	$(PYTHON) model/record.py build/signoff/ludref/spec build/record doc/model_record.png
 
 clean:
 	rm -rf build

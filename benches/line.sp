@@ -29,6 +29,7 @@ echo "vx_mv = $&vx_mv"
 
 * sweep the supply
 dc vdd 2.7 3.6 0.05
+wrdata line.txt v(vref)
 meas dc vmax max v(vref)
 meas dc vmin min v(vref)
 let reg = (vmax - vmin) / 0.9 * 1000

@@ -16,8 +16,18 @@ def main():
     workdir = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(workdir, "trim.sp")
 
-    # sweep every code in one ngspice run
+    # search near code 16 in a mismatch sample, whose rows need only the
+    # trimmed and the untrimmed VREF
     print(f"trim search at corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
+    if os.environ.get("SIGNOFF_SEED"):
+        session, code, measured = topdeck.trim_from_nominal(deck, "* Ludref trim search", workdir, TARGET)
+        session.close()
+        print(f"code = {code}")
+        print(f"vref_mv = {measured[code] * 1e3:.4f}")
+        print(f"vref_untrimmed_mv = {measured[trimsearch.NOMINAL_CODE] * 1e3:.4f}")
+        return
+
+    # sweep every code in one ngspice run at a corner
     topdeck.write(deck, "* Ludref trim search")
     session = Session(deck, workdir)
     codes, voltages = topdeck.trim_table(session)

@@ -4,6 +4,7 @@ import math
 
 CODES = 32
 NOMINAL_CODE = 16
+TAP_BASE = 184
 
 
 def _table(codes, voltages):
@@ -29,6 +30,18 @@ def choose_code(codes, voltages, target):
     """Return the code whose VREF lies nearest target; the lower code wins a tie."""
     table = _table(codes, voltages)
     return min(sorted(table), key=lambda code: abs(table[code] - target))
+
+
+def guess_code(vref_nominal, target):
+    """Return the code that a string with ideal taps would choose, from VREF at code 16.
+
+    VREF at a code is proportional to TAP_BASE + code units of the string.
+    """
+    vref_nominal = float(vref_nominal)
+    if not math.isfinite(vref_nominal) or vref_nominal <= 0:
+        raise ValueError(f"VREF at code {NOMINAL_CODE} is {vref_nominal}, which cannot be trimmed")
+    code = round((TAP_BASE + NOMINAL_CODE) * target / vref_nominal) - TAP_BASE
+    return min(max(code, 0), CODES - 1)
 
 
 def step_and_range(codes, voltages):

@@ -1,5 +1,6 @@
 import pytest
 
+from ludref import trimsearch
 from ludref.trimsearch import choose_code, step_and_range
 
 
@@ -85,3 +86,15 @@ def test_incomplete_table_has_no_step():
     codes, volts = table(0.5, 2.5e-3)
     with pytest.raises(ValueError):
         step_and_range(codes[:-1], volts[:-1])
+
+
+@pytest.mark.parametrize("nominal, code", [(0.5, 16), (0.49561, 18), (0.50489, 14), (0.3, 31), (0.9, 0)])
+def test_guess_code_from_code_16(nominal, code):
+    print(f"guessing the code for {nominal * 1e3:.2f} mV at code 16")
+    assert trimsearch.guess_code(nominal, 0.5) == code
+
+
+@pytest.mark.parametrize("nominal", [0.0, -0.5, float("nan"), float("inf")])
+def test_guess_code_refuses_a_dead_reference(nominal):
+    with pytest.raises(ValueError):
+        trimsearch.guess_code(nominal, 0.5)

@@ -1,0 +1,254 @@
+"""Parameter fit of the Ludref model from block runs."""
+
+import math
+
+import numpy as np
+from scipy import signal
+from scipy.optimize import least_squares
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+TNOM = 27.0
+I0 = 1e-6
+Q1_UNITS = 4
+Q2_UNITS = 32
+
+
+class FitError(ValueError):
+    """A fit got input that it cannot use, or did not converge."""
+
+
+def _columns(*columns, least=3):
+    arrays = [np.asarray(column, dtype=float).ravel() for column in columns]
+    size = arrays[0].size
+    if any(array.size != size for array in arrays):
+        raise FitError("columns differ in length: " + ", ".join(str(array.size) for array in arrays))
+    if size < least:
+        raise FitError(f"{size} points, at least {least} are needed")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise FitError("a column holds a value that is not a finite number")
+    return arrays
+
+
+def _spans_range(celsius, least_span=100.0):
+    if np.ptp(celsius) < least_span:
+        raise FitError(f"temperatures span {np.ptp(celsius):.0f} C, at least {least_span:.0f} C are needed")
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (np.asarray(celsius, dtype=float) + KELVIN) / CHARGE
+
+
+def vbe_unit(law, current, celsius):
+    """V_BE of one npn13G2 unit, as the model computes it."""
+    kelvin = np.asarray(celsius, dtype=float) + KELVIN
+    nominal = TNOM + KELVIN
+    thermal = thermal_voltage(celsius)
+    log_ratio = np.log(np.asarray(current, dtype=float) / I0)
+    return (law["VG"] * (1 - kelvin / nominal) + law["VBE0"] * kelvin / nominal
+            - law["ETA"] * thermal * np.log(kelvin / nominal)
+            + law["NF"] * (1 + law["TNF"] * (kelvin - nominal)) * thermal * log_ratio
+            + law["CLOG"] * thermal * log_ratio ** 2)
+
+
+def resistor_scale(law, celsius):
+    delta = np.asarray(celsius, dtype=float) - TNOM
+    return 1 + law["RU_TC1"] * delta + law["RU_TC2"] * delta ** 2
+
+
+def quadratic(celsius, values):
+    """Fit value = c0 + c1 (T - TNOM) + c2 (T - TNOM)^2; return c0, c1, c2 and the largest residual."""
+    celsius, values = _columns(celsius, values)
+    _spans_range(celsius)
+    delta = celsius - TNOM
+    c2, c1, c0 = np.polyfit(delta, values, 2)
+    residual = values - (c0 + c1 * delta + c2 * delta ** 2)
+    return float(c0), float(c1), float(c2), float(np.max(np.abs(residual)))
+
+
+def fit_string(celsius, codes, ohms):
+    """Fit the trim string, R(tap) = RU(T) (TAP_BASE + code), to the resistance at each tap."""
+    celsius, codes, ohms = _columns(celsius, codes, ohms, least=6)
+    _spans_range(celsius)
+    if np.ptp(codes) < 8:
+        raise FitError("the taps span fewer than 8 codes")
+    if np.any(ohms <= 0):
+        raise FitError("a tap resistance is not positive")
+
+    # step and base at every temperature, then the unit's temperature law
+    temperatures = np.unique(celsius)
+    steps, bases = [], []
+    for temperature in temperatures:
+        pick = celsius == temperature
+        if np.ptp(codes[pick]) < 8:
+            raise FitError(f"the taps at {temperature} C span fewer than 8 codes")
+        step, offset = np.polyfit(codes[pick], ohms[pick], 1)
+        steps.append(step)
+        bases.append(offset / step)
+    ru, tc1, tc2, _ = quadratic(temperatures, steps)
+    law = {"RU": ru, "RU_TC1": tc1 / ru, "RU_TC2": tc2 / ru, "TAP_BASE": float(np.mean(bases))}
+    predicted = law["RU"] * resistor_scale(law, celsius) * (law["TAP_BASE"] + codes)
+    law["residual_ohm"] = float(np.max(np.abs(predicted - ohms)))
+    return law
+
+
+def fit_core(celsius, y1_current, y1_volts, y2_current, y2_volts, string):
+    """Fit the unit V_BE law and the R1 and R2 unit counts to the core's port curves.
+
+    Q1 (Q1_UNITS units) takes y1_current at Y1. R2 from Y2 to VSS and R1 in
+    series with Q2 (Q2_UNITS units) share y2_current at Y2. Every resistor
+    follows the trim string's unit law, so the counts are in its units.
+    """
+    celsius, y1_current, y1_volts, y2_current, y2_volts = _columns(
+        celsius, y1_current, y1_volts, y2_current, y2_volts, least=12)
+    _spans_range(celsius)
+    if np.any(y1_current <= 0) or np.any(y2_current <= 0):
+        raise FitError("a forced core current is not positive")
+    unit = string["RU"] * resistor_scale(string, celsius)
+
+    names = ["VG", "VBE0", "ETA", "NF", "TNF", "CLOG", "R1_UNITS", "R2_UNITS"]
+
+    def unpack(vector):
+        return dict(zip(names, vector))
+
+    def residuals(vector):
+        law = unpack(vector)
+        y1 = y1_volts - vbe_unit(law, y1_current / Q1_UNITS, celsius)
+        r1 = law["R1_UNITS"] * unit
+        r2 = law["R2_UNITS"] * unit
+        ptat = np.clip(y2_current - y2_volts / r2, 1e-13, None)
+        y2 = y2_volts - r1 * ptat - vbe_unit(law, ptat / Q2_UNITS, celsius)
+        return np.concatenate([y1, y2]) * 1e3
+
+    start = [1.0, 0.66, 3.0, 1.0, 0.0, 0.0, 100.0, 470.0]
+    result = least_squares(residuals, start, x_scale="jac", max_nfev=2000)
+    if not result.success:
+        raise FitError(f"the core fit did not converge: {result.message}")
+    law = unpack(result.x)
+    law["residual_mv"] = float(np.max(np.abs(residuals(result.x))))
+    return law
+
+
+def core_solution(law, celsius):
+    """Solve the core loop for I = I_R1 + I_R2; return I, V(Y2) and I_R1, as the model does."""
+    celsius = np.atleast_1d(np.asarray(celsius, dtype=float))
+    unit = law["RU"] * resistor_scale(law, celsius)
+    r1 = law["R1_UNITS"] * unit
+    r2 = law["R2_UNITS"] * unit
+    delta = celsius - TNOM
+    r3 = law["R3"] * (1 + law["R3_TC1"] * delta + law["R3_TC2"] * delta ** 2)
+    offset = law["VOFF"] + law["VOFF_TC1"] * delta + law["VOFF_TC2"] * delta ** 2
+
+    def y2_of(ptat):
+        current_r2 = 0.7 / r2
+        for _ in range(6):
+            total = ptat + current_r2
+            y2 = vbe_unit(law, law["K1"] * total / Q1_UNITS, celsius) - law["KX"] * total * r3 - offset
+            current_r2 = np.maximum(y2 / r2, 1e-12)
+        return ptat + current_r2, y2
+
+    # bisect on ln(I_R1), whose residual falls monotonically
+    low = np.full(celsius.shape, math.log(1e-9))
+    high = np.full(celsius.shape, math.log(1e-4))
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        ptat = np.exp(middle)
+        _, y2 = y2_of(ptat)
+        residual = y2 - ptat * r1 - vbe_unit(law, ptat / Q2_UNITS, celsius)
+        low = np.where(residual > 0, middle, low)
+        high = np.where(residual > 0, high, middle)
+    ptat = np.exp(0.5 * (low + high))
+    total, y2 = y2_of(ptat)
+    return total, y2, ptat
+
+
+def vref(law, celsius, code, vdd):
+    """Settled VREF of the model at a temperature, code and supply."""
+    total, _, _ = core_solution(law, celsius)
+    unit = law["RU"] * resistor_scale(law, np.atleast_1d(np.asarray(celsius, dtype=float)))
+    return (law["K2"] * total * (law["TAP_BASE"] + code) * unit
+            * (1 + law["LINE"] * (vdd - law["VDD0"])))
+
+
+def fit_line(law, ends, supplies, code=16):
+    """Fit LINE, the relative change of VREF a volt, from the mirror and DVCC at two supplies."""
+    low, high = supplies
+    if not high > low:
+        raise FitError(f"supplies {low} and {high} are not in rising order")
+    settled = []
+    for index in range(2):
+        values = {}
+        for name in ("K1", "K2", "KX", "offset"):
+            column = np.asarray(ends[name], dtype=float).ravel()
+            if column.size != 2 or not np.all(np.isfinite(column)):
+                raise FitError(f"{name} needs one finite value at each supply")
+            values[name] = column[index]
+        trial = dict(law, K1=values["K1"], K2=values["K2"], KX=values["KX"], VOFF=values["offset"],
+                     VOFF_TC1=0.0, VOFF_TC2=0.0, LINE=0.0, VDD0=low)
+        settled.append(float(vref(trial, TNOM, code, low)[0]))
+    return (settled[1] - settled[0]) / ((high - low) * 0.5 * (settled[0] + settled[1]))
+
+
+ONSET_STAGES = 2
+
+
+def wake_response(law, elapsed):
+    """Unit step response of the model's wake: onset lags, a second-order stage and a lead."""
+    elapsed = np.asarray(elapsed, dtype=float)
+    scale = 1e6
+    tau = law["TAU_ON"] * scale
+    omega = 2 * math.pi * law["F0"] / scale
+    kick_tau = law["TAU_KICK"] * scale
+    numerator = np.polymul([omega ** 2], [kick_tau * (1 + law["KICK"]), 1.0])
+    denominator = [1.0]
+    for _ in range(ONSET_STAGES):
+        denominator = np.polymul(denominator, [tau, 1.0])
+    denominator = np.polymul(denominator, [1.0, 2 * law["ZETA"] * omega, omega ** 2])
+    denominator = np.polymul(denominator, [kick_tau, 1.0])
+    times = np.clip(elapsed, 0, None) * scale
+    grid = np.linspace(0, max(times.max(), 1.0), 4001)
+    _, response = signal.step(signal.lti(numerator, denominator), T=grid)
+    return np.interp(times, grid, response)
+
+
+WAKE_NAMES = ["TAU_ON", "F0", "ZETA", "KICK", "TAU_KICK"]
+WAKE_STARTS = [
+    [0.2e-6, 500e3, 0.8, 0.3, 0.5e-6],
+    [0.2e-6, 1e6, 1.5, 0.5, 0.4e-6],
+    [0.2e-6, 300e3, 0.4, 0.01, 0.5e-6],
+    [0.3e-6, 800e3, 1.2, 0.5, 1.0e-6],
+    [0.1e-6, 200e3, 0.6, 0.1, 2.0e-6],
+]
+
+
+def fit_wake(times, values, start, window=15e-6):
+    """Fit the wake parameters to a waveform whose EN edge is at start."""
+    times, values = _columns(times, values, least=20)
+    if np.any(np.diff(times) < 0):
+        raise FitError("times are not in order")
+    if not times[0] <= start < times[-1]:
+        raise FitError(f"the EN edge at {start} lies outside the waveform")
+    final = values[-1]
+    if abs(final) < 1e-3:
+        raise FitError("the waveform ends near 0 V, so it never woke")
+    pick = (times >= start) & (times <= start + window)
+    if pick.sum() < 20:
+        raise FitError("fewer than 20 samples after the EN edge")
+    grid = np.linspace(0, min(window, times[-1] - start), 1501)
+    normalised = np.interp(grid + start, times, values) / final
+
+    # weigh the part after the peak three times, because it sets the settling time
+    weights = np.where(grid >= grid[np.argmax(normalised)], 3.0, 1.0)
+
+    def residuals(vector):
+        return (wake_response(dict(zip(WAKE_NAMES, np.exp(vector))), grid) - normalised) * weights
+
+    best = None
+    for start_values in WAKE_STARTS:
+        result = least_squares(residuals, np.log(start_values), max_nfev=300)
+        if best is None or result.cost < best.cost:
+            best = result
+    law = dict(zip(WAKE_NAMES, (float(value) for value in np.exp(best.x))))
+    law["residual_pct"] = float(np.max(np.abs(residuals(best.x) / weights))) * 100
+    return law

@@ -1,0 +1,157 @@
+// Ludref behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
+    inout VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF;
+    electrical VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF;
+
+    // PTAT branch current, as ln(I_R1 / IREF)
+    electrical ptat;
+    // onset stages, the second-order wake state and the lead's lag
+    electrical onset1, onset2, wake, wake_rate, lead;
+
+    // unit V_BE at I0 and TNOM, and its temperature and current terms
+    parameter real VG = 0.98 from (0:2);
+    parameter real VBE0 = 0.665 from (0:1.5);
+    parameter real ETA = 4.0;
+    parameter real NF = 1.0 from (0.5:2);
+    parameter real TNF = 0.0;
+    parameter real CLOG = 0.0;
+    parameter real I0 = 1e-6 from (0:inf);
+    parameter real TNOM = 27;
+
+    // core units and resistor counts, in w=1u l=2.6u rppd units
+    parameter integer Q1_UNITS = 4 from [1:inf);
+    parameter integer Q2_UNITS = 32 from [1:inf);
+    parameter real RU = 738 from (0:inf);
+    parameter real RU_TC1 = 0.0;
+    parameter real RU_TC2 = 0.0;
+    parameter real R1_UNITS = 106 from (0:inf);
+    parameter real R2_UNITS = 470 from (0:inf);
+    parameter real TAP_BASE = 184 from (0:inf);
+    parameter real R3 = 200 from (0:inf);
+    parameter real R3_TC1 = 0.0;
+    parameter real R3_TC2 = 0.0;
+
+    // mirror copies against I2, and the DVCC's input offset
+    parameter real K1 = 3 from (0:inf);
+    parameter real K2 = 1 from (0:inf);
+    parameter real KX = 1 from (0:inf);
+    parameter real VOFF = 0.0;
+    parameter real VOFF_TC1 = 0.0;
+    parameter real VOFF_TC2 = 0.0;
+
+    // supply
+    parameter real LINE = 0.0;
+    parameter real VDD0 = 3.3;
+    parameter real VDD_MIN = 2.0;
+    parameter real VDDD_MIN = 0.8;
+
+    // wake-up: onset time constant, natural frequency, damping and the
+    // start-up's overshoot, which decays without ringing
+    parameter real TAU_ON = 0.3e-6 from (0:inf);
+    parameter real F0 = 300e3 from (0:inf);
+    parameter real ZETA = 0.7 from (0:inf);
+    parameter real KICK = 0.0 from [0:inf);
+    parameter real TAU_KICK = 0.5e-6 from (0:inf);
+
+    // logic decoding width
+    parameter real VSMOOTH = 0.02 from (0:inf);
+
+    // branch current scale for the solve
+    parameter real IREF = 1.4e-6 from (0:inf);
+
+    real tk, tnomk, dt, ru_t, r1, r2, r3_t, voff_t;
+    real ir1, ir2, itot, vy1, vy2, residual;
+    real code, enabled, vref_dc, omega, vth;
+
+    // unit V_BE against current and temperature
+    analog function real vbe_unit;
+        input current, kelvin, nominal;
+        real current, kelvin, nominal;
+        real thermal, log_ratio;
+        begin
+            thermal = `P_K * kelvin / `P_Q;
+            log_ratio = ln(current / I0);
+            vbe_unit = VG * (1 - kelvin / nominal) + VBE0 * kelvin / nominal
+                - ETA * thermal * ln(kelvin / nominal)
+                + NF * (1 + TNF * (kelvin - nominal)) * thermal * log_ratio
+                + CLOG * thermal * log_ratio * log_ratio;
+        end
+    endfunction
+
+    analog function real level;
+        input volts, width;
+        real volts, width;
+        begin
+            level = 0.5 * (1 + tanh(volts / width));
+        end
+    endfunction
+
+    analog begin
+        tk = $temperature;
+        tnomk = TNOM + `P_CELSIUS0;
+        dt = tk - tnomk;
+
+        // resistors and offset at temperature
+        ru_t = RU * (1 + RU_TC1 * dt + RU_TC2 * dt * dt);
+        r1 = R1_UNITS * ru_t;
+        r2 = R2_UNITS * ru_t;
+        r3_t = R3 * (1 + R3_TC1 * dt + R3_TC2 * dt * dt);
+        voff_t = VOFF + VOFF_TC1 * dt + VOFF_TC2 * dt * dt;
+
+        // core loop: V(Y2) = V_BE1 - KX I R3 - offset, I = I_R1 + I_R2
+        // I_R2 follows I_R1 by a contraction (about 0.02 a pass), so four
+        // passes leave well under 1 ppm.
+        ir1 = IREF * limexp(V(ptat));
+        ir2 = 0.7 / r2;
+        itot = ir1 + ir2;
+        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
+        vy2 = vy1 - KX * itot * r3_t - voff_t;
+        ir2 = max(vy2 / r2, 1e-12);
+        itot = ir1 + ir2;
+        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
+        vy2 = vy1 - KX * itot * r3_t - voff_t;
+        ir2 = max(vy2 / r2, 1e-12);
+        itot = ir1 + ir2;
+        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
+        vy2 = vy1 - KX * itot * r3_t - voff_t;
+        ir2 = max(vy2 / r2, 1e-12);
+        itot = ir1 + ir2;
+        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
+        vy2 = vy1 - KX * itot * r3_t - voff_t;
+        ir2 = max(vy2 / r2, 1e-12);
+        itot = ir1 + ir2;
+
+        // delta-VBE across R1: V(Y2) - I_R1 R1 = V_BE2
+        residual = vy2 - ir1 * r1 - vbe_unit(ir1 / Q2_UNITS, tk, tnomk);
+        I(ptat) <+ -residual / 1e3;
+
+        // trim code from the pins
+        vth = 0.5 * V(VDDD, VSS);
+        code = 16 * level(V(T4, VSS) - vth, VSMOOTH) + 8 * level(V(T3, VSS) - vth, VSMOOTH)
+            + 4 * level(V(T2, VSS) - vth, VSMOOTH) + 2 * level(V(T1, VSS) - vth, VSMOOTH)
+            + level(V(T0, VSS) - vth, VSMOOTH);
+
+        // settled output
+        vref_dc = K2 * itot * (TAP_BASE + code) * ru_t
+            * (1 + LINE * (V(VDD, VSS) - VDD0));
+
+        // enable needs EN, VDDD and VDD
+        enabled = level(V(EN, VSS) - vth, VSMOOTH) * level(V(VDDD, VSS) - VDDD_MIN, VSMOOTH)
+            * level(V(VDD, VSS) - VDD_MIN, 5 * VSMOOTH);
+
+        // two onset lags, a second-order response and a lead
+        omega = 2 * `M_PI * F0;
+        I(onset1) <+ V(onset1) - enabled + TAU_ON * ddt(V(onset1));
+        I(onset2) <+ V(onset2) - V(onset1) + TAU_ON * ddt(V(onset2));
+        I(wake) <+ ddt(V(wake)) / omega - V(wake_rate);
+        I(wake_rate) <+ ddt(V(wake_rate)) / omega - (V(onset2) - V(wake)) + 2 * ZETA * V(wake_rate);
+        I(lead) <+ V(lead) - V(wake) + TAU_KICK * ddt(V(lead));
+
+        // output
+        V(VREF, VSS) <+ vref_dc * (V(wake) + KICK * (V(wake) - V(lead)));
+    end
+endmodule

@@ -1,0 +1,91 @@
+"""The compiled Verilog-A model against the fit's own equations."""
+
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from ludref import modelfit as fit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LAW = {"VG": 0.98, "VBE0": 0.665, "ETA": 4.1, "NF": 1.025, "TNF": 1.7e-4, "CLOG": 2.6e-4,
+       "RU": 738.0, "RU_TC1": 6.4e-5, "RU_TC2": 3.6e-7, "R1_UNITS": 106.0, "R2_UNITS": 470.0,
+       "TAP_BASE": 184.0, "R3": 199.0, "R3_TC1": 1.3e-4, "R3_TC2": 3.9e-7, "K1": 3.0, "K2": 1.0005,
+       "KX": 1.0, "VOFF": 0.3e-3, "VOFF_TC1": 2e-6, "VOFF_TC2": 0.0, "LINE": 1e-3, "VDD0": 3.3,
+       "TAU_ON": 0.25e-6, "F0": 400e3, "ZETA": 0.7, "KICK": 0.4, "TAU_KICK": 1.0e-6}
+
+
+def run_deck(folder, body, control):
+    """Compile the model into folder and run a deck on it; return ngspice's output."""
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the model cannot be checked")
+    compiled = os.path.join(folder, "ludref.osdi")
+    done = subprocess.run(["openvaf", os.path.join(ROOT, "model", "ludref.va"), "-o", compiled],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    card = ".model ludref_model ludref " + " ".join(f"{name}={value!r}" for name, value in LAW.items())
+    deck = os.path.join(folder, "model.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(["* Ludref model check", card, *body, ".control", "pre_osdi ludref.osdi",
+                                *control, ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def pins(code, en="1.2", vddd="1.2"):
+    lines = ["VDD vdd 0 3.3", f"VDDD vddd 0 {vddd}", f"VEN en 0 {en}"]
+    for bit in range(5):
+        lines.append(f"VT{bit} t{bit} 0 {1.2 if (code >> bit) & 1 else 0}")
+    return lines + ["NDUT vdd vddd 0 en t4 t3 t2 t1 t0 vref ludref_model", "CLOAD vref 0 2p"]
+
+
+def numbers(output, name):
+    return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
+
+
+@pytest.mark.parametrize("code", [0, 16, 31])
+def test_settled_vref_matches_the_equations(tmp_path, code):
+    print(f"sweeping the compiled model over temperature at code {code}")
+    control = []
+    for celsius in (-40, 27, 125):
+        control += [f"option temp = {celsius}", "op", "print v(vref)"]
+    output = run_deck(str(tmp_path), pins(code), control)
+    values = numbers(output, "v(vref)")
+    assert len(values) == 3, output
+    expected = fit.vref(LAW, np.array([-40.0, 27.0, 125.0]), code, 3.3)
+    assert np.allclose(values, expected, atol=2e-6)
+
+
+def test_supply_term_scales_vref(tmp_path):
+    print("moving the supply from 3.3 to 3.6 V")
+    output = run_deck(str(tmp_path), pins(16), ["op", "print v(vref)", "alter vdd dc = 3.6", "op", "print v(vref)"])
+    low, high = numbers(output, "v(vref)")
+    assert high / low == pytest.approx(1 + 0.3e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("en, vddd", [("0", "1.2"), ("1.2", "0"), ("0", "0")])
+def test_reference_is_off_without_en_or_vddd(tmp_path, en, vddd):
+    print(f"EN at {en} V and VDDD at {vddd} V")
+    output = run_deck(str(tmp_path), pins(16, en, vddd), ["op", "print v(vref)"])
+    (value,) = numbers(output, "v(vref)")
+    assert abs(value) < 1e-3
+
+
+def test_wake_matches_the_fitted_response(tmp_path):
+    print("waking the compiled model with an EN step at 2 us")
+    body = pins(16)
+    body[2] = "VEN en 0 PULSE(0 1.2 2u 1n 1n 1 2)"
+    output = run_deck(str(tmp_path), body, [
+        "tran 5n 20u 0 10n",
+        *[f"meas tran sample{index} find v(vref) at={2e-6 + delay:.9g}"
+          for index, delay in enumerate((0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 17e-6))],
+        *[f"print sample{index}" for index in range(6)],
+    ])
+    final = fit.vref(LAW, 27.0, 16, 3.3)[0]
+    expected = final * fit.wake_response(LAW, np.array([0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 17e-6]))
+    measured = [numbers(output, f"sample{index}")[0] for index in range(6)]
+    assert np.allclose(measured, expected, atol=0.01 * final)

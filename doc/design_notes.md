@@ -230,3 +230,15 @@ The figures above came before the DVCC was drawn and with the machine shared by 
 ## Hop sides lost their alternation and shorted the strings
 
 A rewrite of the resistor threading gave every unit of a row its entry at the bottom, where consecutive units must enter on alternate sides. The hops then joined both ends of some units, and `signoff run signoff/ludref_core.toml --only drc,lvs` found 577 separate rppd units against 3 merged strings in the schematic, with 39 resistor ends shorted to VSS. The side is now taken from the unit's position in its row's chain, and the same run matched 613 devices and 4 ports.
+
+## The unit V_BE law missed Q2's current by up to 0.3 mV
+
+The first core fit took the usual V_BE(T) of one unit with an ideality and its temperature term, fitted to the Y1 port alone (0.75 to 4.5 uA a unit), and gave 0.07 mV of residual there. At Y2, where each Q2 unit runs near 40 nA, the same law left 0.07 to 0.28 mV, depending on temperature, as a per-temperature fit with a free offset showed. A joint fit that also took the port curves below 0.5 times the nominal current, where I_R1 falls to a few nA, did not converge (136 mV of residual). The law now has a term in the square of ln(I / 1 uA), the fit takes both ports together from 0.55 to 1.6 times the nominal current, and its largest residual is 0.18 mV. Scratch fits on the core port curves of `signoff sim signoff/ludref.toml model --corner typical`, then the same bench, which gave 0.045 mV of model error at typical.
+
+## The model's wake-up rang where the transistors do not
+
+The first wake form, two onset lags and a second-order stage, fitted the typical waveform with 17.9 % of largest residual, and the model settled in 7.87 us against the transistors' 4.26 us. The transistors overshoot to 644 mV and then decay without ringing, with a time constant near 0.37 us, which an underdamped second-order stage can follow only by ringing. A lead (KICK and TAU_KICK) now follows the second-order stage, and the fit weighs the part after the peak three times, because that part sets the settling time. `signoff sim signoff/ludref.toml model --corner typical`, before and after: the model settles in 4.78 us against 4.26 us at typical, 5.42 against 4.42 us at slow_cold and 5.07 against 5.09 us at fast_hot. The onset still rises earlier than the transistors' (up to 18 % of the final value near 0.5 us after EN), so the model's wake is a fitted figure, and the datasheet quotes the transistors' settling time.
+
+## The trim tables took most of the CI time
+
+Each tc run and each trim run of a mismatch sample stepped the whole reference through all 32 codes in a 64 us transient, about 5 minutes on the extracted core, to use one or two codes of the table. The tc bench and the trim bench's samples now run code 16, guess the trimmed code from the ideal tap ratio (184 + code units), and step through that code and its neighbours until the nearest code to 500 mV has both neighbours measured. Because VREF rises with the code, this is the code that the full table gives. The trim bench keeps the full table at the corners, where the step and the range need it. `signoff sim signoff/ludref.toml tc --corner typical`: 83 s in place of about 5 minutes, code 18 and 39.049 ppm/C as in the CI run of commit e9f09d1. The model bench starts from the model's own code in the same way.
