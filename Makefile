@@ -66,7 +66,7 @@ crossings: netlists layout
 shares:
 	$(PYTHON) benches/shares.py
 
-# Draw the datasheet plots doc/*.png from the last signoff run's tc and wake folders
+# Draw the datasheet plots doc/*.png from the bench folders of the last signoff run
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ludref/spec doc
 

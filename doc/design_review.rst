@@ -16,7 +16,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - The zero-TC split assumed a silicon VBE slope of -1.8 mV/K. The kit's npn13G2 gives -1.3 mV/K, and the first split gave a box TC near 470 ppm/C.
      - serious
      - Split recomputed from the kit's VBIC terms: I1 = 3 I, 4 and 32 units, R1 and R2 set by simulation to 106 and 470 units of 738 Ohm.
-     - tc bench at every corner: run, 38.9 ppm/C at typical and 41.8 ppm/C at slow_cold (doc/design_notes.md). The model's VBE fit is not run yet.
+     - tc bench at every corner: run, 39.0 ppm/C at typical and 41.8 ppm/C at slow_cold. The model bench fits the unit V_BE law to the extracted core's port curves at every corner, and model_agreement is met (CI run of commit 05cb55d).
    * - S2
      - The box-TC budget did not close: the first-order curvature alone is 3.7 mV over -40 to 125 C.
      - serious
@@ -120,10 +120,10 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - T4
      - A first-order lag fitted to the settling time cannot follow the wake-up, which shows about 1 us of dead time and an overshoot.
      - minor
-     - The model's wake is a second-order response with a smooth onset, fitted to the wake waveform.
-     - not run yet: it waits for the Verilog-A model, which is listed in signoff/pending.
+     - The model's wake is two onset lags, a second-order stage and a lead for the start-up's overshoot, which decays without ringing. Its time constants and damping are fitted to the whole reference's wake waveform at each corner.
+     - model bench at every corner: run, the model settles in 4.80, 5.42 and 5.07 us against the transistors' 4.26, 4.42 and 5.09 us (CI run of commit 05cb55d). The wake parameters are fitted to that waveform, so the model's settling time is a fitted figure and not a check.
    * - T5
      - Not a fault of the circuit: the model's box TC is the same at every code and supply by construction.
      - none
      - The model's long record is VREF itself at every code, both supply ends and 1 C steps.
-     - not run yet: it waits for the Verilog-A model.
+     - `make record` on the parameters of the CI run of commit 05cb55d: run, doc/model_record.png and the datasheet.

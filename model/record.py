@@ -38,6 +38,7 @@ def control(folder):
 
 
 def record(card_path, folder):
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["openvaf", str(ROOT / "model" / "ludref.va"), "-o", str(folder / "ludref.osdi")],
                           capture_output=True, text=True)
@@ -92,7 +93,7 @@ def main():
     axes[0].set_ylabel("VREF (mV), codes 0 to 31")
     figure.suptitle("Model: every code, 2.7 V solid and 3.6 V dashed", fontsize=9)
     figure.tight_layout()
-    figure.savefig(plot, dpi=80)
+    figure.savefig(plot, dpi=60)
     print(f"wrote {plot}")
 
 

@@ -36,15 +36,15 @@ A CMOS differential voltage current conveyor (DVCC) takes the place of the error
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit e9f09d1 on 2026-12-25, with an empty HOME, which took 2780 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF OPEN with 29 of 30 spec items met and model_agreement open (it stands in signoff/pending), and the planted start-up fault was caught. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
+The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 05cb55d on 2026-12-26, with an empty HOME, which took 1814 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 33 of 33 spec items met, and both planted circuit faults were caught. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
 
-In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up and trim are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the four schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. No figure comes from a model yet.
+In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up and trim are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the four schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
 | function_typical: VREF after trim | 498 to 502 mV | 500.55 (code 18) | | | met |
 | vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 500.55 (code 18) | 500.77 (code 17) | 498.82 (code 18) | met |
-| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.88 to 501.18 (codes 15 to 21) | | | met |
+| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.89 to 501.18 (codes 15 to 21) | | | met |
 | vref_untrimmed: VREF at code 16 | reported | 495.61 | 498.31 | 493.89 | reported |
 | vref_untrimmed_sigma: 30 samples | reported | 3.45 mV | | | reported |
 | vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 3.45 mV | | | met |
@@ -62,7 +62,7 @@ In every bench of the whole reference, ludref_core and ludref_dvcc are simulated
 | startup_off: start-up current once running | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
 | pm_reference_loop | at least 55 deg | 71.1 | 69.9 | 72.5 | met |
 | pm_x_loop | at least 55 deg | 88.8 | 89.2 | 88.0 | met |
-| model_agreement | at most 1 mV | | | | not built, pending |
+| model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.045 | 0.054 | 0.052 | met |
 | toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 495.10 | | met |
 | toggle_off_full_battery_cold: VREF with EN low | at most 5 mV | | 0.003 | | met |
 | toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV | | 2.476 | | met |
@@ -72,9 +72,14 @@ In every bench of the whole reference, ludref_core and ludref_dvcc are simulated
 | start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV | | | 490.05 | met |
 | ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 4.56 | met |
 | ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA | | | 3.34, 4.49 | met |
-| running_line, running_loop, running_lone_dvcc, running_wake: V(X) | 0.5 to 0.9 mV | 0.669 | 0.669 | 0.662 | met |
+| running_line, running_loop, running_lone_dvcc, running_wake, running_noise, running_psrr: V(X) | 0.5 to 0.9 mV | 0.669 | 0.669 | 0.662 | met |
+| model_box: box TC of the model | at most 60 ppm/C | 39.6 | 42.5 | 47.6 | met |
+| model_settle: wake-up of the model | at most 10 us | 4.80 | 5.42 | 5.07 | met, stretch |
+| noise_integrated: 10 Hz to 100 kHz | reported | 85.1 uV | 72.7 uV | 105.7 uV | reported |
+| psrr_dc, psrr_1khz, psrr_100khz, psrr_1mhz | reported | 91.9, 74.2, 34.8, 28.3 dB | 89.2, 74.2, 34.8, 28.7 dB | 95.6, 73.9, 34.6, 28.0 dB | reported |
+| zout_dc, zout_1mhz | reported | 159.2, 63.6 kOhm | 171.7, 59.5 kOhm | 149.6, 68.2 kOhm | reported |
 
-The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, and a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state.
+The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, and a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, and the reported noise and supply figures.
 
 The wake bench also prints the peak of VREF after EN rises: 638 mV at typical, 538 mV at slow_cold and 614 mV at fast_hot in the same run. The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 843 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
 
@@ -85,7 +90,7 @@ The 30 mismatch samples of the trim bench in the same CI run give these figures 
 | VREF | Mean | Sigma | Range |
 | --- | --- | --- | --- |
 | untrimmed, code 16 | 495.24 mV | 3.45 mV | 488.14 to 501.50 mV |
-| after trim | 500.33 mV | 0.64 mV | 498.88 to 501.18 mV (codes 15 to 21) |
+| after trim | 500.33 mV | 0.64 mV | 498.89 to 501.18 mV (codes 15 to 21) |
 
 Code 16 can be corrected from 465 to 543 mV, so the lowest untrimmed corner mean (493.89 mV at fast_hot) keeps more than eight sigma of margin to the end of the trim reach. The same seeds with every block on its schematic give an untrimmed sigma of 4.02 mV (the all row of `make shares` on commit f4e1253, VREF at code 16 from the line bench's operating point), because the extracted netlist draws its per-instance mismatch in another order.
 
@@ -127,11 +132,19 @@ Every port of both cells is a label on its metal in the top cell. Each cell has 
 | LVS | 613 devices and 4 ports match | 24 devices and 11 ports match |
 | Wiring capacitance | 745 fF | 788 fF |
 | Row, typical / slow_cold / fast_hot | core_vref16: 496.68 / 496.34 / 490.93 mV (465 to 543 mV) | pm_x_loop_drawn: 88.9 / 89.2 / 87.9 deg (at least 55) |
+| LU.b, largest distance of N+ outside NWell to a tie | 2.10 um (at most 20) | 8.03 um (at most 20) |
+| Wide-metal spacing, smallest margin over the rule | 0.21 um (Metal3, 0.45 against 0.24 um), 0 breaks | 0.26 um (Metal1, 0.48 against 0.22 um), 0 breaks |
 | Planted fault | X label on the VSS net, caught by LVS | none |
 
 The core's row (benches/core.sp) feeds I into Y2 and X and 3 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
 
-Each rppd unit's body comes out of the extraction as a net of its own, held only by capacitance, so the extracted core makes the whole reference several times slower to simulate than its schematic. That is why CI takes 54 minutes (doc/design_notes.md).
+The two rule rows come from layout/rules.py, the project's own measurement of the kit's LU.b rule (every part of an N+ area outside an NWell within 20 um of a substrate tie) and of the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It runs as a command bench with no corners on each drawn leaf, prints the worst case and where it lies, and its pytest cases build small layouts in the test.
+
+Each rppd unit's body comes out of the extraction as a net of its own, held only by capacitance, so the extracted core makes the whole reference several times slower to simulate than its schematic (doc/design_notes.md).
+
+## Model
+
+model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature, delta-VBE across R1, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a lead. The model bench (benches/model.py) fits its parameters at each corner from runs of the core, the trim string and the lone DVCC with its mirror, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The second planted circuit fault, 96 in place of 106 units of R1 in the core's generator, raised the model's box TC to 107.5, 126.2 and 96.7 ppm/C at the three corners in the same CI run, and model_box caught it.
 
 ## Building and testing
 
@@ -144,9 +157,11 @@ make layout-png  # draws doc/ludref_core_layout.png and doc/ludref_dvcc_layout.p
 make test        # draws the layouts, runs the pytest cases, then signoff run on every configuration in signoff/
 make crossings   # the benches at the four crossings, outside CI
 make shares      # the untrimmed spread split by device group, outside CI
+make plots       # draws the datasheet plots from the last sign-off run
+make record      # the model at every code, both supply ends and 1 C steps, from the last run's parameters
 ```
 
-`make test` is what CI runs. The CI run above took 2780 s on 8 cores, and the next one, on commit 3701104 with the same figures, 3230 s, against the 30 minutes that the specification aims at.
+`make test` is what CI runs. The CI run above took 1814 s on 8 cores, 14 s over the 30 minutes that the specification aims at, so the CI time stands in signoff/pending. You need OpenVAF as `openvaf` for the model.
 
 `make crossings` runs the trim, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 
@@ -155,10 +170,11 @@ make shares      # the untrimmed spread split by device group, outside CI
 | Path | Contents |
 | --- | --- |
 | ip/ | one subcircuit a file; ludref_core.spice and ludref_trim.spice are typed out by the scripts beside them |
-| layout/ | the GDS generator of the drawn leaves and the layout picture script |
-| benches/ | ngspice decks, the Python commands of the trim and tc benches, the spread share script, and ludref.benches.toml, the library, simulator options and bench list that signoff/ludref.toml and the crossings both include |
-| ludref/ | measurement code: box TC, settling time and peak, trim-code search, the ngspice session |
+| layout/ | the GDS generator of the drawn leaves, the rule measurement and the layout picture script |
+| benches/ | ngspice decks, the Python commands of the trim, tc and model benches, the spread share script, and ludref.benches.toml, the library, simulator options and bench list that signoff/ludref.toml and the crossings both include |
+| ludref/ | measurement code: box TC, settling time and peak, trim-code search, the model's parameter fit, the ngspice session |
+| model/ | the Verilog-A model and the script of its long record |
 | tests/ | pytest cases (inputs in tests/cases/) and planted faults (tests/faults/) |
 | crossings/ | the configuration and table script of the crossings run, outside CI |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, the plan review and the pictures |
+| doc/ | the datasheet, design notes, the plan review, the plot script and the pictures |
