@@ -120,7 +120,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - T4
      - A first-order lag fitted to the settling time cannot follow the wake-up, which shows about 1 us of dead time and an overshoot.
      - minor
-     - The model's wake is two onset lags, a second-order stage and a lead for the start-up's overshoot, which decays without ringing. Its time constants and damping are fitted to the whole reference's wake waveform at each corner.
+     - The model's wake is two onset lags, a second-order stage and a kick stage for the start-up's overshoot, which decays without ringing. Its time constants and damping are fitted to the whole reference's wake waveform at each corner.
      - model bench at every corner: run, the model settles in 4.80, 5.42 and 5.07 us against the transistors' 4.26, 4.42 and 5.09 us (CI run of commit 05cb55d). The wake parameters are fitted to that waveform, so the model's settling time is a fitted figure and not a check.
    * - T5
      - Not a fault of the circuit: the model's box TC is the same at every code and supply by construction.

@@ -194,7 +194,7 @@ ONSET_STAGES = 2
 
 
 def wake_response(law, elapsed):
-    """Unit step response of the model's wake: onset lags, a second-order stage and a lead."""
+    """Unit step response of the model's wake: onset lags, a second-order stage and a kick stage."""
     elapsed = np.asarray(elapsed, dtype=float)
     scale = 1e6
     tau = law["TAU_ON"] * scale

@@ -9,8 +9,8 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
 
     // PTAT branch current, as ln(I_R1 / IREF)
     electrical ptat;
-    // onset stages, the second-order wake state and the lead's lag
-    electrical onset1, onset2, wake, wake_rate, lead;
+    // onset stages, the second-order wake state and the kick's lag
+    electrical onset1, onset2, wake, wake_rate, kick_lag;
 
     // unit V_BE at I0 and TNOM, and its temperature and current terms
     parameter real VG = 0.98 from (0:2);
@@ -143,15 +143,15 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
         enabled = level(V(EN, VSS) - vth, VSMOOTH) * level(V(VDDD, VSS) - VDDD_MIN, VSMOOTH)
             * level(V(VDD, VSS) - VDD_MIN, 5 * VSMOOTH);
 
-        // two onset lags, a second-order response and a lead
+        // two onset lags, a second-order response and a kick
         omega = 2 * `M_PI * F0;
         I(onset1) <+ V(onset1) - enabled + TAU_ON * ddt(V(onset1));
         I(onset2) <+ V(onset2) - V(onset1) + TAU_ON * ddt(V(onset2));
         I(wake) <+ ddt(V(wake)) / omega - V(wake_rate);
         I(wake_rate) <+ ddt(V(wake_rate)) / omega - (V(onset2) - V(wake)) + 2 * ZETA * V(wake_rate);
-        I(lead) <+ V(lead) - V(wake) + TAU_KICK * ddt(V(lead));
+        I(kick_lag) <+ V(kick_lag) - V(wake) + TAU_KICK * ddt(V(kick_lag));
 
         // output
-        V(VREF, VSS) <+ vref_dc * (V(wake) + KICK * (V(wake) - V(lead)));
+        V(VREF, VSS) <+ vref_dc * (V(wake) + KICK * (V(wake) - V(kick_lag)));
     end
 endmodule

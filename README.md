@@ -144,7 +144,7 @@ Each rppd unit's body comes out of the extraction as a net of its own, held only
 
 ## Model
 
-model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature, delta-VBE across R1, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a lead. The model bench (benches/model.py) fits its parameters at each corner from runs of the core, the trim string and the lone DVCC with its mirror, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The second planted circuit fault, 96 in place of 106 units of R1 in the core's generator, raised the model's box TC to 107.5, 126.2 and 96.7 ppm/C at the three corners in the same CI run, and model_box caught it.
+model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature, delta-VBE across R1, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage for the overshoot. The model bench (benches/model.py) fits its parameters at each corner from runs of the core, the trim string and the lone DVCC with its mirror, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The second planted circuit fault, 96 in place of 106 units of R1 in the core's generator, raised the model's box TC to 107.5, 126.2 and 96.7 ppm/C at the three corners in the same CI run, and model_box caught it.
 
 ## Building and testing
 

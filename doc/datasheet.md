@@ -144,7 +144,7 @@ NREF vdd vddd 0 en t4 t3 t2 t1 t0 vref ludref_model
 
 The model bench writes the card that it fitted at each corner to ludref_model.spice in its run folder (build/signoff/ludref/spec/model/CORNER after `make test`), and `make record` reads the cards from there.
 
-The model solves the core's own equations. V_BE of a unit follows V_G (1 - T/T_0) + V_BE0 T/T_0 - ETA V_T ln(T/T_0) + NF (1 + TNF (T - T_0)) V_T ln(I/I_0) + CLOG V_T ln(I/I_0)^2. Q1 takes K1 I, and V(Y2) = V_BE1 - KX I R3 - VOFF. Then I_R2 = V(Y2) / R2, and V(Y2) - I_R1 R1 is V_BE of Q2 at I_R1 / 32, with R1 = R1_UNITS RU(T) and R2 = R2_UNITS RU(T). The loop current is I = I_R1 + I_R2, and VREF = K2 I (TAP_BASE + code) RU(T) (1 + LINE (VDD - VDD0)). The trim code is decoded from the T pins by their level against VDDD/2. EN, VDDD above 0.8 V and VDD above 2 V together enable the output, which follows them through two onset lags of TAU_ON, a second-order stage (F0, ZETA) and a lead (KICK, TAU_KICK) that gives the overshoot. The output is an ideal source, and the model draws no supply current.
+The model solves the core's own equations. V_BE of a unit follows V_G (1 - T/T_0) + V_BE0 T/T_0 - ETA V_T ln(T/T_0) + NF (1 + TNF (T - T_0)) V_T ln(I/I_0) + CLOG V_T ln(I/I_0)^2. Q1 takes K1 I, and V(Y2) = V_BE1 - KX I R3 - VOFF. Then I_R2 = V(Y2) / R2, and V(Y2) - I_R1 R1 is V_BE of Q2 at I_R1 / 32, with R1 = R1_UNITS RU(T) and R2 = R2_UNITS RU(T). The loop current is I = I_R1 + I_R2, and VREF = K2 I (TAP_BASE + code) RU(T) (1 + LINE (VDD - VDD0)). The trim code is decoded from the T pins by their level against VDDD/2. EN, VDDD above 0.8 V and VDD above 2 V together enable the output, which follows them through two onset lags of TAU_ON, a second-order stage (F0, ZETA) and a kick stage (KICK, TAU_KICK) that adds the overshoot. The output is an ideal source, and the model draws no supply current.
 
 The parameters are fitted at each corner by the model bench (benches/model.py) from runs of the blocks alone: the core's port curves (extracted) across -40 to 125 C, the trim string's taps, the lone DVCC with its mirror held at the core's operating point at both supply ends, and the wake-up waveform of the whole reference. The bench then compares the model with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The block runs are made every 15 C, and no run of the whole reference enters the fit, except the wake-up waveform, whose shape the wake parameters are fitted to. The settling time of the model is therefore a fitted figure. `make record` sweeps the model at every code, both supply ends and 1 C steps with the parameters of the last sign-off run.
 

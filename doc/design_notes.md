@@ -237,7 +237,7 @@ The first core fit took the usual V_BE(T) of one unit with an ideality and its t
 
 ## The model's wake-up rang where the transistors do not
 
-The first wake form, two onset lags and a second-order stage, fitted the typical waveform with 17.9 % of largest residual, and the model settled in 7.87 us against the transistors' 4.26 us. The transistors overshoot to 644 mV and then decay without ringing, with a time constant near 0.37 us, which an underdamped second-order stage can follow only by ringing. A lead (KICK and TAU_KICK) now follows the second-order stage, and the fit weighs the part after the peak three times, because that part sets the settling time. `signoff sim signoff/ludref.toml model --corner typical` before the change, and the CI run of commit 05cb55d after it: the model settles in 4.80 us against 4.26 us at typical, 5.42 against 4.42 us at slow_cold and 5.07 against 5.09 us at fast_hot. The onset still rises earlier than the transistors' (up to 18 % of the final value near 0.5 us after EN), so the model's wake is a fitted figure, and the datasheet quotes the transistors' settling time.
+The first wake form, two onset lags and a second-order stage, fitted the typical waveform with 17.9 % of largest residual, and the model settled in 7.87 us against the transistors' 4.26 us. The transistors overshoot to 644 mV and then decay without ringing, with a time constant near 0.37 us, which an underdamped second-order stage can follow only by ringing. A kick stage (KICK and TAU_KICK), which adds KICK times the difference between the response and its own lag, now follows the second-order stage, and the fit weighs the part after the peak three times, because that part sets the settling time. `signoff sim signoff/ludref.toml model --corner typical` before the change, and the CI run of commit 05cb55d after it: the model settles in 4.80 us against 4.26 us at typical, 5.42 against 4.42 us at slow_cold and 5.07 against 5.09 us at fast_hot. The onset still rises earlier than the transistors' (up to 18 % of the final value near 0.5 us after EN), so the model's wake is a fitted figure, and the datasheet quotes the transistors' settling time.
 
 ## The trim tables took most of the CI time
 
