@@ -8,7 +8,6 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
 
 import shutil  # noqa: E402
-import subprocess  # noqa: E402
 import sys  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -20,6 +19,7 @@ from ludref import boxtc, topdeck, trimsearch  # noqa: E402
 from ludref.ngspice import Session, SimulationError, read_table  # noqa: E402
 from ludref.settling import peak_value, settling_time  # noqa: E402
 from ludref import modelfit as fit  # noqa: E402
+from ludref import vamodel  # noqa: E402
 
 TARGET = 0.5
 BAND = 1e-3
@@ -52,14 +52,11 @@ def columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
-def code_sources(code, level, complement=False):
+def code_sources(code, level):
     lines = []
     for bit in range(5):
-        high = (code >> bit) & 1
-        lines.append(f"VT{bit} t{bit}_drive 0 {level if high else 0}")
+        lines.append(f"VT{bit} t{bit}_drive 0 {level if (code >> bit) & 1 else 0}")
         lines.append(f"RT{bit} t{bit}_drive t{bit} 1k")
-        if complement:
-            lines.append(f"VTB{bit} tb{bit} 0 {0 if high else level}")
     return lines
 
 
@@ -89,8 +86,7 @@ def characterise_string(session, workdir, header, netlist, vdd):
     body = [f"ITOP 0 top DC {STRING_CURRENT}", "VCODE code 0 DC 0"]
     for bit in range(5):
         body += [
-            f"BT{bit} t{bit} 0 V = {vdd} * (floor((v(code) + 0.25) / {2 ** bit})"
-            f" - 2 * floor((v(code) + 0.25) / {2 ** (bit + 1)}))",
+            f"BT{bit} t{bit} 0 V = {topdeck.code_bit(bit, vdd)}",
             f"BTB{bit} tb{bit} 0 V = {vdd} - v(t{bit})",
         ]
     body += ["XTRIM top vref t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 0 ludref_trim", LOAD]
@@ -198,23 +194,10 @@ def wake_waveform(session, workdir, header, netlist, code):
     return read_table(os.path.join(workdir, "wake.txt"))
 
 
-def model_card(law):
-    names = ["VG", "VBE0", "ETA", "NF", "TNF", "CLOG", "RU", "RU_TC1", "RU_TC2", "R1_UNITS", "R2_UNITS",
-             "TAP_BASE", "R3", "R3_TC1", "R3_TC2", "K1", "K2", "KX", "VOFF", "VOFF_TC1", "VOFF_TC2",
-             "LINE", "VDD0", *fit.WAKE_NAMES]
-    lines = [".model ludref_model ludref"]
-    lines += [f"+ {name}={law[name]:.10g}" for name in names]
-    return "\n".join(lines)
-
-
 def run_model(session, workdir, header, netlist, law, code, vdd):
     """Compile the model, sweep it over temperature at the code and wake it up."""
-    source = os.path.join(ROOT, "model", "ludref.va")
-    compiled = os.path.join(workdir, "ludref.osdi")
-    done = subprocess.run(["openvaf", source, "-o", compiled], capture_output=True, text=True)
-    if done.returncode != 0 or not os.path.isfile(compiled):
-        raise SimulationError(f"openvaf failed on the model: {done.stdout}{done.stderr}")
-    card = model_card(law)
+    compiled = vamodel.compile_model(workdir)
+    card = vamodel.model_card(law)
     with open(os.path.join(workdir, "ludref_model.spice"), "w") as handle:
         handle.write(f"* Ludref model parameters at corner {os.environ.get('SIGNOFF_CORNER')}\n{card}\n")
     session.command(f"osdi {compiled}")

@@ -13,6 +13,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ludref.ngspice import read_table  # noqa: E402
+
 CORNERS = ("typical", "slow_cold", "fast_hot")
 POINT = re.compile(r"^\s*(-?\d+\.\d)\s+C:\s+VREF\s+(\S+)\s+mV", re.MULTILINE)
 CODE_POINT = re.compile(r"^code\s+(\d+):\s+VREF\s+(\S+)\s+mV", re.MULTILINE)
@@ -29,15 +32,8 @@ def folder(spec, bench, corner):
 
 
 def table(path, scale_x=1.0, scale_y=1.0):
-    xs, ys = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields:
-            xs.append(float(fields[0]) * scale_x)
-            ys.append(float(fields[1]) * scale_y)
-    if not xs:
-        raise SystemExit(f"{path} holds no data")
-    return xs, ys
+    xs, ys = read_table(str(path))
+    return [x * scale_x for x in xs], [y * scale_y for y in ys]
 
 
 def temperature_sweep(spec, corner):
@@ -69,6 +65,10 @@ def save(curves, xlabel, ylabel, path, xlim=None, logx=False, logy=False):
     axes.set_ylabel(ylabel)
     axes.grid(True, alpha=0.3, which="both")
     axes.legend()
+    finish(figure, path)
+
+
+def finish(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -97,10 +97,7 @@ def mismatch(spec, path):
     axes.set_xlabel("VREF at 27 C and 3.3 V (mV)")
     axes.set_ylabel("Samples")
     axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
-    print(f"wrote {path}")
+    finish(figure, path)
 
 
 def model_comparison(spec, path):
@@ -120,10 +117,7 @@ def model_comparison(spec, path):
     lower.set_xlabel("Temperature (C)")
     for axes in (upper, lower):
         axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
-    print(f"wrote {path}")
+    finish(figure, path)
 
 
 def main():

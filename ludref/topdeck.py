@@ -15,15 +15,21 @@ STEP = 50e-9
 SETTLE_GUARD = 5e-9
 
 
+def code_bit(bit, level):
+    """Return a source expression for one bit of the code on node code, at level when set."""
+    return (f"{level} * (floor((v(code) + 0.25) / {2 ** bit})"
+            f" - 2 * floor((v(code) + 0.25) / {2 ** (bit + 1)}))")
+
+
 def write(path, title, codes=None):
     """Write a deck of the whole reference with EN high.
 
     The trim pins start at the first of codes (every code by default) and
     step through the rest in a transient.
     """
-    codes = list(range(32)) if codes is None else [int(code) for code in codes]
-    if not codes or any(not 0 <= code < 32 for code in codes):
-        raise ValueError(f"trim codes {codes} must lie from 0 to 31")
+    codes = list(range(trimsearch.CODES)) if codes is None else [int(code) for code in codes]
+    if not codes or any(not 0 <= code < trimsearch.CODES for code in codes):
+        raise ValueError(f"trim codes {codes} must lie from 0 to {trimsearch.CODES - 1}")
     root = os.getcwd()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -57,8 +63,7 @@ def write(path, title, codes=None):
     lines += [f"VCODE code 0 DC {codes[0]} PWL({steps})"]
     for bit in range(5):
         lines += [
-            f"BT{bit} t{bit}_drive 0 V = {{vddd}} * (floor((v(code) + 0.25) / {2 ** bit})"
-            f" - 2 * floor((v(code) + 0.25) / {2 ** (bit + 1)}))",
+            f"BT{bit} t{bit}_drive 0 V = {code_bit(bit, '{vddd}')}",
             f"RT{bit} t{bit}_drive t{bit} 1k",
         ]
     lines += [
@@ -86,7 +91,7 @@ def trim_table(session, codes=None):
     Newton iterations, which costs a gmin-stepping run at every code.
     codes must be the list that the deck was written with.
     """
-    codes = list(range(32)) if codes is None else [int(code) for code in codes]
+    codes = list(range(trimsearch.CODES)) if codes is None else [int(code) for code in codes]
     session.command("option temp = 27")
     session.command("alter vdd dc = 3.3")
     session.command(f"tran {STEP:.9g} {len(codes) * HOLD:.9g}")
@@ -110,13 +115,13 @@ def search_code(session, path, title, target, guess, measured=None):
     code = guess
     while True:
         window = [candidate for candidate in (code - 1, code, code + 1)
-                  if 0 <= candidate < 32 and candidate not in measured]
+                  if 0 <= candidate < trimsearch.CODES and candidate not in measured]
         if window:
             write(path, title, window)
             session.command(f"source {path}")
             measured.update(zip(*trim_table(session, window)))
         best = trimsearch.choose_code(list(measured), list(measured.values()), target)
-        if all(neighbour in measured or not 0 <= neighbour < 32 for neighbour in (best - 1, best + 1)):
+        if all(neighbour in measured or not 0 <= neighbour < trimsearch.CODES for neighbour in (best - 1, best + 1)):
             return best, measured
         code = best
 

@@ -3,7 +3,6 @@
 
 import csv
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ludref import vamodel  # noqa: E402
+from ludref.ngspice import Session, read_table  # noqa: E402
+
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SUPPLIES = (2.7, 3.6)
 CODES = range(32)
@@ -26,36 +30,30 @@ def write_deck(path, card):
     path.write_text("\n".join(lines) + "\n")
 
 
-def control(folder):
-    """Commands that sweep -40 to 125 C in 1 C steps at every code and both supply ends."""
-    lines = ["set num_threads=1", f"osdi {folder / 'ludref.osdi'}", f"source {folder / 'record.sp'}"]
-    for supply in SUPPLIES:
-        for code in CODES:
-            lines.append(f"alter vdd dc = {supply}")
-            lines += [f"alter vt{bit} dc = {1.2 if (code >> bit) & 1 else 0}" for bit in range(5)]
-            lines += ["dc temp -40 125 1", f"wrdata {folder / f'record_{supply}_{code}.txt'} v(vref)"]
-    return "\n".join(lines + ["quit"]) + "\n"
-
-
 def record(card_path, folder):
+    """Sweep -40 to 125 C in 1 C steps at every code and both supply ends."""
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "ludref.va"), "-o", str(folder / "ludref.osdi")],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"openvaf failed: {done.stdout}{done.stderr}")
+    compiled = vamodel.compile_model(str(folder))
     write_deck(folder / "record.sp", card_path.read_text())
-    done = subprocess.run(["ngspice", "-p"], input=control(folder), capture_output=True, text=True, cwd=folder)
-    if done.returncode not in (0, 1) or "rror" in done.stdout:
-        raise SystemExit(f"ngspice failed on the model record: {done.stdout[-2000:]}")
+    empty = folder / "empty.sp"
+    empty.write_text("* Ludref model record\n.end\n")
+    session = Session(str(empty), str(folder))
+    session.command(f"osdi {compiled}")
+    session.command("source record.sp")
     rows = []
     for supply in SUPPLIES:
         for code in CODES:
-            table = folder / f"record_{supply}_{code}.txt"
-            points = [line.split() for line in table.read_text().splitlines() if line.strip()]
-            if len(points) != TEMPERATURES:
-                raise SystemExit(f"{table} holds {len(points)} temperatures, not {TEMPERATURES}")
-            rows += [(code, supply, float(temperature), float(value)) for temperature, value in points]
+            session.command(f"alter vdd dc = {supply}")
+            for bit in range(5):
+                session.command(f"alter vt{bit} dc = {1.2 if (code >> bit) & 1 else 0}")
+            session.command("dc temp -40 125 1")
+            session.command("wrdata record.txt v(vref)")
+            temperatures, values = read_table(str(folder / "record.txt"))
+            if len(temperatures) != TEMPERATURES:
+                raise SystemExit(f"the sweep at code {code} and {supply} V gave {len(temperatures)} temperatures")
+            rows += [(code, supply, temperature, value) for temperature, value in zip(temperatures, values)]
+    session.close()
     return rows
 
 

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from ludref import modelfit as fit
+from ludref import vamodel
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAW = {"VG": 0.98, "VBE0": 0.665, "ETA": 4.1, "NF": 1.025, "TNF": 1.7e-4, "CLOG": 2.6e-4,
        "RU": 738.0, "RU_TC1": 6.4e-5, "RU_TC2": 3.6e-7, "R1_UNITS": 106.0, "R2_UNITS": 470.0,
        "TAP_BASE": 184.0, "R3": 199.0, "R3_TC1": 1.3e-4, "R3_TC2": 3.9e-7, "K1": 3.0, "K2": 1.0005,
@@ -19,18 +19,13 @@ LAW = {"VG": 0.98, "VBE0": 0.665, "ETA": 4.1, "NF": 1.025, "TNF": 1.7e-4, "CLOG"
 
 def run_deck(folder, body, control):
     """Compile the model into folder and run a deck on it; return ngspice's output."""
-    for tool in ("openvaf", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed, so the model cannot be checked")
-    compiled = os.path.join(folder, "ludref.osdi")
-    done = subprocess.run(["openvaf", os.path.join(ROOT, "model", "ludref.va"), "-o", compiled],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    card = ".model ludref_model ludref " + " ".join(f"{name}={value!r}" for name, value in LAW.items())
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the model cannot be checked")
+    vamodel.compile_model(folder)
     deck = os.path.join(folder, "model.sp")
     with open(deck, "w") as handle:
-        handle.write("\n".join(["* Ludref model check", card, *body, ".control", "pre_osdi ludref.osdi",
-                                *control, ".endc", ".end"]) + "\n")
+        handle.write("\n".join(["* Ludref model check", vamodel.model_card(LAW), *body, ".control",
+                                "pre_osdi ludref.osdi", *control, ".endc", ".end"]) + "\n")
     done = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout

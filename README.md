@@ -172,7 +172,7 @@ make record      # the model at every code, both supply ends and 1 C steps, from
 | ip/ | one subcircuit a file; ludref_core.spice and ludref_trim.spice are typed out by the scripts beside them |
 | layout/ | the GDS generator of the drawn leaves, the rule measurement and the layout picture script |
 | benches/ | ngspice decks, the Python commands of the trim, tc and model benches, the spread share script, and ludref.benches.toml, the library, simulator options and bench list that signoff/ludref.toml and the crossings both include |
-| ludref/ | measurement code: box TC, settling time and peak, trim-code search, the model's parameter fit, the ngspice session |
+| ludref/ | measurement code: box TC, settling time and peak, trim-code search, the model's parameter fit, compile and card, the ngspice session |
 | model/ | the Verilog-A model and the script of its long record |
 | tests/ | pytest cases (inputs in tests/cases/) and planted faults (tests/faults/) |
 | crossings/ | the configuration and table script of the crossings run, outside CI |
