@@ -161,7 +161,7 @@ make plots       # draws the datasheet plots from the last sign-off run
 make record      # the model at every code, both supply ends and 1 C steps, from the last run's parameters
 ```
 
-`make test` is what CI runs. The CI run above took 1814 s on 8 cores, 14 s over the 30 minutes that the specification aims at, so the CI time stands in signoff/pending. You need OpenVAF as `openvaf` for the model.
+`make test` is what CI runs. The CI run above took 1814 s on 8 cores, and the CI run of commit 9fa06f6, which gave the same figures, 1916 s. Both are over the 30 minutes that the specification aims at, so the CI time stands in signoff/pending. You need OpenVAF as `openvaf` for the model.
 
 `make crossings` runs the trim, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 

@@ -241,4 +241,4 @@ The first wake form, two onset lags and a second-order stage, fitted the typical
 
 ## The trim tables took most of the CI time
 
-Each tc run and each trim run of a mismatch sample stepped the whole reference through all 32 codes in a 64 us transient, about 5 minutes on the extracted core, to use one or two codes of the table. The tc bench and the trim bench's samples now run code 16, guess the trimmed code from the ideal tap ratio (184 + code units), and step through that code and its neighbours until the nearest code to 500 mV has both neighbours measured. Because VREF rises with the code, this is the code that the full table gives. The trim bench keeps the full table at the corners, where the step and the range need it. `signoff sim signoff/ludref.toml tc --corner typical`: 83 s in place of about 5 minutes, code 18 and 39.049 ppm/C as in the CI run of commit e9f09d1. The model bench starts from the model's own code in the same way. The CI run of commit 05cb55d then took 1814 s on 8 cores in place of 3230 s, with the spec check at 1378 s in place of 2866 s, the planted faults at 343 s (the model_box fault reruns the model bench at three corners) and pytest at 55 s. That is still 14 s over the 30 minutes that the specification aims at, so the CI time stays in signoff/pending as a first recorded attempt. The next candidates are the model bench's 40 us wake-up transient and its core sweep, which set the fault's time.
+Each tc run and each trim run of a mismatch sample stepped the whole reference through all 32 codes in a 64 us transient, about 5 minutes on the extracted core, to use one or two codes of the table. The tc bench and the trim bench's samples now run code 16, guess the trimmed code from the ideal tap ratio (184 + code units), and step through that code and its neighbours until the nearest code to 500 mV has both neighbours measured. Because VREF rises with the code, this is the code that the full table gives. The trim bench keeps the full table at the corners, where the step and the range need it. `signoff sim signoff/ludref.toml tc --corner typical`: 83 s in place of about 5 minutes, code 18 and 39.049 ppm/C as in the CI run of commit e9f09d1. The model bench starts from the model's own code in the same way. The CI run of commit 05cb55d then took 1814 s on 8 cores in place of 3230 s, with the spec check at 1378 s in place of 2866 s, the planted faults at 343 s (the model_box fault reruns the model bench at three corners) and pytest at 55 s. That is still 14 s over the 30 minutes that the specification aims at, and the CI run of commit 9fa06f6, with the same figures, took 1916 s (spec check 1425 s, faults 410 s). The CI time stays in signoff/pending after this first recorded attempt. The next candidates are the model bench's 40 us wake-up transient and its core sweep, which set the fault's time.
