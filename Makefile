@@ -5,10 +5,11 @@ CONFIG := signoff/ludref.toml
 DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml
 BENCHES := trim tc line wake ramp ramp_late supply vddd loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
+LEAVES := ludref_core ludref_dvcc
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
-CROSSING_BENCHES := trim line wake ramp ramp_late supply vddd loop
+CROSSING_BENCHES := trim tc curv line wake ramp ramp_late supply vddd loop
 
-.PHONY: all deps netlists layout layout-png characterise test pytest signoff crossings plots shares record clean
+.PHONY: all deps netlists schematics layout layout-png extracted characterise test pytest signoff crossings plots shares record clean
 
 all: deps netlists characterise
 
@@ -25,6 +26,13 @@ build/gen/ludref_core.spice: ip/ludref_core.py
 build/gen/ludref_trim.spice: ip/ludref_trim.py
 	$(PYTHON) ip/ludref_trim.py $@
 
+# Copy the typed-out netlists over the committed ones, after a generator changed
+# The drawn core takes its unit counts from its generator, so a planted fault
+# in the generator needs this before its layout can be extracted.
+schematics: $(GENERATED)
+	cp build/gen/ludref_core.spice ip/ludref_core.spice
+	cp build/gen/ludref_trim.spice ip/ludref_trim.spice
+
 # Draw the GDS of every drawn leaf with the klayout module in PYTHON_EXE
 # The script is fast, so it always runs, and a planted fault's patch is never
 # hidden behind an older GDS.
@@ -39,24 +47,37 @@ layout-png: layout
 	$(PYTHON_EXE) layout/ludref_png.py ludref_core
 	$(PYTHON_EXE) layout/ludref_png.py ludref_dvcc
 
+# Extract every drawn leaf and lump its rppd bodies onto the units' terminals
+# Only Magic's .ext, left in the work folder of signoff extract, names each
+# unit's body. The leaf's view is unset during the extraction because it is
+# made from it, and the old view is removed first, so a failed step leaves
+# none behind.
+extracted: layout
+	@for cell in $(LEAVES); do \
+		rm -f build/lumped/$$cell.spice; \
+		signoff extract -D lumped= signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) layout/lumped_view.py build/extracted/$$cell.spice build/lumped/$$cell.spice \
+			--ext build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.ext || exit 1; \
+	done
+
 # Run every bench once at the typical corner
-characterise: netlists layout
+characterise: netlists layout extracted
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at typical"; \
 		signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
 	done
 
-test: netlists layout pytest signoff
+test: netlists layout extracted pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run $(CONFIG)
 	for config in $(DRAWN); do signoff run $$config || exit 1; done
 
 # Run the benches at the four crossings, outside CI; JOBS=N limits the cores
-crossings: netlists layout
+crossings: netlists layout extracted
 	signoff sim crossings/ludref_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		$(if $(JOBS),-j $(JOBS)) --out build/crossings
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv $(CROSSINGS) > build/crossings/crossings.md

@@ -1,10 +1,10 @@
 * Ludref core balance current
 
 * bias I as a swept voltage in uA, copied by transconductors
-* The DVCC forces V(X) = V(Y1) - V(Y2); the mirror gives 3 I into Y1 and I
+* The DVCC forces V(X) = V(Y1) - V(Y2); the mirror and ludref_curv give 3.5 I into Y1 and I
 * into Y2 and X. Each copy has 100 MOhm of source impedance.
 VI i 0 3.3
-GY1 0 y1 i 0 3u
+GY1 0 y1 i 0 3.5u
 GY2 0 y2 i 0 1u
 GX 0 x i 0 1u
 RY1 y1 0 100Meg
@@ -52,12 +52,21 @@ GR5 0 r5 i 0 1u
 set num_threads=1
 save v(y1) v(y2) v(x) v(r5)
 
-* sweep I and find where the core balances
-dc vi 1 8 0.02
+* sweep I from near zero and find where the core balances
+dc vi 0.05 8 0.01
 let vdiff = v(y1) - v(y2) - v(x)
 meas dc i_ua when vdiff=0
 meas dc vr5 find v(r5) when vdiff=0
 let vref16_mv = vr5 * 1000
 echo "vref16_mv = $&vref16_mv"
+
+* count the balance points
+* RC pulls Y1 down at low current, so a second balance below the operating
+* point would give the loop a third state beside zero and running.
+let above = vdiff gt 0
+let points = length(above)
+let flips = abs(above[1,points-1] - above[0,points-2])
+let balance_points = mean(flips) * length(flips)
+echo "balance_points = $&balance_points"
 .endc
 .end

@@ -7,6 +7,7 @@ import os
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
 
+import importlib.util  # noqa: E402
 import shutil  # noqa: E402
 import sys  # noqa: E402
 
@@ -33,7 +34,13 @@ BLOCK_SWEEP = "-40 125 15"
 BLOCK_TEMPERATURES = list(range(-40, 126, 15))
 SCALES = [round(0.55 + 0.15 * index, 2) for index in range(8)]
 I2_NOMINAL = 3.3e-6
-I1_NOMINAL = 3 * I2_NOMINAL
+
+# Y1 takes three mirror units and half a unit from ludref_curv
+K1_NOMINAL = 3.0
+KC_NOMINAL = 0.5
+I1_NOMINAL = (K1_NOMINAL + KC_NOMINAL) * I2_NOMINAL
+COPIES = ("K1", "KC", "K2", "KX")
+RC_TOLERANCE = 0.05
 STRING_CURRENT = 3.3e-6
 LOAD = "XLOAD vref 0 cap_cmim w=36.45u l=36.45u"
 
@@ -101,6 +108,24 @@ def characterise_string(session, workdir, header, netlist, vdd):
     return celsius, np.round(codes), tap / STRING_CURRENT
 
 
+def drawn_rc_units():
+    """Read the RC count from the core's generator, the start of its fit."""
+    path = os.path.join(ROOT, "ip", "ludref_core.py")
+    spec = importlib.util.spec_from_file_location("ludref_core_generator", path)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    units = getattr(generator, "RC_UNITS", None)
+    if not isinstance(units, int) or units < 0:
+        raise RuntimeError(f"{path} gives no RC count: {units!r}")
+
+    # the fit's bipolar counts are fixed, so they must be the drawn ones
+    drawn = (getattr(generator, "Q1_UNITS", None), getattr(generator, "Q2_UNITS", None))
+    if drawn != (fit.Q1_UNITS, fit.Q2_UNITS):
+        raise RuntimeError(f"{path} draws {drawn[0]} Q1 and {drawn[1]} Q2 units, "
+                           f"the fit takes {fit.Q1_UNITS} and {fit.Q2_UNITS}")
+    return units
+
+
 def polynomial(celsius, values):
     c0, c1, c2, _ = fit.quadratic(celsius, values)
     return f"({c0:.9g} + {c1:.9g} * (temper - {fit.TNOM}) + {c2:.9g} * (temper - {fit.TNOM}) ** 2)"
@@ -109,8 +134,9 @@ def polynomial(celsius, values):
 def characterise_dvcc(session, workdir, header, netlist, law, vdd):
     """Hold Y2 at the core's voltage and servo Y1 until the mirror's I2 is the core's current.
 
-    The mirror's copies and the DVCC's offset are read there, at the
-    corner's supply over temperature and at both supply ends at 27 C.
+    The copies of the mirror and of ludref_curv and the DVCC's offset are
+    read there, at the corner's supply over temperature and at both supply
+    ends at 27 C.
     """
     celsius = np.array(BLOCK_TEMPERATURES, dtype=float)
     total, y2, _ = fit.core_solution(law, celsius)
@@ -127,7 +153,9 @@ def characterise_dvcc(session, workdir, header, netlist, law, vdd):
         "XR3 xr 0 0 rppd w=10u l=7.4u",
         "XMIRROR pg pc i1 i2 iout ib isu enh enl vdd 0 ludref_mirror",
         "XSTARTUP pg isu enh enl vdd 0 ludref_startup",
+        "XCURV pg pc icurv vdd 0 ludref_curv",
         "VI1 i1 y1 0",
+        "VIC icurv y1 0",
         "VI2 i2 y2 0",
         "VIO iout top 0",
         f"BTOP top 0 V = {polynomial(celsius, top)}",
@@ -138,22 +166,25 @@ def characterise_dvcc(session, workdir, header, netlist, law, vdd):
     ], header, netlist)
     session.command(f"source {path}")
     session.command(f"dc temp {BLOCK_SWEEP}")
-    session.command("wrdata dvcc.txt v(y1) v(y2) v(x) i(vi1) i(vi2) i(vio) i(vxs)")
-    _, (y1, y2, x, i1, i2, iout, ix) = columns(os.path.join(workdir, "dvcc.txt"), 7)
+    session.command("wrdata dvcc.txt v(y1) v(y2) v(x) i(vi1) i(vi2) i(vio) i(vxs) i(vic)")
+    _, (y1, y2, x, i1, i2, iout, ix, icurv) = columns(os.path.join(workdir, "dvcc.txt"), 8)
     if y1.size != celsius.size:
         raise SimulationError(f"DVCC sweep gave {y1.size} points")
     if np.any(i2 < 0.5 * total) or np.any(np.abs(x) < 1e-4):
         raise SimulationError("the DVCC fixture is not in its running state")
-    copies = {"K1": i1 / i2, "K2": iout / i2, "KX": ix / i2, "offset": y1 - y2 - x}
+    if np.any(icurv < 0.5 * KC_NOMINAL * i2):
+        raise SimulationError("ludref_curv gives less than half its copy, so its cascode is not running")
+    copies = {"K1": i1 / i2, "KC": icurv / i2, "K2": iout / i2, "KX": ix / i2, "offset": y1 - y2 - x}
 
     # supply ends at 27 C
     session.command(f"option temp = {fit.TNOM}")
     session.command("dc vdd 2.7 3.6 0.9")
-    session.command("wrdata dvcc_supply.txt v(y1) v(y2) v(x) i(vi1) i(vi2) i(vio) i(vxs)")
-    supplies, (sy1, sy2, sx, si1, si2, siout, six) = columns(os.path.join(workdir, "dvcc_supply.txt"), 7)
+    session.command("wrdata dvcc_supply.txt v(y1) v(y2) v(x) i(vi1) i(vi2) i(vio) i(vxs) i(vic)")
+    supplies, (sy1, sy2, sx, si1, si2, siout, six, sicurv) = columns(
+        os.path.join(workdir, "dvcc_supply.txt"), 8)
     if supplies.size != 2:
         raise SimulationError(f"DVCC supply sweep gave {supplies.size} points")
-    ends = {"K1": si1 / si2, "K2": siout / si2, "KX": six / si2, "offset": sy1 - sy2 - sx}
+    ends = {"K1": si1 / si2, "KC": sicurv / si2, "K2": siout / si2, "KX": six / si2, "offset": sy1 - sy2 - sx}
     return celsius, copies, ends
 
 
@@ -237,20 +268,34 @@ def main():
     string = characterise_string(session, workdir, header, netlist, vdd)
     print("trim string characterised", flush=True)
 
-    # fit the string, then the core
+    # fit the string, then the core with its RC string
     law = fit.fit_string(*string)
     celsius, scale, y1, y2, x = core
-    law.update(fit.fit_core(celsius, scale * I1_NOMINAL, y1, scale * I2_NOMINAL, y2, law))
+    drawn = drawn_rc_units()
+    law.update(fit.fit_core(celsius, scale * I1_NOMINAL, y1, scale * I2_NOMINAL, y2, law, rc_units=drawn))
+    print(f"RC_UNITS {law['RC_UNITS']:.2f} fitted, {drawn} drawn", flush=True)
+    print(f"substrate leakage {fit.substrate_leakage(law, 125.0) * 1e12:.1f} pA a unit at 125 C, "
+          f"core residual {law['residual_mv'] * 1e3:.1f} uV", flush=True)
     law["R3"], tc1, tc2, _ = fit.quadratic(celsius, x / (scale * I2_NOMINAL))
     law["R3_TC1"], law["R3_TC2"] = tc1 / law["R3"], tc2 / law["R3"]
 
+    # stop on a core view whose RC string is not the generator's, such as a stale extracted view
+    if drawn and abs(law["RC_UNITS"] / drawn - 1) > RC_TOLERANCE:
+        raise SimulationError(f"the core's RC string fits as {law['RC_UNITS']:.1f} units against {drawn} drawn")
+
     # fit the mirror and the DVCC at the core's operating point
-    law.update({"K1": 3.0, "K2": 1.0, "KX": 1.0, "VOFF": 0.0, "VOFF_TC1": 0.0, "VOFF_TC2": 0.0,
-                "LINE": 0.0, "VDD0": vdd})
+    law.update({"K1": K1_NOMINAL, "KC": KC_NOMINAL, "KC_TC1": 0.0, "KC_TC2": 0.0, "K2": 1.0, "KX": 1.0,
+                "VOFF": 0.0, "VOFF_TC1": 0.0, "VOFF_TC2": 0.0, "LINE": 0.0, "VDD0": vdd})
     temperatures, copies, ends = characterise_dvcc(session, workdir, header, netlist, law, vdd)
-    print("DVCC and mirror characterised", flush=True)
-    for name in ("K1", "K2", "KX"):
+    print("DVCC, mirror and curvature copy characterised", flush=True)
+    for name in COPIES:
         law[name] = float(np.mean(copies[name]))
+        print(f"copy {name} {law[name]:.6f}: spread {np.ptp(copies[name]):.2e} from -40 to 125 C, "
+              f"{np.ptp(ends[name]):.2e} from 2.7 to 3.6 V", flush=True)
+
+    # ludref_curv's copy moves by parts per thousand over temperature, which
+    # shifts V_BE1 by tens of microvolts, so it keeps its temperature terms
+    law["KC"], law["KC_TC1"], law["KC_TC2"], _ = fit.fit_copy(temperatures, copies["KC"])
     law["VOFF"], law["VOFF_TC1"], law["VOFF_TC2"], _ = fit.quadratic(temperatures, copies["offset"])
     law["LINE"] = fit.fit_line(law, ends, (2.7, 3.6))
 

@@ -9,6 +9,8 @@ COLUMNS = [
     ("Code", "trim_code", "{:.0f}"),
     ("VREF trimmed (mV)", "trim_vref", "{:.2f}"),
     ("VREF code 16 (mV)", "untrimmed_vref", "{:.2f}"),
+    ("Box TC (ppm/C)", "tc_box", "{:.1f}"),
+    ("Alpha", "curv_strength", "{:.3f}"),
     ("Line (mV/V)", "line_regulation", "{:.3f}"),
     ("Wake (us)", "wake_settle", "{:.2f}"),
     ("Wake peak (mV)", "wake_peak", "{:.1f}"),

@@ -18,6 +18,9 @@ XCORE Y1 Y2 X VSS ludref_core
 XMIRROR PG PC Y1 Y2 IOUT IB ISU ENH ENL VDD VSS ludref_mirror
 XSTARTUP PG ISU ENH ENL VDD VSS ludref_startup
 
+* curvature correction, half a unit more into Y1
+XCURV PG PC Y1 VDD VSS ludref_curv
+
 * output
 XTRIM IOUT VREF TH0 TH1 TH2 TH3 TH4 TL0 TL1 TL2 TL3 TL4 VSS ludref_trim
 

@@ -7,18 +7,29 @@ from pathlib import Path
 DEFAULT_OUTPUT = Path("ip/ludref_core.spice")
 
 # Bipolar units
-# Every npn13G2 instance draws its own 10 % sigma on IS, so Q1 is four
-# instances and Q2 is 32, each with Nx = 1. Never use Nx or m here.
-Q1_UNITS = 4
-Q2_UNITS = 32
+# Every npn13G2 instance draws its own 10 % sigma on IS, so Q1 is eight
+# instances and Q2 is 92, each with Nx = 1. Never use Nx or m here. The
+# correction lowers Q1's current and raises the gain from Q1's V_BE to VREF,
+# and eight Q1 units with a density ratio of 11.5 pay that back in spread.
+Q1_UNITS = 8
+Q2_UNITS = 92
 
 # Resistor units
 # R1 and R2 use the trim string's w=1u l=2.6u unit (about 738 Ohm), so the
 # contact heads cancel in R5/R1 and R5/R2. The counts set the PTAT and CTAT
-# split for the least box TC of the first-order core at the typical corner.
+# split that balances the box TC of slow_cold and fast_hot with the
+# correction in place.
 UNIT = "w=1u l=2.6u"
-R1_UNITS = 106
-R2_UNITS = 470
+R1_UNITS = 105
+R2_UNITS = 436
+
+# Curvature string
+# RC runs from Y1 to VSS and takes a current that falls with V_BE1 out of the
+# 3.5 I that the mirror and ludref_curv feed into Y1, so Q1's current grows
+# with temperature (about as T^0.53) and the ratio that sets delta-VBE gains
+# a convex term against the V_BE bow. It is built of the same unit as R2, so the
+# strength of the correction is a ratio of matched units.
+RC_UNITS = 160
 
 # R3
 # One wide rppd of about 200 Ohm keeps the I x R3 residual near 0.7 mV.
@@ -37,16 +48,19 @@ def build():
         "",
         ".subckt ludref_core Y1 Y2 X VSS",
         "",
-        f"* Q1, {Q1_UNITS} diode-connected units carrying I1 = 3 I",
+        f"* Q1, {Q1_UNITS} diode-connected units carrying 3.5 I less the RC current",
     ]
     lines += [f"XQ1_{index + 1} Y1 Y1 VSS VSS npn13G2 Nx=1" for index in range(Q1_UNITS)]
-    lines += ["", f"* Q2, {Q2_UNITS} diode-connected units, so m = 8 against Q1"]
+    lines += ["", f"* Q2, {Q2_UNITS} diode-connected units, {Q2_UNITS / Q1_UNITS:g} times Q1's"]
     lines += [f"XQ2_{index + 1:02d} Q2 Q2 VSS VSS npn13G2 Nx=1" for index in range(Q2_UNITS)]
 
     lines += ["", f"* R1, {R1_UNITS} units from Y2 to Q2, carries the PTAT current"]
     string(lines, "R1", "Y2", "Q2", R1_UNITS)
     lines += ["", f"* R2, {R2_UNITS} units from Y2 to VSS, carries the CTAT current"]
     string(lines, "R2", "Y2", "VSS", R2_UNITS)
+
+    lines += ["", f"* RC, {RC_UNITS} units from Y1 to VSS, the curvature correction's CTAT share of I1"]
+    string(lines, "RC", "Y1", "VSS", RC_UNITS)
 
     lines += ["", "* R3, wide and alone, sets V(X) = I x R3", f"XR3 X VSS VSS rppd {R3}"]
 
@@ -59,7 +73,7 @@ def main():
     output.parent.mkdir(parents=True, exist_ok=True)
     lines = build()
     output.write_text("\n".join(lines))
-    print(f"wrote {output}: {Q1_UNITS + Q2_UNITS} npn13G2, {R1_UNITS + R2_UNITS + 1} resistors")
+    print(f"wrote {output}: {Q1_UNITS + Q2_UNITS} npn13G2, {R1_UNITS + R2_UNITS + RC_UNITS + 1} resistors")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 
 import math
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,7 +14,10 @@ import ludref_core  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
-from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
+from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
+
+# Via3 is missing from kit.py
+VIA3 = (49, 0)
 
 LABEL = {layer: (layer[0], LABEL_DATATYPE) for layer in (METAL1, METAL2, METAL3)}
 VIA_SIZE = 0.19
@@ -23,7 +27,6 @@ GRID = 0.005
 # Bipolar array
 # The npn13G2 cell is 6.7 x 7.11 um and abuts cleanly, so the units sit at
 # the cell's own pitch. Offsets inside a unit are from its emitter centre.
-BIPOLAR_GRID = 8
 BIPOLAR_PITCH_X = 6.7
 BIPOLAR_PITCH_Y = 7.11
 BIPOLAR_EXTENT_X = (-3.35, 3.35)
@@ -40,21 +43,29 @@ BUS_SPACE = 0.5
 
 # Resistor rows
 # The 1.4 um wide rppd unit needs 0.42 um between SalBlock edges, so units
-# are placed at 1.9 um. The R1 hops run on Metal3 in a band above and below
-# each row, and the R2 hops run on Metal2 over the contacts.
-RESISTOR_ROW_UNITS = 48
+# are placed at 1.9 um. The R2 hops run on Metal2 over the contacts, the R1
+# hops on Metal3 in a band above and below each row, and the RC hops on
+# Metal4 in a second band outside R1's. The RC band keeps its Metal3 pads
+# 0.25 um clear of the R1 lines, and the row pitch keeps the RC bands of
+# neighbouring rows 0.24 um apart.
+# The row count is fixed and the row length follows the unit count, so a
+# retune by a few units adds a column, never a pair of rows.
+RESISTOR_ROWS = 12
 RESISTOR_PITCH_X = 1.9
-RESISTOR_PITCH_Y = 5.6
+RESISTOR_PITCH_Y = 6.8
 SALBLOCK_MARGIN = 0.2
 CONTACT_SPAN = (0.02, 0.98)
 CONTACT_HEIGHT = 0.3
 HEAD_LENGTH = 0.43
-BAND_OFFSET = 0.75
-R2_LINE_WIDTH = 0.36
-R1_LINE_WIDTH = 0.4
-R2_RISER = 1.0
-R1_RISER = 1.8
 RISER_WIDTH = 0.4
+
+# String lanes, with the band offset from the contact and the riser offset from the rows
+Lane = namedtuple("Lane", "layer width band_offset riser")
+LANES = {
+    "R1": Lane(METAL3, 0.4, 0.75, 1.8),
+    "R2": Lane(METAL2, 0.36, 0.0, 1.0),
+    "RC": Lane(METAL4, 0.4, 1.45, 2.6),
+}
 
 # Rings
 RING_WIDTH = 1.0
@@ -99,8 +110,8 @@ class Canvas:
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def stack(self, x, y, bottom, top):
-        layers = [METAL1, METAL2, METAL3]
-        vias = {METAL1: VIA1, METAL2: VIA2}
+        layers = [METAL1, METAL2, METAL3, METAL4]
+        vias = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3}
         for layer in layers[layers.index(bottom):layers.index(top) + 1]:
             self.square(layer, x, y, PAD_SIZE)
         for layer in layers[layers.index(bottom):layers.index(top)]:
@@ -118,28 +129,41 @@ class Canvas:
 
 # Bipolar array
 
+# Q1 places as offsets from the centre of the inner grid, in places
+# Each set is point-symmetric, so Q1's centroid is the array's own.
+Q1_PLACES = {
+    4: [(-0.5, -0.5), (-0.5, 0.5), (0.5, -0.5), (0.5, 0.5)],
+    8: [(-0.5, -0.5), (-0.5, 0.5), (0.5, -0.5), (0.5, 0.5),
+        (-1.5, 0.5), (1.5, -0.5), (-0.5, -1.5), (0.5, 1.5)],
+}
+
+
 def bipolar_roles():
-    # Q1 takes the four centre places of the 6 x 6 core, Q2 the other 32,
-    # and the outer ring of the 8 x 8 grid is dummies
-    assert ludref_core.Q1_UNITS == 4 and ludref_core.Q2_UNITS == 32, \
-        "the 6 x 6 common centroid holds exactly 4 Q1 and 32 Q2 units"
+    # Q1 takes its places about the centre of the square inner grid, Q2 the
+    # rest, and the outer ring of the grid is dummies
+    inner = math.isqrt(ludref_core.Q1_UNITS + ludref_core.Q2_UNITS)
+    assert inner * inner == ludref_core.Q1_UNITS + ludref_core.Q2_UNITS, \
+        "Q1 and Q2 must fill a square inner grid"
+    assert ludref_core.Q1_UNITS in Q1_PLACES, f"no common-centroid pattern for {ludref_core.Q1_UNITS} Q1 units"
+    grid = inner + 2
+    centre = (grid - 1) / 2
+    q1 = {(round(centre + row), round(centre + column)) for row, column in Q1_PLACES[ludref_core.Q1_UNITS]}
     roles = {}
-    centre = (BIPOLAR_GRID - 1) / 2
-    for row in range(BIPOLAR_GRID):
-        for column in range(BIPOLAR_GRID):
-            if row in (0, BIPOLAR_GRID - 1) or column in (0, BIPOLAR_GRID - 1):
+    for row in range(grid):
+        for column in range(grid):
+            if row in (0, grid - 1) or column in (0, grid - 1):
                 roles[row, column] = "dummy"
-            elif abs(row - centre) < 1 and abs(column - centre) < 1:
+            elif (row, column) in q1:
                 roles[row, column] = "Q1"
             else:
                 roles[row, column] = "Q2"
-    return roles
+    return grid, roles
 
 
 def bipolar_array(canvas, x0, y0):
-    roles = bipolar_roles()
+    grid, roles = bipolar_roles()
     counts = {"Q1": 0, "Q2": 0, "dummy": 0}
-    last = BIPOLAR_GRID - 1
+    last = grid - 1
     box = (x0 + BIPOLAR_EXTENT_X[0], y0 + BIPOLAR_EXTENT_Y[0],
            x0 + last * BIPOLAR_PITCH_X + BIPOLAR_EXTENT_X[1], y0 + last * BIPOLAR_PITCH_Y + BIPOLAR_EXTENT_Y[1])
     buses = {"Q1": box[0] - BUS_SPACE - BUS_WIDTH / 2, "Q2": box[2] + BUS_SPACE + BUS_WIDTH / 2}
@@ -168,12 +192,12 @@ def bipolar_array(canvas, x0, y0):
 
     # run one emitter bar along each row, out to the ring on both sides
     reach = BIPOLAR_TO_RING + RING_WIDTH
-    for row in range(BIPOLAR_GRID):
+    for row in range(grid):
         y = y0 + row * BIPOLAR_PITCH_Y
         canvas.rect(METAL2, box[0] - reach, y + EMITTER_BAR[0], box[2] + reach, y + EMITTER_BAR[1])
 
     # collect Q1 to the Y1 bus on the left and Q2 to the Q2 bus on the right
-    ends = {}
+    ends, feet = {}, {}
     for role in ("Q1", "Q2"):
         bus = buses[role]
         levels = []
@@ -184,11 +208,12 @@ def bipolar_array(canvas, x0, y0):
             levels.append(y)
         canvas.vertical(METAL3, bus, levels[0], levels[-1], BUS_WIDTH)
         ends[role] = (bus, levels[-1])
+        feet[role] = (bus, levels[0])
 
     print(f"  bipolar array: {counts['Q1']} Q1, {counts['Q2']} Q2 and {counts['dummy']} dummy units, "
           f"Q1 on the centre places")
-    return {"box": box, "y1_bus": ends["Q1"], "q2_bus": ends["Q2"],
-            "emitter_rows": [y0 + row * BIPOLAR_PITCH_Y for row in range(BIPOLAR_GRID)]}
+    return {"box": box, "y1_bus": ends["Q1"], "y1_foot": feet["Q1"], "q2_bus": ends["Q2"],
+            "emitter_rows": [y0 + row * BIPOLAR_PITCH_Y for row in range(grid)]}
 
 
 # Resistor rows
@@ -198,11 +223,11 @@ def spread(count, slots, phase):
     return [slots[min(int((index + phase) * len(slots) / count), len(slots) - 1)] for index in range(count)]
 
 
-def resistor_pattern(r1_units, r2_units, columns):
-    """Return rows of R1, R2 and fill places, point-symmetric about the centre."""
-    total = r1_units + r2_units
-    rows = math.ceil(total / columns)
-    rows += rows % 2
+def resistor_pattern(counts, rows):
+    """Return rows of R1, R2, RC and fill places, point-symmetric about the centre."""
+    assert rows % 2 == 0, "point symmetry about the centre needs an even row count"
+    total = sum(counts.values())
+    columns = math.ceil(total / rows)
     fill = rows * columns - total
     grid = [["R2"] * columns for _ in range(rows)]
 
@@ -213,24 +238,28 @@ def resistor_pattern(r1_units, r2_units, columns):
         else:
             grid[0][index // 2] = "fill"
 
-    # spread R1 over the lower half and mirror it through the centre
+    # spread R1, then RC, over the lower half and mirror them through the centre
+    # RC starts half a step later in each row, so it falls between the R1 units.
     half_rows = rows // 2
-    half_count = r1_units // 2
-    for row in range(half_rows):
-        count = (row + 1) * half_count // half_rows - row * half_count // half_rows
-        mirror = rows - 1 - row
-        slots = [column for column in range(columns)
-                 if grid[row][column] == "R2" and grid[mirror][columns - 1 - column] == "R2"]
-        for column in spread(count, slots, (row * 0.618) % 1):
-            grid[row][column] = "R1"
-            grid[mirror][columns - 1 - column] = "R1"
+    for role, shift in (("R1", 0.0), ("RC", 0.5)):
+        half_count = counts[role] // 2
+        for row in range(half_rows):
+            count = (row + 1) * half_count // half_rows - row * half_count // half_rows
+            mirror = rows - 1 - row
+            slots = [column for column in range(columns)
+                     if grid[row][column] == "R2" and grid[mirror][columns - 1 - column] == "R2"]
+            for column in spread(count, slots, (row * 0.618 + shift) % 1):
+                grid[row][column] = role
+                grid[mirror][columns - 1 - column] = role
 
-    # An odd R1 count leaves one unit without a mirror image, so it goes
-    # next to the centre, where it moves the centroid least.
-    if r1_units % 2:
-        row = half_rows - 1
-        slots = [column for column in range(columns) if grid[row][column] == "R2"]
-        grid[row][min(slots, key=lambda column: abs(column - columns / 2))] = "R1"
+        # An odd count leaves one unit without a mirror image, so it goes
+        # next to the centre, where it moves the centroid least.
+        if counts[role] % 2:
+            free = [(row, column) for row in (half_rows - 1, half_rows) for column in range(columns)
+                    if grid[row][column] == "R2"]
+            row, column = min(free, key=lambda place: (abs(place[0] - (rows - 1) / 2)
+                                                       + abs(place[1] - (columns - 1) / 2), place))
+            grid[row][column] = role
     return grid
 
 
@@ -253,11 +282,11 @@ class ResistorField:
         bottom = -HEAD_LENGTH + CONTACT_HEIGHT / 2
         top = body + HEAD_LENGTH - CONTACT_HEIGHT / 2
         self.contact = {"bottom": bottom, "top": top}
-        self.band = {"bottom": bottom - BAND_OFFSET, "top": top + BAND_OFFSET}
-        self.origin = (x0 + SALBLOCK_MARGIN, y0 - self.band["bottom"] + PAD_SIZE / 2)
+        outermost = max(lane.band_offset for lane in LANES.values())
+        self.origin = (x0 + SALBLOCK_MARGIN, y0 - bottom + outermost + PAD_SIZE / 2)
         self.left = x0
         self.right = self.unit_x(columns) + width + SALBLOCK_MARGIN
-        self.top = self.row_y(rows - 1) + self.band["top"] + PAD_SIZE / 2
+        self.top = self.row_y(rows - 1) + top + outermost + PAD_SIZE / 2
         self.bottom = y0
 
     def unit_x(self, column):
@@ -270,6 +299,10 @@ class ResistorField:
     def row_y(self, row):
         return self.origin[1] + row * RESISTOR_PITCH_Y
 
+    def band_y(self, role, row, side):
+        offset = LANES[role].band_offset
+        return self.row_y(row) + self.contact[side] + (offset if side == "top" else -offset)
+
     def plate(self, column, row):
         x, y = self.unit_x(column), self.row_y(row)
         self.canvas.rect(METAL1, x + CONTACT_SPAN[0], y + self.contact["bottom"] - CONTACT_HEIGHT / 2,
@@ -279,13 +312,14 @@ class ResistorField:
         # bring one contact up to its string's layer and return the point
         x = self.centre_x(column)
         y = self.row_y(row) + self.contact[side]
+        lane = LANES[role]
         if role == "R2":
             self.canvas.square(VIA1, x, y, VIA_SIZE)
-            self.canvas.horizontal(METAL2, x - PAD_SIZE / 2, x + PAD_SIZE / 2, y, R2_LINE_WIDTH)
+            self.canvas.horizontal(METAL2, x - PAD_SIZE / 2, x + PAD_SIZE / 2, y, lane.width)
             return x, y
-        band = self.row_y(row) + self.band[side]
+        band = self.band_y(role, row, side)
         self.canvas.vertical(METAL1, x, y, band, CONTACT_HEIGHT)
-        self.canvas.stack(x, band, METAL1, METAL3)
+        self.canvas.stack(x, band, METAL1, lane.layer)
         return x, band
 
     def hop(self, role, row, first, second, side):
@@ -298,14 +332,14 @@ class ResistorField:
             return
         start = self.terminal(role, first, row, side)
         end = self.terminal(role, second, row, side)
-        layer, width = (METAL2, R2_LINE_WIDTH) if role == "R2" else (METAL3, R1_LINE_WIDTH)
-        self.canvas.horizontal(layer, start[0], end[0], start[1], width)
+        self.canvas.horizontal(LANES[role].layer, start[0], end[0], start[1], LANES[role].width)
 
 
 def resistor_rows(canvas, x0, y0):
     unit = size_parameters(ludref_core.UNIT)
-    grid = resistor_pattern(ludref_core.R1_UNITS, ludref_core.R2_UNITS, RESISTOR_ROW_UNITS)
-    field = ResistorField(canvas, x0, y0, len(grid), RESISTOR_ROW_UNITS, unit)
+    counts = {"R1": ludref_core.R1_UNITS, "R2": ludref_core.R2_UNITS, "RC": ludref_core.RC_UNITS}
+    grid = resistor_pattern(counts, RESISTOR_ROWS)
+    field = ResistorField(canvas, x0, y0, len(grid), len(grid[0]), unit)
 
     # place every unit, the end dummies included
     for row in range(field.rows):
@@ -327,8 +361,7 @@ def resistor_rows(canvas, x0, y0):
     # of the hops alternate from there. Risers outside the rows join the
     # exit of one row to the entry of the next.
     ends = {}
-    for role, layer, offset, width in (("R1", METAL3, R1_RISER, R1_LINE_WIDTH),
-                                       ("R2", METAL2, R2_RISER, R2_LINE_WIDTH)):
+    for role, lane in LANES.items():
         previous = None
         for row in range(field.rows):
             places = [column for column, kind in enumerate(grid[row]) if kind == role]
@@ -344,22 +377,23 @@ def resistor_rows(canvas, x0, y0):
             (first, first_side), (last, last_side) = links[0], links[-1]
             entry = field.terminal(role, first, row, first_side)
             exit_point = field.terminal(role, last, row, last_side)
-            left, right = field.left - offset, field.right + offset
+            left, right = field.left - lane.riser, field.right + lane.riser
             start_x, end_x = (left, right) if row % 2 == 0 else (right, left)
-            canvas.horizontal(layer, start_x, entry[0], entry[1], width)
-            canvas.horizontal(layer, exit_point[0], end_x, exit_point[1], width)
+            canvas.horizontal(lane.layer, start_x, entry[0], entry[1], lane.width)
+            canvas.horizontal(lane.layer, exit_point[0], end_x, exit_point[1], lane.width)
             if previous is None:
                 ends[role, "start"] = (start_x, entry[1])
             else:
-                canvas.vertical(layer, start_x, previous[1], entry[1], RISER_WIDTH)
+                canvas.vertical(lane.layer, start_x, previous[1], entry[1], RISER_WIDTH)
             previous = (end_x, exit_point[1])
         ends[role, "end"] = previous
 
-    r1_centre = centroid(grid, "R1")
-    r2_centre = centroid(grid, "R2")
-    print(f"  resistor rows: {field.rows} rows of {field.columns} units with {ludref_core.R1_UNITS} R1 and "
-          f"{ludref_core.R2_UNITS} R2 units, centroids at column {r1_centre[0]:.2f} and {r2_centre[0]:.2f}, "
-          f"row {r1_centre[1]:.2f} and {r2_centre[1]:.2f}")
+    centres = {role: centroid(grid, role) for role in LANES}
+    print(f"  resistor rows: {field.rows} rows of {field.columns} units with "
+          + ", ".join(f"{counts[role]} {role}" for role in LANES)
+          + f" and {sum(line.count('fill') for line in grid)} fill units")
+    print("  centroids (column, row): "
+          + ", ".join(f"{role} ({centre[0]:.2f}, {centre[1]:.2f})" for role, centre in centres.items()))
     return {"box": (field.left, field.bottom, field.right, field.top), "ends": ends,
             "dummy_columns": [field.centre_x(column) for column in (-1, field.columns)]}
 
@@ -437,21 +471,34 @@ def draw_core(canvas):
     ends = rows["ends"]
     r1_start, r2_start = ends["R1", "start"], ends["R2", "start"]
     joint_x = r1_start[0]
-    canvas.horizontal(METAL2, joint_x, r2_start[0], r2_start[1], R2_LINE_WIDTH)
+    canvas.horizontal(METAL2, joint_x, r2_start[0], r2_start[1], LANES["R2"].width)
     canvas.stack(joint_x, r2_start[1], METAL2, METAL3)
     canvas.vertical(METAL3, joint_x, r1_start[1], r2_start[1], RISER_WIDTH)
 
     # end R2 on the ring
     r2_end = ends["R2", "end"]
     ring_x = rows_ring[0] + RING_WIDTH / 2
-    canvas.horizontal(METAL2, ring_x, r2_end[0], r2_end[1], R2_LINE_WIDTH)
+    canvas.horizontal(METAL2, ring_x, r2_end[0], r2_end[1], LANES["R2"].width)
     canvas.stack(ring_x, r2_end[1], METAL1, METAL2)
 
     # end R1 on the Q2 bus
     r1_end = ends["R1", "end"]
     q2_x, q2_y = bipolar["q2_bus"]
     canvas.vertical(METAL3, q2_x, q2_y, r1_end[1], BUS_WIDTH)
-    canvas.horizontal(METAL3, q2_x, r1_end[0], r1_end[1], R1_LINE_WIDTH)
+    canvas.horizontal(METAL3, q2_x, r1_end[0], r1_end[1], LANES["R1"].width)
+
+    # start RC on the foot of the Y1 bus
+    # Metal4 is free over the bipolar array, so the line crosses it straight.
+    rc_start = ends["RC", "start"]
+    y1_x, y1_y = bipolar["y1_foot"]
+    canvas.horizontal(METAL4, y1_x, rc_start[0], rc_start[1], LANES["RC"].width)
+    canvas.vertical(METAL4, y1_x, rc_start[1], y1_y, LANES["RC"].width)
+    canvas.stack(y1_x, y1_y, METAL3, METAL4)
+
+    # end RC on the ring
+    rc_end = ends["RC", "end"]
+    canvas.horizontal(METAL4, ring_x, rc_end[0], rc_end[1], LANES["RC"].width)
+    canvas.stack(ring_x, rc_end[1], METAL1, METAL4)
 
     # tie the foot of R3 to the ring
     foot = r3["foot"]

@@ -11,7 +11,7 @@ import klayout.lay as lay
 # doc/ludref_core_layout.png is a generated file. `make layout-png` draws it
 # again from build/gds/ludref_core.gds with $PYTHON_EXE.
 ROOT = Path(__file__).resolve().parents[1]
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (28, 0), (33, 0), (19, 0), (29, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (28, 0), (33, 0), (19, 0), (29, 0), (49, 0)}
 WIDTH = 1800
 MAXIMUM_BYTES = 250_000
 

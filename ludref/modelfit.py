@@ -11,8 +11,13 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 TNOM = 27.0
 I0 = 1e-6
-Q1_UNITS = 4
-Q2_UNITS = 32
+Q1_UNITS = 8
+Q2_UNITS = 92
+
+# npn13G2's collector-substrate junction (eais and xii of the PDK card)
+SUBSTRATE_GAP = 1.12
+SUBSTRATE_EXPONENT = 3.3
+LEAST_CURRENT = 1e-15
 
 
 class FitError(ValueError):
@@ -40,15 +45,27 @@ def thermal_voltage(celsius):
     return BOLTZMANN * (np.asarray(celsius, dtype=float) + KELVIN) / CHARGE
 
 
+def substrate_leakage(law, celsius):
+    """Leakage of one unit's collector-substrate junction, lost from the unit's current."""
+    ratio = (np.asarray(celsius, dtype=float) + KELVIN) / (TNOM + KELVIN)
+    thermal = thermal_voltage(celsius)
+    return law["ISUB"] * ratio ** law["XTI_SUB"] * np.exp(law["EG_SUB"] * (ratio - 1) / thermal)
+
+
 def vbe_unit(law, current, celsius):
-    """V_BE of one npn13G2 unit, as the model computes it."""
+    """V_BE of one npn13G2 unit, as the model computes it.
+
+    TNF scales the whole junction voltage, as the emission coefficient of
+    the PDK's VBIC card does, and not only its current term.
+    """
     kelvin = np.asarray(celsius, dtype=float) + KELVIN
     nominal = TNOM + KELVIN
     thermal = thermal_voltage(celsius)
-    log_ratio = np.log(np.asarray(current, dtype=float) / I0)
-    return (law["VG"] * (1 - kelvin / nominal) + law["VBE0"] * kelvin / nominal
-            - law["ETA"] * thermal * np.log(kelvin / nominal)
-            + law["NF"] * (1 + law["TNF"] * (kelvin - nominal)) * thermal * log_ratio
+    junction = np.maximum(np.asarray(current, dtype=float) - substrate_leakage(law, celsius), LEAST_CURRENT)
+    log_ratio = np.log(junction / I0)
+    return ((1 + law["TNF"] * (kelvin - nominal))
+            * (law["VG"] * (1 - kelvin / nominal) + law["VBE0"] * kelvin / nominal
+               - law["ETA"] * thermal * np.log(kelvin / nominal) + law["NF"] * thermal * log_ratio)
             + law["CLOG"] * thermal * log_ratio ** 2)
 
 
@@ -93,35 +110,50 @@ def fit_string(celsius, codes, ohms):
     return law
 
 
-def fit_core(celsius, y1_current, y1_volts, y2_current, y2_volts, string):
-    """Fit the unit V_BE law and the R1 and R2 unit counts to the core's port curves.
+def fit_core(celsius, y1_current, y1_volts, y2_current, y2_volts, string, rc_units=0.0):
+    """Fit the unit V_BE law and the R1, R2 and RC unit counts to the core's port curves.
 
-    Q1 (Q1_UNITS units) takes y1_current at Y1. R2 from Y2 to VSS and R1 in
-    series with Q2 (Q2_UNITS units) share y2_current at Y2. Every resistor
-    follows the trim string's unit law, so the counts are in its units.
+    Q1 (Q1_UNITS units) and the RC string share y1_current at Y1. R2 from
+    Y2 to VSS and R1 in series with Q2 (Q2_UNITS units) share y2_current at
+    Y2. Every resistor follows the trim string's unit law, so the counts
+    are in its units. rc_units is the drawn RC count, which the fit starts
+    from and refines like R1 and R2, and 0 means that the core has no RC.
+    The substrate leakage ISUB is fitted with the junction's gap and
+    exponent held at the PDK's values.
     """
     celsius, y1_current, y1_volts, y2_current, y2_volts = _columns(
         celsius, y1_current, y1_volts, y2_current, y2_volts, least=12)
     _spans_range(celsius)
     if np.any(y1_current <= 0) or np.any(y2_current <= 0):
         raise FitError("a forced core current is not positive")
+    if not rc_units >= 0:
+        raise FitError(f"the RC count {rc_units} is negative")
     unit = string["RU"] * resistor_scale(string, celsius)
 
-    names = ["VG", "VBE0", "ETA", "NF", "TNF", "CLOG", "R1_UNITS", "R2_UNITS"]
+    # fit the leakage as ln(ISUB / 1 fA), so that it stays positive
+    names = ["VG", "VBE0", "ETA", "NF", "TNF", "CLOG", "R1_UNITS", "R2_UNITS", "ISUB_LOG"]
+    start = [1.0, 0.66, 3.0, 1.0, 0.0, 0.0, 100.0, 470.0, 0.0]
+    if rc_units > 0:
+        names.append("RC_UNITS")
+        start.append(float(rc_units))
 
     def unpack(vector):
-        return dict(zip(names, vector))
+        law = dict(zip(names, vector))
+        law["ISUB"] = 1e-15 * float(np.exp(law.pop("ISUB_LOG")))
+        law.update(EG_SUB=SUBSTRATE_GAP, XTI_SUB=SUBSTRATE_EXPONENT)
+        law.setdefault("RC_UNITS", 0.0)
+        return law
 
     def residuals(vector):
         law = unpack(vector)
-        y1 = y1_volts - vbe_unit(law, y1_current / Q1_UNITS, celsius)
+        q1 = y1_current - y1_volts * rc_conductance(law, unit)
+        y1 = y1_volts - vbe_unit(law, np.clip(q1, 1e-13, None) / Q1_UNITS, celsius)
         r1 = law["R1_UNITS"] * unit
         r2 = law["R2_UNITS"] * unit
         ptat = np.clip(y2_current - y2_volts / r2, 1e-13, None)
         y2 = y2_volts - r1 * ptat - vbe_unit(law, ptat / Q2_UNITS, celsius)
         return np.concatenate([y1, y2]) * 1e3
 
-    start = [1.0, 0.66, 3.0, 1.0, 0.0, 0.0, 100.0, 470.0]
     result = least_squares(residuals, start, x_scale="jac", max_nfev=2000)
     if not result.success:
         raise FitError(f"the core fit did not converge: {result.message}")
@@ -130,21 +162,34 @@ def fit_core(celsius, y1_current, y1_volts, y2_current, y2_volts, string):
     return law
 
 
+def rc_conductance(law, unit):
+    """Conductance of the RC string, 0 where the core has none."""
+    if law["RC_UNITS"] < 0:
+        raise FitError(f"the RC count {law['RC_UNITS']} is negative")
+    return 1 / (law["RC_UNITS"] * unit) if law["RC_UNITS"] > 0 else np.zeros_like(unit)
+
+
 def core_solution(law, celsius):
     """Solve the core loop for I = I_R1 + I_R2; return I, V(Y2) and I_R1, as the model does."""
     celsius = np.atleast_1d(np.asarray(celsius, dtype=float))
     unit = law["RU"] * resistor_scale(law, celsius)
     r1 = law["R1_UNITS"] * unit
     r2 = law["R2_UNITS"] * unit
+    conductance = rc_conductance(law, unit)
     delta = celsius - TNOM
     r3 = law["R3"] * (1 + law["R3_TC1"] * delta + law["R3_TC2"] * delta ** 2)
     offset = law["VOFF"] + law["VOFF_TC1"] * delta + law["VOFF_TC2"] * delta ** 2
+    copy = law["KC"] * (1 + law["KC_TC1"] * delta + law["KC_TC2"] * delta ** 2)
 
+    # the model's six passes, the first without the RC share of Q1's current
     def y2_of(ptat):
         current_r2 = 0.7 / r2
+        y1 = np.zeros_like(ptat)
         for _ in range(6):
             total = ptat + current_r2
-            y2 = vbe_unit(law, law["K1"] * total / Q1_UNITS, celsius) - law["KX"] * total * r3 - offset
+            q1 = np.maximum((law["K1"] + copy) * total - y1 * conductance, 1e-12)
+            y1 = vbe_unit(law, q1 / Q1_UNITS, celsius)
+            y2 = y1 - law["KX"] * total * r3 - offset
             current_r2 = np.maximum(y2 / r2, 1e-12)
         return ptat + current_r2, y2
 
@@ -171,6 +216,18 @@ def vref(law, celsius, code, vdd):
             * (1 + law["LINE"] * (vdd - law["VDD0"])))
 
 
+def fit_copy(celsius, ratios):
+    """Fit a copy's ratio to I2 as K (1 + TC1 (T - TNOM) + TC2 (T - TNOM)^2).
+
+    Returns K, TC1, TC2 and the spread of the ratios from least to largest.
+    """
+    celsius, ratios = _columns(celsius, ratios)
+    if np.any(ratios <= 0):
+        raise FitError("a copy is not positive, so its source is off")
+    c0, c1, c2, _ = quadratic(celsius, ratios)
+    return c0, c1 / c0, c2 / c0, float(np.ptp(ratios))
+
+
 def fit_line(law, ends, supplies, code=16):
     """Fit LINE, the relative change of VREF a volt, from the mirror and DVCC at two supplies."""
     low, high = supplies
@@ -179,13 +236,13 @@ def fit_line(law, ends, supplies, code=16):
     settled = []
     for index in range(2):
         values = {}
-        for name in ("K1", "K2", "KX", "offset"):
+        for name in ("K1", "KC", "K2", "KX", "offset"):
             column = np.asarray(ends[name], dtype=float).ravel()
             if column.size != 2 or not np.all(np.isfinite(column)):
                 raise FitError(f"{name} needs one finite value at each supply")
             values[name] = column[index]
-        trial = dict(law, K1=values["K1"], K2=values["K2"], KX=values["KX"], VOFF=values["offset"],
-                     VOFF_TC1=0.0, VOFF_TC2=0.0, LINE=0.0, VDD0=low)
+        trial = dict(law, K1=values["K1"], KC=values["KC"], K2=values["K2"], KX=values["KX"],
+                     VOFF=values["offset"], VOFF_TC1=0.0, VOFF_TC2=0.0, LINE=0.0, VDD0=low)
         settled.append(float(vref(trial, TNOM, code, low)[0]))
     return (settled[1] - settled[0]) / ((high - low) * 0.5 * (settled[0] + settled[1]))
 

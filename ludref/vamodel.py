@@ -3,12 +3,12 @@
 import os
 import subprocess
 
-from ludref.modelfit import WAKE_NAMES
+from ludref.modelfit import Q1_UNITS, Q2_UNITS, WAKE_NAMES
 
 SOURCE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "ludref.va")
-PARAMETERS = ["VG", "VBE0", "ETA", "NF", "TNF", "CLOG", "RU", "RU_TC1", "RU_TC2", "R1_UNITS", "R2_UNITS",
-              "TAP_BASE", "R3", "R3_TC1", "R3_TC2", "K1", "K2", "KX", "VOFF", "VOFF_TC1", "VOFF_TC2",
-              "LINE", "VDD0", *WAKE_NAMES]
+PARAMETERS = ["VG", "VBE0", "ETA", "NF", "TNF", "CLOG", "ISUB", "EG_SUB", "XTI_SUB", "RU", "RU_TC1", "RU_TC2",
+              "R1_UNITS", "R2_UNITS", "RC_UNITS", "TAP_BASE", "R3", "R3_TC1", "R3_TC2", "K1", "KC", "KC_TC1",
+              "KC_TC2", "K2", "KX", "VOFF", "VOFF_TC1", "VOFF_TC2", "LINE", "VDD0", *WAKE_NAMES]
 
 
 class ModelError(RuntimeError):
@@ -28,8 +28,9 @@ def compile_model(folder):
 
 
 def model_card(law, name="ludref_model"):
-    """Return a .model card that sets every fitted parameter."""
+    """Return a .model card that sets every fitted parameter and the fit's unit counts."""
     missing = [parameter for parameter in PARAMETERS if parameter not in law]
     if missing:
         raise ModelError(f"the parameters {missing} have no value")
-    return "\n".join([f".model {name} ludref"] + [f"+ {parameter}={law[parameter]:.10g}" for parameter in PARAMETERS])
+    lines = [f".model {name} ludref", f"+ Q1_UNITS={Q1_UNITS}", f"+ Q2_UNITS={Q2_UNITS}"]
+    return "\n".join(lines + [f"+ {parameter}={law[parameter]:.10g}" for parameter in PARAMETERS])

@@ -13,18 +13,23 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
     electrical onset1, onset2, wake, wake_rate, kick_lag;
 
     // unit V_BE at I0 and TNOM, and its temperature and current terms
-    parameter real VG = 0.98 from (0:2);
+    parameter real VG = 1.06 from (0:2);
     parameter real VBE0 = 0.665 from (0:1.5);
-    parameter real ETA = 4.0;
+    parameter real ETA = 2.3;
     parameter real NF = 1.0 from (0.5:2);
     parameter real TNF = 0.0;
     parameter real CLOG = 0.0;
     parameter real I0 = 1e-6 from (0:inf);
     parameter real TNOM = 27;
 
+    // collector-substrate leakage of a unit, lost from its current
+    parameter real ISUB = 0.0 from [0:inf);
+    parameter real EG_SUB = 1.12 from (0:inf);
+    parameter real XTI_SUB = 3.3;
+
     // core units and resistor counts, in w=1u l=2.6u rppd units
-    parameter integer Q1_UNITS = 4 from [1:inf);
-    parameter integer Q2_UNITS = 32 from [1:inf);
+    parameter integer Q1_UNITS = 8 from [1:inf);
+    parameter integer Q2_UNITS = 92 from [1:inf);
     parameter real RU = 738 from (0:inf);
     parameter real RU_TC1 = 0.0;
     parameter real RU_TC2 = 0.0;
@@ -35,8 +40,14 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
     parameter real R3_TC1 = 0.0;
     parameter real R3_TC2 = 0.0;
 
-    // mirror copies against I2, and the DVCC's input offset
+    // curvature string from Y1 to VSS, 0 for none
+    parameter real RC_UNITS = 0 from [0:inf);
+
+    // mirror copies against I2, ludref_curv's copy, and the DVCC's input offset
     parameter real K1 = 3 from (0:inf);
+    parameter real KC = 0 from [0:inf);
+    parameter real KC_TC1 = 0.0;
+    parameter real KC_TC2 = 0.0;
     parameter real K2 = 1 from (0:inf);
     parameter real KX = 1 from (0:inf);
     parameter real VOFF = 0.0;
@@ -63,21 +74,24 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
     // branch current scale for the solve
     parameter real IREF = 1.4e-6 from (0:inf);
 
-    real tk, tnomk, dt, ru_t, r1, r2, r3_t, voff_t;
-    real ir1, ir2, itot, vy1, vy2, residual;
+    real tk, tnomk, dt, ru_t, r1, r2, r3_t, gc, kc_t, voff_t;
+    real ir1, ir2, itot, iq1, vy1, vy2, residual;
+    integer pass;
     real code, enabled, vref_dc, omega, vth;
 
     // unit V_BE against current and temperature
+    // TNF scales the whole junction voltage, as in the PDK's VBIC card.
     analog function real vbe_unit;
         input current, kelvin, nominal;
         real current, kelvin, nominal;
-        real thermal, log_ratio;
+        real thermal, ratio, leakage, log_ratio;
         begin
             thermal = `P_K * kelvin / `P_Q;
-            log_ratio = ln(current / I0);
-            vbe_unit = VG * (1 - kelvin / nominal) + VBE0 * kelvin / nominal
-                - ETA * thermal * ln(kelvin / nominal)
-                + NF * (1 + TNF * (kelvin - nominal)) * thermal * log_ratio
+            ratio = kelvin / nominal;
+            leakage = ISUB * pow(ratio, XTI_SUB) * exp(EG_SUB * (ratio - 1) / thermal);
+            log_ratio = ln(max(current - leakage, 1e-15) / I0);
+            vbe_unit = (1 + TNF * (kelvin - nominal))
+                * (VG * (1 - ratio) + VBE0 * ratio - ETA * thermal * ln(ratio) + NF * thermal * log_ratio)
                 + CLOG * thermal * log_ratio * log_ratio;
         end
     endfunction
@@ -95,34 +109,30 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
         tnomk = TNOM + `P_CELSIUS0;
         dt = tk - tnomk;
 
-        // resistors and offset at temperature
+        // resistors, curvature copy and offset at temperature
         ru_t = RU * (1 + RU_TC1 * dt + RU_TC2 * dt * dt);
         r1 = R1_UNITS * ru_t;
         r2 = R2_UNITS * ru_t;
         r3_t = R3 * (1 + R3_TC1 * dt + R3_TC2 * dt * dt);
+        gc = RC_UNITS > 0 ? 1 / (RC_UNITS * ru_t) : 0;
+        kc_t = KC * (1 + KC_TC1 * dt + KC_TC2 * dt * dt);
         voff_t = VOFF + VOFF_TC1 * dt + VOFF_TC2 * dt * dt;
 
-        // core loop: V(Y2) = V_BE1 - KX I R3 - offset, I = I_R1 + I_R2
-        // I_R2 follows I_R1 by a contraction (about 0.02 a pass), so four
-        // passes leave well under 1 ppm.
+        // core loop: Q1 takes (K1 + KC) I - V(Y1) / RC, V(Y2) = V_BE1 - KX I R3 - offset,
+        // and I = I_R1 + I_R2
+        // I_R2 follows I_R1 and V(Y1) follows Q1's current by contractions of
+        // about 0.02 and 0.03 a pass, so six passes leave well under 1 ppm.
+        // The first pass takes Q1's current without the RC share.
         ir1 = IREF * limexp(V(ptat));
         ir2 = 0.7 / r2;
-        itot = ir1 + ir2;
-        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
-        vy2 = vy1 - KX * itot * r3_t - voff_t;
-        ir2 = max(vy2 / r2, 1e-12);
-        itot = ir1 + ir2;
-        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
-        vy2 = vy1 - KX * itot * r3_t - voff_t;
-        ir2 = max(vy2 / r2, 1e-12);
-        itot = ir1 + ir2;
-        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
-        vy2 = vy1 - KX * itot * r3_t - voff_t;
-        ir2 = max(vy2 / r2, 1e-12);
-        itot = ir1 + ir2;
-        vy1 = vbe_unit(K1 * itot / Q1_UNITS, tk, tnomk);
-        vy2 = vy1 - KX * itot * r3_t - voff_t;
-        ir2 = max(vy2 / r2, 1e-12);
+        vy1 = 0;
+        for (pass = 0; pass < 6; pass = pass + 1) begin
+            itot = ir1 + ir2;
+            iq1 = max((K1 + kc_t) * itot - vy1 * gc, 1e-12);
+            vy1 = vbe_unit(iq1 / Q1_UNITS, tk, tnomk);
+            vy2 = vy1 - KX * itot * r3_t - voff_t;
+            ir2 = max(vy2 / r2, 1e-12);
+        end
         itot = ir1 + ir2;
 
         // delta-VBE across R1: V(Y2) - I_R1 R1 = V_BE2
