@@ -47,11 +47,11 @@ let vx_mv = v(xdut.x) * 1000
 echo "vx_mv = $&vx_mv"
 
 * Q1's current from the feeds into Y1 less RC's
-* At code 16 VREF is I across 200 string units and RC is 160 of the same
-* units (ip/ludref_core.py), so I_RC / I = (200 / 160) V(Y1) / V(VREF).
+* At code 16 VREF is I across 200 string units and RC is 140 of the same
+* units (ip/ludref_core.py), so I_RC / I = (200 / 140) V(Y1) / V(VREF).
 dc temp -40 125 82.5
 let ifeed = v.xdut.va1#branch + v.xdut.vac#branch
-let irc = 200 / 160 * v(xdut.y1) / v(vref) * v.xdut.vao#branch
+let irc = 200 / 140 * v(xdut.y1) / v(vref) * v.xdut.vao#branch
 let iq1 = ifeed - irc
 let kc = v.xdut.vac#branch / v.xdut.vao#branch
 let iq1_cold_ua = iq1[0] * 1e6

@@ -20,16 +20,16 @@ Q2_UNITS = 92
 # split that balances the box TC of slow_cold and fast_hot with the
 # correction in place.
 UNIT = "w=1u l=2.6u"
-R1_UNITS = 105
-R2_UNITS = 436
+R1_UNITS = 103
+R2_UNITS = 425
 
 # Curvature string
 # RC runs from Y1 to VSS and takes a current that falls with V_BE1 out of the
 # 3.5 I that the mirror and ludref_curv feed into Y1, so Q1's current grows
-# with temperature (about as T^0.53) and the ratio that sets delta-VBE gains
+# with temperature (about as T^0.68) and the ratio that sets delta-VBE gains
 # a convex term against the V_BE bow. It is built of the same unit as R2, so the
 # strength of the correction is a ratio of matched units.
-RC_UNITS = 160
+RC_UNITS = 140
 
 # R3
 # One wide rppd of about 200 Ohm keeps the I x R3 residual near 0.7 mV.

@@ -242,3 +242,33 @@ The first wake form, two onset lags and a second-order stage, fitted the typical
 ## The trim tables took most of the CI time
 
 Each tc run and each trim run of a mismatch sample stepped the whole reference through all 32 codes in a 64 us transient, about 5 minutes on the extracted core, to use one or two codes of the table. The tc bench and the trim bench's samples now run code 16, guess the trimmed code from the ideal tap ratio (184 + code units), and step through that code and its neighbours until the nearest code to 500 mV has both neighbours measured. Because VREF rises with the code, this is the code that the full table gives. The trim bench keeps the full table at the corners, where the step and the range need it. `signoff sim signoff/ludref.toml tc --corner typical`: 83 s in place of about 5 minutes, code 18 and 39.049 ppm/C as in the CI run of commit e9f09d1. The model bench starts from the model's own code in the same way. The CI run of commit 05cb55d then took 1814 s on 8 cores in place of 3230 s, with the spec check at 1378 s in place of 2866 s, the planted faults at 343 s (the model_box fault reruns the model bench at three corners) and pytest at 55 s. That is still 14 s over the 30 minutes that the specification aims at, and the CI run of commit 9fa06f6, with the same figures, took 1916 s (spec check 1425 s, faults 410 s). The CI time stays in signoff/pending after this first recorded attempt. The next candidates are the model bench's 40 us wake-up transient and its core sweep, which set the fault's time.
+
+## Magic's resistor bodies slowed every extracted run
+
+Magic writes the body of every rppd unit as a net of its own, which reaches the circuit only through coupling capacitors and signoff's 1e15 Ohm tie to ground (601 nets in the first core, 58 in the DVCC). Those nets made a trim run on the extracted leaves take 237 s against 125 s once they were removed (one core, `signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1` on commit f0bb428 with a scratch copy of each view, on a machine shared with other runs). The body is the resistor itself, so Magic's view puts the unit's coupling in series with a node that has no DC path, which the circuit does not have. Each leaf is now simulated from the project's own view (layout/lumped_view.py, run by `make extracted`). It reads signoff's extraction and Magic's .ext records, which name the unit of each body, and splits every capacitor of a body net equally between the two terminals of its unit. All of Magic's capacitance is carried over, except the shares that a split puts between a net and itself, which hold no charge (45.4 of 745.4 fF in that core, 19.6 of 788.8 fF in the DVCC). signoff matches the view against the schematic (613 devices and 4 ports in that core), and every figure of the trim run agreed with Magic's view to 1 uV.
+
+The first version of the view was slower than Magic's (400 s for the same run). ngspice breaks ties between pivots by the order of the elements, and the order in which the split capacitors were written gave 81,000 fill-in entries against 45,000 for Magic's netlist. The view now writes one capacitor for each pair of nets, sorted by name, which gives 28,000. This is a property of the ordering and not a guarantee, so the fill-in should be checked again after a large layout change.
+
+## The curvature correction
+
+The first-order core bows by about 3.7 mV over -40 to 125 C (39.0, 41.8 and 47.2 ppm/C after trim at the corners, CI run of commit 05cb55d). The correction makes Q1's current grow with temperature, so the current ratio that sets delta-VBE gains the convex term that the V_BE bow needs. ludref_curv feeds half a mirror unit more into Y1 (3.5 I in all), and a string RC of the core's own rppd unit runs from Y1 to VSS and takes V_BE1 / RC out of that feed again. Because V_BE1 falls with temperature, Q1's current rises, about as T^0.68 against the flat 3 I of the first circuit. The strength is set by two ratios of matched parts (the half unit against the mirror, RC against R2), nothing in it sees VDD, and RC draws no current while the reference is off. The curv bench prints the exponent from Q1's current at -40 and 125 C, and the core bench counts the balance points of the core with ideal copies of I, which stay at one at every corner, so RC adds no state to the loop.
+
+A scratch deck of the core with ideal copies of I (the DVCC as a transconductance of 1/R3) showed what each form of the correction can do, with R1 and R2 refitted for each. A string from Y1 alone lowers Q1's current, so delta-VBE shrinks and the untrimmed spread grows. A flat current into Q2's node, or a PTAT copy added to Q1, gives an exponent below one for the current it costs, while the bow needs about 1.5. Feeding more of I1 and taking it back through RC gives the largest exponent for its supply current, because the string removes a current that falls with temperature.
+
+The same scratch deck showed a limit that no correction removes. The HBT corners move V_BE1 at 27 C by +5.8 mV (wcs) and -3.7 mV (bcs), and a change of IS is a PTAT change of V_BE, which the R5 trim scales but cannot tilt. It adds about 8 to 10 ppm/C of slope at slow_cold and fast_hot with opposite signs, so the R1 to R2 split can only balance the two.
+
+Each attempt below was run with `signoff sim signoff/ludref.toml tc --corner C --schematic --samples 0` at the three corners, on scratch copies of the working tree that differ only in the counts of ip/ludref_core.py. The spread is the untrimmed sigma of `signoff sim signoff/ludref.toml trim --corner typical --schematic --samples 30`, with the default draw and `--seed 2`.
+
+| Q1, Q2 | RC | R1, R2 | typical | slow_cold | fast_hot | sigma, seed 1 and 2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| 4, 32 (first circuit, f0bb428) | none | 106, 470 | 38.9 | 41.8 | 47.2 | 4.02, 3.79 mV |
+| 4, 32 | 200 | 102, 450 | 20.1 | 29.0 | 27.7 | |
+| 4, 32 | 170 | 100, 444 | 18.2 | 29.4 | 19.9 | |
+| 4, 32 | 160 | 100, 441 | 15.4 | 23.1 | 23.2 | 4.76, 3.43 mV |
+| 8, 92 | 160 | 105, 436 | 14.5 | 21.4 | 22.8 | 4.19, 3.70 mV |
+| 8, 92 | 150 | 104, 431 | 12.2 | 20.5 | 20.5 | 4.36 mV |
+| 8, 92 | 140 | 103, 425 (built) | 10.3 | 19.1 | 18.6 | 4.23 mV |
+
+With four Q1 units the correction raised the spread by about a fifth on the first draw. Q1 then carries about half of its old current, so each change of I moves V_BE1 twice as far, and by a hand estimate the positive feedback through Q1 (the loop's own path from I1 into Y1) rises from about 0.12 to 0.25, which multiplies every error by 1.33 in place of 1.14. The shares of `benches/shares.py` on that circuit (30 samples, scratch copy) gave 3.19 mV for the HBTs, 1.43 mV for the DVCC's sinks, 1.40 mV for its pairs, 1.13 mV for the mirror and 0.07 mV for the correction's own parts. Q1 is therefore eight units and Q2 92, drawn as a 10 x 10 common centroid with Q1 in a point-symmetric cluster of eight at the centre and a ring of 44 dummies, and the density ratio of 11.5 raises delta-VBE so that R1 and every offset's gain to VREF fall. A wider DVCC pair was tried as well (40/8 um), but its quads no longer fitted the drawn rows (24 Cnt.b errors in `signoff run signoff/ludref_dvcc.toml --only drc,lvs` and 54 % more area), so the DVCC was left as drawn.
+
+The built split puts VREF at code 16 near 507 mV at typical, close to the middle of the 465 to 543 mV that the trim can correct, so the trimmed codes lie near 13.
