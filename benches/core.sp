@@ -53,7 +53,7 @@ set num_threads=1
 save v(y1) v(y2) v(x) v(r5)
 
 * sweep I from near zero and find where the core balances
-dc vi 0.05 8 0.01
+dc vi 0.05 8 0.02
 let vdiff = v(y1) - v(y2) - v(x)
 meas dc i_ua when vdiff=0
 meas dc vr5 find v(r5) when vdiff=0

@@ -2,7 +2,7 @@
 
 Ludref is a 500 mV sub-bandgap voltage reference for IHP SG13G2. It feeds the on-chip A/D converter of a battery-powered chip that switches it off between conversion bursts, so it wakes to within 1 mV of its final value in well under 10 us. It runs from a 2.7 to 3.6 V supply (VDD) over -40 to 125 C, takes its enable and a 5-bit trim code from the 1.2 V core logic (VDDD), and drives the 2 pF sampling input of the converter.
 
-A CMOS differential voltage current conveyor (DVCC) takes the place of the error amplifier. It forces V(X) = V(Y1) - V(Y2) across R3, and its X current is copied by a cascoded PMOS mirror into the two core branches (I1 = 3 I into Q1, I2 = I into R1, R2 and Q2) and into the output string R5. The delta-VBE is set by the current ratio m I1 / I_R1 with m = 8 (32 units of Q2 against 4 of Q1), so no matched Rx is needed, and VREF = IOUT x R5 at the tap that the trim code selects. The technique follows "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014), sections "Bandgap core circuit analysis" and "Circuit design".
+A CMOS differential voltage current conveyor (DVCC) takes the place of the error amplifier. It forces V(X) = V(Y1) - V(Y2) across R3, and its X current is copied by a cascoded PMOS mirror into the two core branches (I1 = 3 I towards Q1, I2 = I into R1, R2 and Q2) and into the output string R5. The delta-VBE is set by the current ratio of Q1 (8 units) and Q2 (92 units), so no matched Rx is needed, and VREF = IOUT x R5 at the tap that the trim code selects. A curvature correction makes Q1's current grow with temperature: ludref_curv adds half a mirror unit to I1, and the string RC from Y1 to VSS takes V_BE1 / RC back out of it, so Q1 carries 3.5 I - V_BE1 / RC and the ratio that sets delta-VBE gains the convex term that cancels most of the V_BE bow. The technique follows "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014), sections "Bandgap core circuit analysis" and "Circuit design".
 
 ```
                VDDD                          VDD
@@ -18,8 +18,8 @@ A CMOS differential voltage current conveyor (DVCC) takes the place of the error
           Y1   |  |   | X, XS          I1 |I2 |   |IOUT|
                v  v   v                   v   v   v    v
             +-------------------------------+  +---------+
-            | core: Q1 (4 units), Q2 (32),  |  |  trim   |--> VREF
-            | R1, R2, R3                    |  | R5 taps |    2 pF
+            | core: Q1 (8 units), Q2 (92),  |  |  trim   |--> VREF
+            | R1, R2, R3, RC   <- curv 0.5 I|  | R5 taps |    2 pF
             +-------------------------------+  +---------+
 ```
 
@@ -110,7 +110,7 @@ ludref_core and ludref_dvcc are drawn from the kit's PCells by one script. `make
 
 ![Layout of ludref_core](doc/ludref_core_layout.png)
 
-In the core, the 36 npn13G2 units of Q1 and Q2 sit on the left in a 6 x 6 common centroid, with Q1 on the four centre places, inside a ring of 28 dummy units whose collector, base and emitter are on VSS. R1 and R2 are interleaved on the right in 12 rows of 48 units of the 1 x 2.6 um rppd, with a dummy unit on VSS at each end of every row. The R1 places are mirrored through the centre, so the centroids of R1 and R2 coincide (column 23.5, row 5.5). R3 stands alone at the lower right, and a substrate ring surrounds each group.
+In the core, the 100 npn13G2 units of Q1 and Q2 sit on the left in a 10 x 10 common centroid, with Q1 on eight places in a point-symmetric cluster at the centre, inside a ring of 44 dummy units whose collector, base and emitter are on VSS. R1, R2 and RC are interleaved on the right in 12 rows of 56 units of the 1 x 2.6 um rppd, with a dummy unit on VSS at each end of every row. The R1 and RC places are mirrored through the centre, so the centroids of R1, R2 and RC coincide. R2 hops on Metal2, R1 on Metal3 and RC on Metal4, and RC's top end crosses the bipolar array on Metal4 to the Y1 bus. R3 stands alone at the lower right, and a substrate ring surrounds each group.
 
 ![Layout of ludref_dvcc](doc/ludref_dvcc_layout.png)
 
@@ -136,15 +136,15 @@ Every port of both cells is a label on its metal in the top cell. Each cell has 
 | Wide-metal spacing, smallest margin over the rule | 0.21 um (Metal3, 0.45 against 0.24 um), 0 breaks | 0.26 um (Metal1, 0.48 against 0.22 um), 0 breaks |
 | Planted fault | X label on the VSS net, caught by LVS | none |
 
-The core's row (benches/core.sp) feeds I into Y2 and X and 3 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
+The core's row (benches/core.sp) feeds I into Y2 and X and 3.5 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The same sweep, from 0.05 to 8 uA, counts the currents at which the core balances (core_balance_points), which must be one, so the RC string gives the loop no state beside zero and running. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
 
 The two rule rows come from layout/rules.py, the project's own measurement of the kit's LU.b rule (every part of an N+ area outside an NWell within 20 um of a substrate tie) and of the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It runs as a command bench with no corners on each drawn leaf, prints the worst case and where it lies, and its pytest cases build small layouts in the test.
 
-Each rppd unit's body comes out of the extraction as a net of its own, held only by capacitance, so the extracted core makes the whole reference several times slower to simulate than its schematic (doc/design_notes.md).
+Magic writes each rppd unit's body as a net of its own, held only by capacitance, which made the whole reference several times slower to simulate than its schematic. `make extracted` runs `signoff extract` on each drawn leaf and layout/lumped_view.py, which splits every body's capacitance between its unit's two terminals and writes build/lumped/CELL.spice. signoff signs off on that view through the `extracted` key, after matching it against the schematic, and every bench of the whole reference simulates it (doc/design_notes.md).
 
 ## Model
 
-model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature, delta-VBE across R1, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage for the overshoot. The model bench (benches/model.py) fits its parameters at each corner from runs of the core, the trim string and the lone DVCC with its mirror, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The second planted circuit fault, 96 in place of 106 units of R1 in the core's generator, raised the model's box TC to 107.5, 126.2 and 96.7 ppm/C at the three corners in the same CI run, and model_box caught it.
+model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature and their collector-substrate leakage, delta-VBE across R1, the curvature correction's copy KC and string RC, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage for the overshoot. The model bench (benches/model.py) fits its parameters at each corner from runs of the core with its RC string, the trim string and the lone DVCC with its mirror and ludref_curv, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The second planted circuit fault, 96 in place of 106 units of R1 in the core's generator, raised the model's box TC to 107.5, 126.2 and 96.7 ppm/C at the three corners in the same CI run, and model_box caught it.
 
 ## Building and testing
 
@@ -153,6 +153,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3, a Python
 ```
 make             # installs the Python packages, draws both leaves and runs every bench at the typical corner
 make layout      # draws build/gds/ludref_core.gds and build/gds/ludref_dvcc.gds
+make extracted   # extracts both leaves and writes their lumped views in build/lumped/
 make layout-png  # draws doc/ludref_core_layout.png and doc/ludref_dvcc_layout.png from them
 make test        # draws the layouts, runs the pytest cases, then signoff run on every configuration in signoff/
 make crossings   # the benches at the four crossings, outside CI
@@ -163,14 +164,14 @@ make record      # the model at every code, both supply ends and 1 C steps, from
 
 `make test` is what CI runs. The CI run above took 1814 s on 8 cores, and the CI run of commit 9fa06f6, which gave the same figures, 1916 s. Both are over the 30 minutes that the specification aims at, so the CI time stands in signoff/pending. You need OpenVAF as `openvaf` for the model.
 
-`make crossings` runs the trim, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
+`make crossings` runs the trim, tc, curv, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
 | ip/ | one subcircuit a file; ludref_core.spice and ludref_trim.spice are typed out by the scripts beside them |
-| layout/ | the GDS generator of the drawn leaves, the rule measurement and the layout picture script |
+| layout/ | the GDS generator of the drawn leaves, the lumped extracted view, the rule measurement and the layout picture script |
 | benches/ | ngspice decks, the Python commands of the trim, tc and model benches, the spread share script, and ludref.benches.toml, the library, simulator options and bench list that signoff/ludref.toml and the crossings both include |
 | ludref/ | measurement code: box TC, settling time and peak, trim-code search, the model's parameter fit, compile and card, the ngspice session |
 | model/ | the Verilog-A model and the script of its long record |

@@ -2,7 +2,7 @@
 
 Ludref is a 500 mV voltage reference for IHP SG13G2. It is made for the on-chip A/D converter of a battery-powered chip that switches the reference off between conversion bursts, so it wakes to within 1 mV of its final value in about 5 us. It runs from a 2.7 to 3.6 V supply over -40 to 125 C, takes its enable and a 5-bit trim code from the 1.2 V core logic, and drives the 2 pF sampling input of the converter directly.
 
-The reference is a sub-bandgap circuit built around a CMOS differential voltage current conveyor (DVCC) in place of an op-amp, after "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014). The DVCC forces the difference of the two core nodes across R3, and its X current is mirrored into the two core branches and into the output string R5. Q1 (4 units) carries three times the current of the R1 branch, and Q2 (32 units) sits below R1, so the delta-VBE across R1 is set by the current ratio. The PTAT current in R1 and the CTAT current in R2 add up in one current I, and VREF is I times the part of R5 below the tap that the trim code selects. Every resistor is built of one rppd unit, so VREF depends on resistor ratios only.
+The reference is a sub-bandgap circuit built around a CMOS differential voltage current conveyor (DVCC) in place of an op-amp, after "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014). The DVCC forces the difference of the two core nodes across R3, and its X current is mirrored into the two core branches and into the output string R5. Q1 (8 units) is fed 3.5 times the loop current, and Q2 (92 units) sits below R1, so the delta-VBE across R1 is set by the current ratio. A string RC from Q1's node to VSS takes V_BE1 / RC back out of Q1's feed, so Q1's current grows with temperature and cancels most of the curvature of V_BE. The PTAT current in R1 and the CTAT current in R2 add up in one current I, and VREF is I times the part of R5 below the tap that the trim code selects. Every resistor is built of one rppd unit, so VREF depends on resistor ratios only.
 
 ```
                VDDD                          VDD
@@ -18,8 +18,8 @@ The reference is a sub-bandgap circuit built around a CMOS differential voltage 
           Y1   |  |   | X, XS          I1 |I2 |   |IOUT|
                v  v   v                   v   v   v    v
             +-------------------------------+  +---------+
-            | core: Q1 (4 units), Q2 (32),  |  |  trim   |--> VREF
-            | R1, R2, R3                    |  | R5 taps |    2 pF
+            | core: Q1 (8 units), Q2 (92),  |  |  trim   |--> VREF
+            | R1, R2, R3, RC   <- curv 0.5 I|  | R5 taps |    2 pF
             +-------------------------------+  +---------+
 ```
 
@@ -144,9 +144,9 @@ NREF vdd vddd 0 en t4 t3 t2 t1 t0 vref ludref_model
 
 The model bench writes the card that it fitted at each corner to ludref_model.spice in its run folder (build/signoff/ludref/spec/model/CORNER after `make test`), and `make record` reads the cards from there.
 
-The model solves the core's own equations. V_BE of a unit follows V_G (1 - T/T_0) + V_BE0 T/T_0 - ETA V_T ln(T/T_0) + NF (1 + TNF (T - T_0)) V_T ln(I/I_0) + CLOG V_T ln(I/I_0)^2. Q1 takes K1 I, and V(Y2) = V_BE1 - KX I R3 - VOFF. Then I_R2 = V(Y2) / R2, and V(Y2) - I_R1 R1 is V_BE of Q2 at I_R1 / 32, with R1 = R1_UNITS RU(T) and R2 = R2_UNITS RU(T). The loop current is I = I_R1 + I_R2, and VREF = K2 I (TAP_BASE + code) RU(T) (1 + LINE (VDD - VDD0)). The trim code is decoded from the T pins by their level against VDDD/2. EN, VDDD above 0.8 V and VDD above 2 V together enable the output, which follows them through two onset lags of TAU_ON, a second-order stage (F0, ZETA) and a kick stage (KICK, TAU_KICK) that adds the overshoot. The output is an ideal source, and the model draws no supply current.
+The model solves the core's own equations. V_BE of a unit follows (1 + TNF (T - T_0)) (V_G (1 - T/T_0) + V_BE0 T/T_0 - ETA V_T ln(T/T_0) + NF V_T ln(I'/I_0)) + CLOG V_T ln(I'/I_0)^2, where I' is the unit's current less its collector-substrate leakage ISUB (T/T_0)^XTI_SUB exp(EG_SUB (T/T_0 - 1) / V_T). The leakage matters only for Q2, whose 92 units carry about 15 nA each. Q1 (8 units) takes (K1 + KC(T)) I - V(Y1) / (RC_UNITS RU(T)), the mirror's copy, the correction's copy and the RC string, and V(Y2) = V(Y1) - KX I R3 - VOFF. Then I_R2 = V(Y2) / R2, and V(Y2) - I_R1 R1 is V_BE of Q2 at I_R1 / 92, with R1 = R1_UNITS RU(T) and R2 = R2_UNITS RU(T). The loop current is I = I_R1 + I_R2, and VREF = K2 I (TAP_BASE + code) RU(T) (1 + LINE (VDD - VDD0)). The trim code is decoded from the T pins by their level against VDDD/2. EN, VDDD above 0.8 V and VDD above 2 V together enable the output, which follows them through two onset lags of TAU_ON, a second-order stage (F0, ZETA) and a kick stage (KICK, TAU_KICK) that adds the overshoot. The output is an ideal source, and the model draws no supply current.
 
-The parameters are fitted at each corner by the model bench (benches/model.py) from runs of the blocks alone: the core's port curves (extracted) across -40 to 125 C, the trim string's taps, the lone DVCC with its mirror held at the core's operating point at both supply ends, and the wake-up waveform of the whole reference. The bench then compares the model with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The block runs are made every 15 C, and no run of the whole reference enters the fit, except the wake-up waveform, whose shape the wake parameters are fitted to. The settling time of the model is therefore a fitted figure. `make record` sweeps the model at every code, both supply ends and 1 C steps with the parameters of the last sign-off run.
+The parameters are fitted at each corner by the model bench (benches/model.py) from runs of the blocks alone: the core's port curves (extracted, with the RC string) across -40 to 125 C, the trim string's taps, the lone DVCC with its mirror and ludref_curv held at the core's operating point at both supply ends, and the wake-up waveform of the whole reference. The bench then compares the model with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The block runs are made every 15 C, and no run of the whole reference enters the fit, except the wake-up waveform, whose shape the wake parameters are fitted to. The settling time of the model is therefore a fitted figure. `make record` sweeps the model at every code, both supply ends and 1 C steps with the parameters of the last sign-off run.
 
 | Corner | Model error | Model box TC | Transistors' box TC | Model settling | Transistors' settling |
 | --- | --- | --- | --- | --- | --- |

@@ -272,3 +272,25 @@ Each attempt below was run with `signoff sim signoff/ludref.toml tc --corner C -
 With four Q1 units the correction raised the spread by about a fifth on the first draw. Q1 then carries about half of its old current, so each change of I moves V_BE1 twice as far, and by a hand estimate the positive feedback through Q1 (the loop's own path from I1 into Y1) rises from about 0.12 to 0.25, which multiplies every error by 1.33 in place of 1.14. The shares of `benches/shares.py` on that circuit (30 samples, scratch copy) gave 3.19 mV for the HBTs, 1.43 mV for the DVCC's sinks, 1.40 mV for its pairs, 1.13 mV for the mirror and 0.07 mV for the correction's own parts. Q1 is therefore eight units and Q2 92, drawn as a 10 x 10 common centroid with Q1 in a point-symmetric cluster of eight at the centre and a ring of 44 dummies, and the density ratio of 11.5 raises delta-VBE so that R1 and every offset's gain to VREF fall. A wider DVCC pair was tried as well (40/8 um), but its quads no longer fitted the drawn rows (24 Cnt.b errors in `signoff run signoff/ludref_dvcc.toml --only drc,lvs` and 54 % more area), so the DVCC was left as drawn.
 
 The built split puts VREF at code 16 near 507 mV at typical, close to the middle of the 465 to 543 mV that the trim can correct, so the trimmed codes lie near 13.
+
+Every bench of signoff/ludref.toml was then run once at typical on both views, on commit 698548e (RC 140), with `signoff sim signoff/ludref.toml BENCH --corner typical --samples 0 -j 1`, all 28 runs at once on 8 cores. Magic's view was made in a scratch copy with the extracted keys removed. The times are the CPU seconds of each run, which the shared machine inflates, so only their ratio carries over.
+
+| Bench | Lumped view (s) | Magic's view (s) | Figures that differ, lumped against Magic |
+| --- | --- | --- | --- |
+| trim | 292 | 471 | none |
+| tc | 83 | 129 | none |
+| model | 224 | 333 | model_settle 5.052 against 5.066 us |
+| line | 30 | 45 | none |
+| wake | 118 | 172 | wake_time 4.694 against 4.727 us |
+| ramp | 372 | 578 | none |
+| ramp_late | 710 | 1103 | none |
+| supply | 588 | 901 | ipd 2.1781 against 2.1782 nA |
+| vddd | 655 | 987 | ipd_vddd_lost at 2.7 V 1.5789 against 1.5790 nA |
+| loop | 79 | 127 | pm_reference_loop 71.91 against 72.28 deg |
+| toggle | 169 | 252 | none |
+| noise | 29 | 41 | noise_100khz 272.8 against 272.4 nV/rtHz, noise_integrated 97.77 against 97.73 uV |
+| psrr | 40 | 67 | psrr_100khz 34.13 against 34.15 dB, psrr_1mhz 28.46 against 28.45 dB |
+| curv | 30 | 44 | none |
+| all | 3419 | 5250 | |
+
+Every DC figure agrees to the printed digit. The small differences come from where the body capacitance sits, on the unit's ends in place of its middle, which moves the fast part of the wake-up and the loop's phase by a few tenths.
