@@ -294,3 +294,41 @@ Every bench of signoff/ludref.toml was then run once at typical on both views, o
 | all | 3419 | 5250 | |
 
 Every DC figure agrees to the printed digit. The small differences come from where the body capacitance sits, on the unit's ends in place of its middle, which moves the fast part of the wake-up and the loop's phase by a few tenths.
+
+## The correction's share of the spread
+
+`make shares` on commit 698548e (the built correction, 8 and 92 HBT units, RC 140) took 15 minutes on three cores. Its line bench reads VREF at code 16 on the schematic over the 30 default seeds, with the kit's per-instance mismatch switch off outside one group at a time.
+
+| Group | Devices | Sigma at VREF | Share of the variance |
+| --- | --- | --- | --- |
+| all | every device | 4.23 mV | 100 % |
+| dvcc_sinks | XMN1, XMN2 | 1.43 mV | 11 % |
+| dvcc_pairs | XMA1, XMA2, XMB1, XMB2 | 1.41 mV | 11 % |
+| dvcc_degeneration | XRN1, XRN2, XRNB | 0.57 mV | 2 % |
+| dvcc_load | XMPL1, XMPL2 | 0.83 mV | 4 % |
+| dvcc_rest | every other DVCC device | 0.03 mV | 0 % |
+| core_hbt | Q1 and Q2 units | 2.42 mV | 33 % |
+| core_resistors | R1, R2, R3 | 0.29 mV | 0 % |
+| curvature | RC and ludref_curv | 0.06 mV | 0 % |
+| mirror | ludref_mirror | 1.15 mV | 7 % |
+| trim | R5 string and tree | 0.45 mV | 1 % |
+| shifters_startup | ludref_ls, ludref_startup | 0.00 mV | 0 % |
+
+The correction's own parts add almost nothing. Its cost is the higher gain from every other group to VREF, which the larger HBT array pays back (core_hbt 2.42 mV against 2.83 mV in the first circuit and 3.19 mV with the correction on four Q1 units). The same circuit with the drawn leaves extracted, which draws its mismatch in another order, gives 3.29 mV on the default seeds and 3.65 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30`, with and without `--seed 2`), against 3.45 mV for the first circuit in the CI run of commit 05cb55d.
+
+## The correction's supply current
+
+ludref_curv draws half a mirror unit, 1.72 uA at typical. The split that balances the box TC also puts VREF at code 16 near 507 mV, so I is about 2 % above the first circuit's, and the supply current at typical is 32.32 uA (supply bench in the comparison above) against the 32 uA that the plan budgets and the 40 uA limit. Scaling R1, R2 and RC together by 1.9 % (105, 433 and 143 units) lowered it to 31.71 uA, but the rounding to whole units tilted the box TC to 12.0, 17.5 and 20.7 ppm/C (`signoff sim signoff/ludref.toml tc --corner C --schematic --samples 0` and the supply bench at typical, scratch copy), so fast_hot left the 20 ppm/C budget. The built counts keep the box TC inside its budget and leave the supply current 0.32 uA over its budget.
+
+## Crossings with the correction
+
+`make crossings JOBS=7` on commit 762aba0 took 24 minutes on seven cores, with ludref_core and ludref_dvcc on their lumped extracted views and every other block on its schematic. The box TC is taken after a trim at 27 C and 3.3 V, over -40 to 125 C at the crossing's supply, and Alpha is the curv bench's exponent of Q1's current.
+
+| Crossing | Code | VREF trimmed (mV) | VREF code 16 (mV) | Box TC (ppm/C) | Alpha | Line (mV/V) | Wake (us) | Wake peak (mV) | Ramp VREF (mV) | Start-up (nA) | Ramp VREF, VDDD late (mV) | Start-up, VDDD late (nA) | IQ (uA) | IPD (nA) | IPD, VDDD lost (nA) | PM reference (deg) | PM X (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 12 | 499.52 | 509.74 | 18.9 | 0.681 | 0.042 | 4.29 | 844.5 | 508.36 | 3.1e-11 | 508.36 | 3.1e-11 | 30.03 | 0.07 | 0.08 | 70.7 | 88.8 |
+| fast_hot_low | 14 | 500.20 | 505.25 | 18.4 | 0.685 | 0.018 | 5.62 | 503.7 | 503.74 | 8.9e-04 | 503.74 | 8.9e-04 | 34.70 | 3.59 | 3.38 | 73.2 | 88.2 |
+| slow_cold_bcs | 14 | 500.18 | 505.24 | 18.1 | 0.685 | 0.043 | 4.06 | 526.3 | 504.86 | 3.1e-11 | 504.86 | 3.1e-11 | 35.39 | 0.06 | 0.07 | 70.4 | 89.3 |
+| fast_hot_wcs | 12 | 499.53 | 509.75 | 18.9 | 0.680 | 0.017 | 6.57 | 681.8 | 509.85 | 8.9e-04 | 509.85 | 8.9e-04 | 29.45 | 4.82 | 4.60 | 73.6 | 87.7 |
+
+The box TC holds its 20 ppm/C budget at every crossing, and the correction's exponent moves by under 1 % over them. Every figure is inside the specification's limit for it. The wake-up still overshoots to 844.5 mV at slow_cold_high and takes 6.57 us at fast_hot_wcs, which the start-up's redesign must mend. The vddd deck at fast_hot_wcs ran for about 15 minutes of the 24, because the transient crawls through the VDDD loss at ff, wcs, 3.6 V and 125 C, as the note on the supply transients describes.
