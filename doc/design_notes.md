@@ -331,4 +331,4 @@ ludref_curv draws half a mirror unit, 1.72 uA at typical. The split that balance
 | slow_cold_bcs | 14 | 500.18 | 505.24 | 18.1 | 0.685 | 0.043 | 4.06 | 526.3 | 504.86 | 3.1e-11 | 504.86 | 3.1e-11 | 35.39 | 0.06 | 0.07 | 70.4 | 89.3 |
 | fast_hot_wcs | 12 | 499.53 | 509.75 | 18.9 | 0.680 | 0.017 | 6.57 | 681.8 | 509.85 | 8.9e-04 | 509.85 | 8.9e-04 | 29.45 | 4.82 | 4.60 | 73.6 | 87.7 |
 
-The box TC holds its 20 ppm/C budget at every crossing, and the correction's exponent moves by under 1 % over them. Every figure is inside the specification's limit for it. The wake-up still overshoots to 844.5 mV at slow_cold_high and takes 6.57 us at fast_hot_wcs, which the start-up's redesign must mend. The vddd deck at fast_hot_wcs ran for about 15 minutes of the 24, because the transient crawls through the VDDD loss at ff, wcs, 3.6 V and 125 C, as the note on the supply transients describes.
+The box TC holds its 20 ppm/C budget at every crossing, and the correction's exponent moves by under 1 % over them. Every figure is inside the specification's limit for it. The wake-up still overshoots to 844.5 mV at slow_cold_high and takes 6.57 us at fast_hot_wcs, which the start-up's redesign must mend. The vddd deck at fast_hot_wcs ran for about 14 of the 24 minutes, because the transient crawls through the VDDD loss at ff, wcs, 3.6 V and 125 C, as the note on the supply transients describes.
