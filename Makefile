@@ -57,7 +57,7 @@ extracted: layout
 		rm -f build/lumped/$$cell.spice; \
 		signoff extract -D lumped= signoff/$$cell.toml $$cell || exit 1; \
 		$(PYTHON) layout/lumped_view.py build/extracted/$$cell.spice build/lumped/$$cell.spice \
-			--ext build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.ext || exit 1; \
+			--ext build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.ext --schematic ip/$$cell.spice || exit 1; \
 	done
 
 # Run every bench once at the typical corner

@@ -11,10 +11,9 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) @n.xdut.xstartup.xmi1.nsg13_hv_nmos[ids]
-* Hold the step to 10 ns. At 125 C a 40 to 60 ns step across the EN shifter's
-* flip, or across the core starting, left an npn13G2 self-heating node at NaN,
-* and the run ended in 'Timestep too small' (see doc/design_notes.md).
-tran 20n 100u 0 10n
+* Hold the step to 100 ns. The core's units run without self-heating, whose
+* node left NaN in 40 to 60 ns steps at 125 C (see doc/design_notes.md).
+tran 20n 100u 0 100n
 
 * VREF and the injector's current at the end
 meas tran vref_end find v(vref) at=99.9u

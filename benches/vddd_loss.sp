@@ -17,10 +17,9 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) i(vdd)
-* Hold the step to 10 ns. At 125 C a 40 to 60 ns step across the EN shifter's
-* flip, or across the core starting, left an npn13G2 self-heating node at NaN,
-* and the run ended in 'Timestep too small' (see doc/design_notes.md).
-tran 20n 80u 0 10n
+* Hold the step to 100 ns. The core's units run without self-heating, whose
+* node left NaN in 40 to 60 ns steps at 125 C (see doc/design_notes.md).
+tran 20n 80u 0 100n
 
 * VDDD absent before it rises, and after it is lost
 meas tran idd_absent avg i(vdd) from=20u to=30u

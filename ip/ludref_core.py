@@ -14,6 +14,12 @@ DEFAULT_OUTPUT = Path("ip/ludref_core.spice")
 Q1_UNITS = 8
 Q2_UNITS = 92
 
+# Self-heating off
+# A unit dissipates under 1 uW, which heats it by about 0.01 K at the kit's
+# 11 K/mW, while the model's thermal node stalls the solver at zero current
+# and left NaN in 10 to 60 ns steps at 125 C. selft=0 moved VREF by 0.02 mV.
+NPN = "Nx=1 selft=0"
+
 # Resistor units
 # R1 and R2 use the trim string's w=1u l=2.6u unit (about 738 Ohm), so the
 # contact heads cancel in R5/R1 and R5/R2. The counts set the PTAT and CTAT
@@ -50,9 +56,9 @@ def build():
         "",
         f"* Q1, {Q1_UNITS} diode-connected units carrying 3.5 I less the RC current",
     ]
-    lines += [f"XQ1_{index + 1} Y1 Y1 VSS VSS npn13G2 Nx=1" for index in range(Q1_UNITS)]
+    lines += [f"XQ1_{index + 1} Y1 Y1 VSS VSS npn13G2 {NPN}" for index in range(Q1_UNITS)]
     lines += ["", f"* Q2, {Q2_UNITS} diode-connected units, {Q2_UNITS / Q1_UNITS:g} times Q1's"]
-    lines += [f"XQ2_{index + 1:02d} Q2 Q2 VSS VSS npn13G2 Nx=1" for index in range(Q2_UNITS)]
+    lines += [f"XQ2_{index + 1:02d} Q2 Q2 VSS VSS npn13G2 {NPN}" for index in range(Q2_UNITS)]
 
     lines += ["", f"* R1, {R1_UNITS} units from Y2 to Q2, carries the PTAT current"]
     string(lines, "R1", "Y2", "Q2", R1_UNITS)

@@ -368,6 +368,49 @@ def lump(source, elements, ports, units, model, body_net):
     }
 
 
+def schematic_switches(path, model):
+    """Return the instance parameters, other than the unit count, that every model device of a schematic shares."""
+    switches = None
+    for lineno, text in logical_lines(path):
+        tokens = strip_comment(text).split()
+        lower = [token.lower() for token in tokens]
+        if not tokens or not tokens[0].lower().startswith("x") or model not in lower:
+            continue
+        found = {}
+        for token in tokens[lower.index(model) + 1:]:
+            name, _, value = token.partition("=")
+            if not value:
+                raise NetlistError(f"{path}:{lineno}: cannot read the parameter {token!r}")
+            if name.lower() != "nx":
+                found[name.lower()] = value
+        if switches is not None and found != switches:
+            raise NetlistError(f"{path}:{lineno}: {model} instances differ in {found} against {switches}")
+        switches = found
+    return switches or {}
+
+
+def finish_devices(lines, models, switch_model, switches):
+    """Drop devices whose terminals all lie on one net, and give switch_model devices the schematic's switches."""
+    kept, dropped = [], 0
+    for line in lines:
+        tokens = line.split()
+        lower = [token.lower() for token in tokens]
+        model = next((name for name in models if name in lower), None) if tokens and lower[0].startswith("x") else None
+        if model is None:
+            kept.append(line)
+            continue
+
+        # a shorted dummy carries no current and adds no charge
+        if len(set(tokens[1:lower.index(model)])) == 1:
+            dropped += 1
+            continue
+        if model == switch_model:
+            present = {token.partition("=")[0].lower() for token in tokens}
+            line += "".join(f" {name}={value}" for name, value in switches.items() if name not in present)
+        kept.append(line)
+    return kept, dropped
+
+
 def floating_nets(elements, ports):
     """Nets that reach nothing but capacitors and float ties."""
     reached = defaultdict(set)
@@ -392,6 +435,8 @@ def main():
     parser.add_argument("--ext", type=Path, help="Magic's .ext of the same extraction, which names each unit's body")
     parser.add_argument("--model", default="rppd", help="resistor subcircuit whose bodies are lumped")
     parser.add_argument("--body-net", default="VSS", help="net that the schematic gives each unit's bn terminal")
+    parser.add_argument("--schematic", type=Path,
+                        help="schematic whose npn13G2 instance switches (such as selft) the view must carry")
     args = parser.parse_args()
     tag = "lumped_view"
 
@@ -422,6 +467,12 @@ def main():
             units = [(element.nodes[0], element.nodes[1], element.nodes[2]) for element in on_lines]
         result = lump(args.netlist, elements, set(ports), units, args.model, args.body_net)
 
+        # Drop shorted dummies and carry the schematic's npn13G2 switches over
+        switches = schematic_switches(args.schematic, "npn13g2") if args.schematic else {}
+        result["lines"], dummies = finish_devices(result["lines"], (args.model, "npn13g2"), "npn13g2", switches)
+        settings = " ".join(f"{name}={value}" for name, value in switches.items()) or "none"
+        print(f"{tag}: {dummies} shorted dummies dropped, npn13G2 switches from the schematic: {settings}", flush=True)
+
         # Report the shared bodies
         for body, pairs in result["bodies"].items():
             if len(pairs) > 1:
@@ -445,6 +496,7 @@ def main():
             "each split equally over its unit's terminals",
             f"* {result['looped'] * 1e15:.3f} fF in {result['loops']} shares fell between a net and itself "
             "and was dropped",
+            f"* {dummies} devices with every terminal on one net were dropped",
         ]
         settings = [line for line in head if line and not line.startswith("*")]
         text = [title, *comments, *settings, subckt_text, *result["lines"], *tail]

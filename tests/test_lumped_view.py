@@ -154,3 +154,34 @@ def test_refuses(tmp_path, netlist, ext, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
+
+
+def run_with_schematic(netlist, output, schematic):
+    command = [sys.executable, str(SCRIPT), str(CASES / netlist), str(output), "--schematic", str(CASES / schematic)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_shorted_dummies_are_dropped_and_switches_carried(tmp_path):
+    # the dummies go, the units stay, and the unit npn gets the schematic's selft=0
+    output = tmp_path / "view.spice"
+    result = run_with_schematic("lumped_dummies.spice", output, "lumped_dummies_schematic.spice")
+    assert result.returncode == 0
+    assert "2 shorted dummies dropped" in result.stdout
+    capacitance, others = read_view(output)
+    names = {fields[0].upper(): fields for fields in others if fields[0][0] in "Xx"}
+    assert set(names) == {"XR1", "XQ1"}
+    assert [field.lower() for field in names["XQ1"][1:5]] == ["q", "q", "vss", "vss"]
+    assert "selft=0" in [field.lower() for field in names["XQ1"]]
+    assert names["XR1"][3] == "VSS"
+    assert_capacitance(capacitance, {("A", "VSS"): 2.0, ("B", "VSS"): 2.0})
+
+
+def test_schematic_switches_must_agree(tmp_path):
+    # units that differ in a switch cannot be carried over to a view
+    output = tmp_path / "view.spice"
+    result = run_with_schematic("lumped_dummies.spice", output, "lumped_dummies_mixed.spice")
+    assert result.returncode != 0
+    assert "differ" in result.stderr
+    assert not output.exists()

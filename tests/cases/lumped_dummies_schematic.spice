@@ -1,0 +1,5 @@
+* schematic of the dummies case, with self-heating off in its unit
+.subckt dummies A B Q VSS
+XR1 A B VSS rppd w=1u l=2.6u
+XQ1 Q Q VSS VSS npn13G2 Nx=1 selft=0
+.ends dummies
