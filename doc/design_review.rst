@@ -1,7 +1,7 @@
 Ludref plan review
 ==================
 
-The plan was reviewed before any design work by passes that saw only the specification, the plan and the locked limits, and worked by hand calculation with the kit's device parameters. A second set of cases came later from reading the plan against the specification. The T cases come from a second pass over the revised plan with the first circuit's measured figures. The table keeps each finding that held, the fix, and the test or run that covers it. "Run" means that the named bench ran at the named corners in this project and its row is met; "not run yet" means that the covering part is not built.
+The plan was reviewed before any design work by passes that saw only the specification, the plan and the locked limits, and worked by hand calculation with the kit's device parameters. A second set of cases came later from reading the plan against the specification. The T cases come from a second pass over the revised plan with the first circuit's measured figures, and the U cases from a third pass over the plan beyond the specification, read against the built circuit's netlists and figures. The table keeps each finding that held, the fix, and the test or run that covers it. "Run" means that the named bench ran at the named corners in this project and its row is met; "not run yet" means that the covering part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - S2
      - The box-TC budget did not close: the first-order curvature alone is 3.7 mV over -40 to 125 C.
      - serious
-     - I1 = 3 I lowers the curvature. A curvature branch follows once the specification stands, with 20 ppm/C at every corner, as a mode for the 25 ppm/C stretch row.
-     - tc bench at every corner: run, tc_box met and tc_box_stretch missed. The curvature branch is not built yet (pending).
+     - I1 = 3 I lowers the curvature. The curvature correction (ludref_curv and the core's RC string) followed once the specification stood, with 20 ppm/C at every corner.
+     - tc bench at every corner: run, 10.5, 19.0 and 18.8 ppm/C after trim (tc_box, tc_box_budget and tc_box_stretch met), 49.2 ppm/C mean plus three sigma over 30 samples, and an exponent of 0.681 to 0.685 (CI run of commit c4addc7).
    * - S3
      - One Q1 instance gives about 145 ppm/C mean plus three sigma over mismatch, because every npn13G2 instance draws its own IS.
      - serious
@@ -110,8 +110,8 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - T2
      - A curvature current drawn from Y2 lowers VREF, so a convex term at the wrong sign doubles the bow, and at the right sign its slope at 27 C moves the R1:R2 split.
      - serious once built
-     - The sign and the slope are stated in the plan. The layout script takes the unit counts from the core's generator, so a new split redraws the core.
-     - not run yet: it waits for the curvature branch, which is listed in signoff/pending.
+     - The correction does not draw from Y2. It acts on Q1's current, and its slope is nulled by a new R1 and R2 split (103 and 425 units), which the layout script took from the core's generator.
+     - tc bench at every corner: run, 10.5, 19.0 and 18.8 ppm/C after trim (tc_box, tc_box_budget and tc_box_stretch met), 49.2 ppm/C mean plus three sigma over 30 samples, and an exponent of 0.681 to 0.685 (CI run of commit c4addc7).
    * - T3
      - Level shifters, power-down switches, the start-up latch and the trim tree used 0.45 um NMOS and 0.4 um PMOS against the 0.6 and 0.5 um that the process specification rates for 3.3 V of VGS.
      - minor
@@ -121,9 +121,34 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - A first-order lag fitted to the settling time cannot follow the wake-up, which shows about 1 us of dead time and an overshoot.
      - minor
      - The model's wake is two onset lags, a second-order stage and a kick stage for the start-up's overshoot, which decays without ringing. Its time constants and damping are fitted to the whole reference's wake waveform at each corner.
-     - model bench at every corner: run, the model settles in 4.80, 5.42 and 5.07 us against the transistors' 4.26, 4.42 and 5.09 us (CI run of commit 05cb55d). The wake parameters are fitted to that waveform, so the model's settling time is a fitted figure and not a check.
+     - model bench at every corner: run, the model settles in 5.05, 5.35 and 5.53 us against the transistors' 4.68, 4.66 and 5.75 us (CI run of commit c4addc7). The wake parameters are fitted to that waveform, so the model's settling time is a fitted figure and not a check.
    * - T5
      - Not a fault of the circuit: the model's box TC is the same at every code and supply by construction.
      - none
      - The model's long record is VREF itself at every code, both supply ends and 1 C steps.
-     - `make record` on the parameters of the CI run of commit 05cb55d: run, doc/model_record.png and the datasheet.
+     - `make record` on the parameters of the CI run of commit c4addc7: run, doc/model_record.png and the datasheet.
+   * - U1
+     - The wake budget gave the reference loop 1 us, but the start-up's overshoot decays with the loop's own time constant of about 0.7 us, and VREF follows the loop current one to one, so the loop must settle to 0.2 %.
+     - serious
+     - Dead time 0.5 us, a loop time constant of 0.3 us or less with 70 degrees counting every gate on PG, and an output pole of 0.2 us, in the wake-up design that follows the curvature correction.
+     - not run yet: the wake-up redesign is not built. wake_time_stretch (3 us) is printed as missed.
+   * - U2
+     - A peak of 1 % cannot come from the injector's strength, because the cold latch clears late and a gate drive from VDDD or a diode spreads the injected current about five times over the corners.
+     - serious
+     - A start-up that hands over short of the operating point and trips within 30 ns at ss, -40 C, 3.6 V, with a peak budget of 10 mV, in the wake-up design that follows.
+     - not run yet: the start-up redesign is not built. The wake bench prints the peak at every corner.
+   * - U3
+     - A curvature strength set by a MOS threshold against V_BE moves by 14 % for each 10 mV of shift, which leaves about 40 ppm/C at fast_hot.
+     - serious
+     - The strength is set by two ratios of matched parts: ludref_curv adds half a mirror unit to Q1's feed, and the string RC of the core's own rppd unit takes V_BE1 / RC back out. No MOS threshold and no supply enter it.
+     - curv bench at every corner (curv_strength, the exponent of Q1's current, within 15 % of 0.682), tc bench at every corner (tc_box, tc_box_budget at 20 ppm/C, tc_box_stretch) and tc_box_mismatch: run, 10.5, 19.0 and 18.8 ppm/C after trim (tc_box, tc_box_budget and tc_box_stretch met), 49.2 ppm/C mean plus three sigma over 30 samples, and an exponent of 0.681 to 0.685 (CI run of commit c4addc7). The crossings: 18.1 to 18.9 ppm/C and 0.680 to 0.685 at the four crossings (`make crossings` on commit 762aba0).
+   * - U4
+     - The model set Q1's current to K1 I, so the correction's 3 to 4 mV at the ends of the range would have broken model_agreement and model_box.
+     - serious
+     - The model takes Q1's current as (K1 + KC(T)) I - V(Y1) / (RC_UNITS RU(T)). KC is fitted per corner from a run of ludref_curv at the core's operating point, and RC_UNITS from the core's port curves, which include the string. The unit law gained the collector-substrate leakage that Q2's 15 nA units need.
+     - model bench at every corner: run, model_agreement 0.052, 0.054 and 0.042 mV, and model_box 10.4, 19.2 and 18.8 ppm/C against the transistors' 10.5, 19.0 and 18.8 ppm/C (CI run of commit c4addc7). The planted R1 fault raised both to 130 to 160 ppm/C, and model_box caught it..
+   * - U5
+     - Magic's floating rppd body nets made every extracted run several times slower, so CI would pass two hours on a machine with 2 cores.
+     - serious
+     - The project's own view (layout/lumped_view.py) splits each body's capacitance between its unit's terminals, and signoff signs off on it through the extracted key after matching it with the schematic. A 'tool:' row in signoff/pending records the fault of Magic's view.
+     - CI time in the .ci/run log: 976 s on 8 cores for the CI run of commit c4addc7, after 1904 s for commit db491a7, whose larger core still ran with self-heating and 10 ns steps in the supply transients (doc/design_notes.md). Every bench at typical on both views (doc/design_notes.md).

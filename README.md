@@ -36,52 +36,55 @@ A CMOS differential voltage current conveyor (DVCC) takes the place of the error
 
 ## Results
 
-The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 05cb55d on 2026-12-26, with an empty HOME, which took 1814 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 33 of 33 spec items met, and both planted circuit faults were caught. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
+The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit c4addc7 on 2026-12-26, with an empty HOME, which took 976 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 36 of 36 spec items met in 679 s, and the three planted circuit faults were caught in 234 s. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
 
-In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up and trim are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the four schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist.
+In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up, trim and curvature correction are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the five schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical: VREF after trim | 498 to 502 mV | 500.55 (code 18) | | | met |
-| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 500.55 (code 18) | 500.77 (code 17) | 498.82 (code 18) | met |
-| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.89 to 501.18 (codes 15 to 21) | | | met |
-| vref_untrimmed: VREF at code 16 | reported | 495.61 | 498.31 | 493.89 | reported |
-| vref_untrimmed_sigma: 30 samples | reported | 3.45 mV | | | reported |
-| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 3.45 mV | | | met |
-| trim_step | 2.25 to 2.75 mV | 2.478 | 2.490 | 2.469 | met |
+| function_typical: VREF after trim | 498 to 502 mV | 499.40 (code 13) | | | met |
+| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 499.40 (code 13) | 499.54 (code 12) | 500.22 (code 14) | met |
+| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.71 to 501.27 (codes 10 to 16) | | | met |
+| vref_untrimmed: VREF at code 16 | reported | 507.01 | 509.76 | 505.27 | reported |
+| vref_untrimmed_sigma: 30 samples | reported | 4.04 mV | | | reported |
+| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 4.04 mV | | | met |
+| trim_step | 2.25 to 2.75 mV | 2.535 | 2.548 | 2.526 | met |
 | trim_range | at least 7.5 % | 7.749 | 7.747 | 7.750 | met |
-| tc_box: -40 to 125 C after trim | at most 60 ppm/C | 39.0 | 41.8 | 47.2 | met |
-| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 73.8 (samples 35.0 to 69.4) | | | met |
-| tc_box_stretch | at most 25 ppm/C | 39.0 | 41.8 | 47.2 | missed, stretch |
-| line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.025 | 0.035 | 0.015 | met |
-| iq: enabled, 27 C, 3.3 V | at most 40 uA | 29.90 | | | met |
-| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 4.71 | met |
-| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 4.25 | 4.41 | 5.08 | met |
-| wake_time_stretch | at most 3 us | 4.25 | 4.41 | 5.08 | missed, stretch |
-| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 495.61 | 495.07 | 490.06 | met |
+| tc_box: -40 to 125 C after trim | at most 60 ppm/C | 10.5 | 19.0 | 18.8 | met |
+| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 49.2 (samples 10.5 to 41.0) | | | met |
+| tc_box_stretch | at most 25 ppm/C | 10.5 | 19.0 | 18.8 | met, stretch |
+| tc_box_budget: the correction's budget | at most 20 ppm/C | 10.5 | 19.0 | 18.8 | met |
+| curv_strength: exponent of Q1's current, -40 to 125 C | 0.580 to 0.785 | 0.682 | 0.681 | 0.685 | met |
+| line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.030 | 0.042 | 0.018 | met |
+| iq: enabled, 27 C, 3.3 V | at most 40 uA | 32.32 | | | met |
+| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 4.82 | met |
+| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 4.69 | 4.69 | 5.76 | met |
+| wake_time_stretch | at most 3 us | 4.69 | 4.69 | 5.76 | missed, stretch |
+| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 507.01 | 508.34 | 503.78 | met |
 | startup_off: start-up current once running | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
-| pm_reference_loop | at least 55 deg | 71.1 | 69.9 | 72.5 | met |
-| pm_x_loop | at least 55 deg | 88.8 | 89.2 | 88.0 | met |
-| model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.045 | 0.054 | 0.052 | met |
-| toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 495.10 | | met |
+| pm_reference_loop | at least 55 deg | 71.9 | 70.7 | 73.1 | met |
+| pm_x_loop | at least 55 deg | 88.8 | 89.2 | 87.9 | met |
+| model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.052 | 0.054 | 0.042 | met |
+| toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 508.38 | | met |
 | toggle_off_full_battery_cold: VREF with EN low | at most 5 mV | | 0.003 | | met |
-| toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV | | 2.476 | | met |
-| toggle_trim_up_full_battery_cold: code 15 to 16 | 2.25 to 2.75 mV | | 2.476 | | met |
-| start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 495.61 | 495.07 | 490.06 | met |
+| toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV | | 2.542 | | met |
+| toggle_trim_up_full_battery_cold: code 15 to 16 | 2.25 to 2.75 mV | | 2.542 | | met |
+| start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 507.01 | 508.34 | 503.78 | met |
 | startup_off_vddd_late | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
-| start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV | | | 490.05 | met |
-| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 4.56 | met |
-| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA | | | 3.34, 4.49 | met |
-| running_line, running_loop, running_lone_dvcc, running_wake, running_noise, running_psrr: V(X) | 0.5 to 0.9 mV | 0.669 | 0.669 | 0.662 | met |
-| model_box: box TC of the model | at most 60 ppm/C | 39.6 | 42.5 | 47.6 | met |
-| model_settle: wake-up of the model | at most 10 us | 4.80 | 5.42 | 5.07 | met, stretch |
-| noise_integrated: 10 Hz to 100 kHz | reported | 85.1 uV | 72.7 uV | 105.7 uV | reported |
-| psrr_dc, psrr_1khz, psrr_100khz, psrr_1mhz | reported | 91.9, 74.2, 34.8, 28.3 dB | 89.2, 74.2, 34.8, 28.7 dB | 95.6, 73.9, 34.6, 28.0 dB | reported |
-| zout_dc, zout_1mhz | reported | 159.2, 63.6 kOhm | 171.7, 59.5 kOhm | 149.6, 68.2 kOhm | reported |
+| start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV | | | 503.76 | met |
+| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 4.65 | met |
+| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA | | | 3.38, 4.60 | met |
+| running_line, running_wake, running_curv, running_noise, running_psrr: V(X) | 0.5 to 0.9 mV | 0.684 | 0.687 | 0.680 | met |
+| running_loop, running_lone_dvcc: V(X) | 0.5 to 0.9 mV | 0.651 | 0.655 | 0.646 | met |
+| model_box: box TC of the model | at most 60 ppm/C | 10.4 | 19.2 | 18.8 | met |
+| model_settle: wake-up of the model | at most 10 us | 5.05 | 5.35 | 5.53 | met, stretch |
+| noise_integrated: 10 Hz to 100 kHz | reported | 97.8 uV | 83.2 uV | 120.0 uV | reported |
+| psrr_dc, psrr_1khz, psrr_100khz, psrr_1mhz | reported | 90.2, 73.5, 34.1, 28.5 dB | 87.4, 73.5, 34.2, 29.0 dB | 93.9, 73.1, 34.1, 28.0 dB | reported |
+| zout_dc, zout_1mhz | reported | 159.3, 63.6 kOhm | 171.8, 59.6 kOhm | 149.7, 68.2 kOhm | reported |
 
-The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, and a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, and the reported noise and supply figures.
+The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported noise and supply figures. The supply current is 0.32 uA above the 32 uA that the plan budgets for the correction (doc/design_notes.md), inside the 40 uA limit.
 
-The wake bench also prints the peak of VREF after EN rises: 638 mV at typical, 538 mV at slow_cold and 614 mV at fast_hot in the same run. The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 843 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
+The wake bench also prints the peak of VREF after EN rises: 647 mV at typical, 548 mV at slow_cold and 622 mV at fast_hot in the same run. The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 845 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
 
 ### Before and after trim
 
@@ -89,20 +92,20 @@ The 30 mismatch samples of the trim bench in the same CI run give these figures 
 
 | VREF | Mean | Sigma | Range |
 | --- | --- | --- | --- |
-| untrimmed, code 16 | 495.24 mV | 3.45 mV | 488.14 to 501.50 mV |
-| after trim | 500.33 mV | 0.64 mV | 498.89 to 501.18 mV (codes 15 to 21) |
+| untrimmed, code 16 | 507.42 mV | 4.04 mV | 499.78 to 514.20 mV |
+| after trim | 500.02 mV | 0.90 mV | 498.71 to 501.27 mV (codes 10 to 16) |
 
-Code 16 can be corrected from 465 to 543 mV, so the lowest untrimmed corner mean (493.89 mV at fast_hot) keeps more than eight sigma of margin to the end of the trim reach. The same seeds with every block on its schematic give an untrimmed sigma of 4.02 mV (the all row of `make shares` on commit f4e1253, VREF at code 16 from the line bench's operating point), because the extracted netlist draws its per-instance mismatch in another order.
+Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505.27 to 509.76 mV) lie near the middle of that reach, so every corner keeps more than eight sigma of margin to either end. The spread depends on the draw. Commit c4addc7 gives 4.04 mV over the default seeds (this CI run) and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2`). Commit 698548e, whose lumped view still held the dummy units and so drew its mismatch in another order, gave 3.29 and 3.65 mV over the same seeds, against 3.45 mV for the first circuit in the CI run of commit 05cb55d. The same seeds with every block on its schematic give 4.23 mV (the all row of `make shares` on commit 698548e, VREF at code 16 from the line bench's operating point).
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 
 ![VREF after EN rises](doc/wake.png)
 
-Both plots are drawn by `make plots` (doc/plots.py) from the tc and wake folders of the same CI run, with the extracted core and DVCC. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V, and the wake-up runs at code 16.
+Both plots are drawn by `make plots` (doc/plots.py) from the tc and wake folders of the same CI run, with the extracted core and DVCC. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V, and the wake-up runs at code 16. The curvature correction leaves a residual bow of about 0.7 mV at typical and a tilt at slow_cold and fast_hot, which comes from the HBT corners' shift of V_BE and which the R5 trim cannot remove.
 
 The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). Trim figures are taken at 27 C and 3.3 V at each corner. Rows that name one corner are judged there only. The stretch rows gate nothing. The four crossings that these corners leave out are run by `make crossings`, outside CI, and their table is in doc/design_notes.md.
 
-Every MOS device is drawn at or above the lengths at which the process specification rates sg13_hv for 3.3 V of VGS (0.6 um NMOS, 0.5 um PMOS, its HV-NMOS and HV-PMOS sections). Gate-source voltages still reach 3.6 V at a full battery, 0.3 V above that rating, which a longer channel does not remove. Q2 runs at 0.58 V at 27 C and 0.42 V at 125 C, below the 0.65 V from which the kit's npn13G2 model was fitted, so the figures at high temperature rest on an extrapolation of that model.
+Every MOS device is drawn at or above the lengths at which the process specification rates sg13_hv for 3.3 V of VGS (0.6 um NMOS, 0.5 um PMOS, its HV-NMOS and HV-PMOS sections). Gate-source voltages still reach 3.6 V at a full battery, 0.3 V above that rating, which a longer channel does not remove. Q2's 92 units carry about 15 nA each and run near 0.55 V at 27 C and 0.38 V at 125 C (the core bench's circuit at 3.44 uA, scratch run), below the 0.65 V from which the kit's npn13G2 model was fitted, so the figures at high temperature rest on an extrapolation of that model. The core's npn13G2 units run with self-heating off (selft=0), which moves VREF by 0.02 mV.
 
 ## Layout
 
@@ -127,13 +130,13 @@ Every port of both cells is a label on its metal in the top cell. Each cell has 
 
 | Item | ludref_core | ludref_dvcc |
 | --- | --- | --- |
-| Area | 179.16 x 75.22 um (13,476 um2) | 116.65 x 135.07 um (15,756 um2) |
+| Area | 221.16 x 91.38 um (20,210 um2) | 116.65 x 135.07 um (15,756 um2) |
 | DRC, the kit's deck | no violation | no violation |
-| LVS | 613 devices and 4 ports match | 24 devices and 11 ports match |
-| Wiring capacitance | 745 fF | 788 fF |
-| Row, typical / slow_cold / fast_hot | core_vref16: 496.68 / 496.34 / 490.93 mV (465 to 543 mV) | pm_x_loop_drawn: 88.9 / 89.2 / 87.9 deg (at least 55) |
+| LVS | 769 devices and 4 ports match | 24 devices and 11 ports match |
+| Wiring capacitance in the lumped view | 1148 fF (1201 fF in Magic's netlist) | 769 fF (789 fF) |
+| Rows, typical / slow_cold / fast_hot | core_vref16: 507.85 / 509.38 / 504.44 mV (465 to 543 mV), core_balance_points: 1 / 1 / 1 | pm_x_loop_drawn: 88.9 / 89.2 / 87.9 deg (at least 55) |
 | LU.b, largest distance of N+ outside NWell to a tie | 2.10 um (at most 20) | 8.03 um (at most 20) |
-| Wide-metal spacing, smallest margin over the rule | 0.21 um (Metal3, 0.45 against 0.24 um), 0 breaks | 0.26 um (Metal1, 0.48 against 0.22 um), 0 breaks |
+| Wide-metal spacing, smallest margin over the rule | 0.10 um (Metal4, 0.34 against 0.24 um), 0 breaks | 0.26 um (Metal1, 0.48 against 0.22 um), 0 breaks |
 | Planted fault | X label on the VSS net, caught by LVS | none |
 
 The core's row (benches/core.sp) feeds I into Y2 and X and 3.5 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The same sweep, from 0.05 to 8 uA, counts the currents at which the core balances (core_balance_points), which must be one, so the RC string gives the loop no state beside zero and running. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
@@ -144,7 +147,7 @@ Magic writes each rppd unit's body as a net of its own, held only by capacitance
 
 ## Model
 
-model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature and their collector-substrate leakage, delta-VBE across R1, the curvature correction's copy KC and string RC, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage for the overshoot. The model bench (benches/model.py) fits its parameters at each corner from runs of the core with its RC string, the trim string and the lone DVCC with its mirror and ludref_curv, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The second planted circuit fault, 96 in place of 106 units of R1 in the core's generator, raised the model's box TC to 107.5, 126.2 and 96.7 ppm/C at the three corners in the same CI run, and model_box caught it.
+model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature and their collector-substrate leakage, delta-VBE across R1, the curvature correction's copy KC and string RC, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage for the overshoot. The model bench (benches/model.py) fits its parameters at each corner from runs of the core with its RC string, the trim string and the lone DVCC with its mirror and ludref_curv, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The planted circuit fault of 93 in place of 103 units of R1 in the core's generator raised the model's box TC to 141.8, 159.8 and 130.2 ppm/C at the three corners in the same CI run (the transistors gave 141.6, 159.6 and 130.0 ppm/C), and model_box caught it. The planted fault that draws ludref_curv's copy as a whole unit lowered the exponent of Q1's current to 0.524 to 0.527, and curv_strength caught it.
 
 ## Building and testing
 
@@ -162,7 +165,7 @@ make plots       # draws the datasheet plots from the last sign-off run
 make record      # the model at every code, both supply ends and 1 C steps, from the last run's parameters
 ```
 
-`make test` is what CI runs. The CI run above took 1814 s on 8 cores, and the CI run of commit 9fa06f6, which gave the same figures, 1916 s. Both are over the 30 minutes that the specification aims at, so the CI time stands in signoff/pending. You need OpenVAF as `openvaf` for the model.
+`make test` is what CI runs. The CI run above took 976 s on 8 cores, inside the 1200 s that keeps a 2-core machine within CI's two hours. You need OpenVAF as `openvaf` for the model.
 
 `make crossings` runs the trim, tc, curv, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 

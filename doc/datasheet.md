@@ -46,42 +46,42 @@ The reference is a sub-bandgap circuit built around a CMOS differential voltage 
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 05cb55d (`.ci/run` on a clean clone with an empty HOME). The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench ludref_core and ludref_dvcc are simulated from the netlists extracted from their layouts, and the level shifters, mirror, start-up and trim from their schematics with estimated wire loads. That mixed netlist is called "extracted core" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
+Every figure comes from the CI run of commit c4addc7 (`.ci/run` on a clean clone with an empty HOME). The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists extracted from their layouts, and the level shifters, mirror, start-up and trim from their schematics with estimated wire loads. That mixed netlist is called "extracted core" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
 
 | Parameter | Conditions | Min | Typical | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| VREF after trim | 27 C, 3.3 V, each corner | 498.82 | 500.55 | 500.77 | mV | trim bench, extracted core |
-| VREF after trim | 27 C, 3.3 V, 30 mismatch samples: mean 500.33, sigma 0.64 | 498.89 | | 501.18 | mV | trim bench, extracted core |
-| Trimmed code | 27 C, 3.3 V, corners and samples | 15 | 18 | 21 | | trim bench, extracted core |
-| VREF before trim, code 16 | 27 C, 3.3 V, each corner | 493.89 | 495.61 | 498.31 | mV | trim bench, extracted core |
-| VREF before trim, code 16 | 30 samples: mean 495.24, sigma 3.45 | 488.14 | | 501.50 | mV | trim bench, extracted core |
-| Trim step | mean of 31 steps | 2.469 | 2.478 | 2.490 | mV | trim bench, extracted core |
+| VREF after trim | 27 C, 3.3 V, each corner | 499.40 | 499.40 | 500.22 | mV | trim bench, extracted core |
+| VREF after trim | 27 C, 3.3 V, 30 mismatch samples: mean 500.02, sigma 0.90 | 498.71 | | 501.27 | mV | trim bench, extracted core |
+| Trimmed code | 27 C, 3.3 V, corners and samples | 10 | 13 | 16 | | trim bench, extracted core |
+| VREF before trim, code 16 | 27 C, 3.3 V, each corner | 505.27 | 507.01 | 509.76 | mV | trim bench, extracted core |
+| VREF before trim, code 16 | 30 samples: mean 507.42, sigma 4.04 | 499.78 | | 514.20 | mV | trim bench, extracted core |
+| Trim step | mean of 31 steps | 2.526 | 2.535 | 2.548 | mV | trim bench, extracted core |
 | Trim range | half the span from code 0 to 31, over VREF at code 16 | 7.747 | 7.749 | 7.750 | % | trim bench, extracted core |
-| Temperature coefficient | box method, -40 to 125 C, after trim | 39.0 | 39.0 | 47.2 | ppm/C | tc bench, extracted core |
-| Temperature coefficient | mean plus 3 sigma over 30 samples (samples 35.0 to 69.4, mean 47.4) | | | 73.8 | ppm/C | tc bench, extracted core |
-| Line regulation | 2.7 to 3.6 V, code 16 | 0.015 | 0.025 | 0.035 | mV/V | line bench, extracted core |
-| PSRR | DC (1 mHz) | 89.2 | 91.9 | 95.6 | dB | psrr bench, extracted core |
-| PSRR | 1 kHz | 73.9 | 74.2 | 74.2 | dB | psrr bench, extracted core |
-| PSRR | 100 kHz | 34.6 | 34.8 | 34.8 | dB | psrr bench, extracted core |
-| PSRR | 1 MHz | 28.0 | 28.3 | 28.7 | dB | psrr bench, extracted core |
-| Output impedance | DC and 1 kHz, with the 2 pF load | 149.6 | 159.2 | 171.7 | kOhm | psrr bench, extracted core |
-| Output impedance | 100 kHz | 146.8 | 155.2 | 165.8 | kOhm | psrr bench, extracted core |
-| Output impedance | 1 MHz | 59.5 | 63.6 | 68.2 | kOhm | psrr bench, extracted core |
-| Output noise density | 10 Hz | 4135 | 4627 | 5438 | nV/rtHz | noise bench, extracted core |
-| Output noise density | 1 kHz | 368.7 | 423.5 | 516.7 | nV/rtHz | noise bench, extracted core |
-| Output noise density | 100 kHz | 204.2 | 240.1 | 293.6 | nV/rtHz | noise bench, extracted core |
-| Output noise | 10 Hz to 100 kHz | 72.7 | 85.2 | 105.7 | uV rms | noise bench, extracted core |
-| Supply current | enabled, VDD and VDDD, 27 C, 3.3 V | | 29.90 | | uA | supply bench, extracted core |
-| Power-down current | EN low, 125 C, 3.6 V, fast_hot | | | 4.71 | nA | supply bench, extracted core |
-| Power-down current | VDDD absent, fast_hot, 3.6 V | | | 4.56 | nA | vddd bench, extracted core |
-| Wake-up time | EN rising to within 1 mV of final, code 16 | 4.25 | 4.25 | 5.08 | us | wake bench, extracted core |
-| Wake-up peak | code 16 | 538 | 638 | 638 | mV | wake bench, extracted core |
-| VREF after a 10 us supply ramp | code 16, EN high | 490.06 | 495.61 | 495.61 | mV | ramp bench, extracted core |
-| Phase margin, reference loop | | 69.9 | 71.1 | 72.5 | deg | loop bench, extracted core |
-| Phase margin, X loop | lone DVCC | 88.0 | 88.8 | 89.2 | deg | loop bench, extracted core |
-| Model error | largest difference from the transistors, -40 to 125 C, trimmed code | 0.045 | 0.045 | 0.054 | mV | model bench, model against extracted core |
+| Temperature coefficient | box method, -40 to 125 C, after trim | 10.5 | 10.5 | 19.0 | ppm/C | tc bench, extracted core |
+| Temperature coefficient | mean plus 3 sigma over 30 samples (samples 10.5 to 41.0, mean 22.2) | | | 49.2 | ppm/C | tc bench, extracted core |
+| Line regulation | 2.7 to 3.6 V, code 16 | 0.018 | 0.030 | 0.042 | mV/V | line bench, extracted core |
+| PSRR | DC (1 mHz) | 87.4 | 90.2 | 93.9 | dB | psrr bench, extracted core |
+| PSRR | 1 kHz | 73.1 | 73.5 | 73.5 | dB | psrr bench, extracted core |
+| PSRR | 100 kHz | 34.1 | 34.1 | 34.2 | dB | psrr bench, extracted core |
+| PSRR | 1 MHz | 28.0 | 28.5 | 29.0 | dB | psrr bench, extracted core |
+| Output impedance | DC and 1 kHz, with the 2 pF load | 149.7 | 159.3 | 171.8 | kOhm | psrr bench, extracted core |
+| Output impedance | 100 kHz | 146.9 | 155.2 | 165.8 | kOhm | psrr bench, extracted core |
+| Output impedance | 1 MHz | 59.6 | 63.6 | 68.2 | kOhm | psrr bench, extracted core |
+| Output noise density | 10 Hz | 4711 | 5297 | 6218 | nV/rtHz | noise bench, extracted core |
+| Output noise density | 1 kHz | 421.5 | 486.8 | 591.8 | nV/rtHz | noise bench, extracted core |
+| Output noise density | 100 kHz | 232.4 | 272.8 | 325.8 | nV/rtHz | noise bench, extracted core |
+| Output noise | 10 Hz to 100 kHz | 83.2 | 97.8 | 120.0 | uV rms | noise bench, extracted core |
+| Supply current | enabled, VDD and VDDD, 27 C, 3.3 V | | 32.32 | | uA | supply bench, extracted core |
+| Power-down current | EN low, 125 C, 3.6 V, fast_hot | | | 4.82 | nA | supply bench, extracted core |
+| Power-down current | VDDD absent, fast_hot, 3.6 V | | | 4.65 | nA | vddd bench, extracted core |
+| Wake-up time | EN rising to within 1 mV of final, code 16 | 4.69 | 4.69 | 5.76 | us | wake bench, extracted core |
+| Wake-up peak | code 16 | 548 | 647 | 647 | mV | wake bench, extracted core |
+| VREF after a 10 us supply ramp | code 16, EN high | 503.78 | 507.01 | 508.34 | mV | ramp bench, extracted core |
+| Phase margin, reference loop | | 70.7 | 71.9 | 73.1 | deg | loop bench, extracted core |
+| Phase margin, X loop | lone DVCC | 87.9 | 88.8 | 89.2 | deg | loop bench, extracted core |
+| Model error | largest difference from the transistors, -40 to 125 C, trimmed code | 0.042 | 0.052 | 0.054 | mV | model bench, model against extracted core |
 
-The wake-up peak grows with the supply, because the start-up injector's gate follows VDD. It reached 843 mV at ss, -40 C and 3.6 V, a crossing that the three corners leave out (`make crossings` on commit f4e1253, extracted core). VREF must not be sampled before the wake-up time has passed.
+The wake-up peak grows with the supply, because the start-up injector's gate follows VDD. It reached 845 mV at ss, -40 C and 3.6 V, a crossing that the three corners leave out (`make crossings` on commit 762aba0, extracted core). VREF must not be sampled before the wake-up time has passed.
 
 ## Trimming
 
@@ -97,7 +97,7 @@ To trim a part, you measure VREF at 27 C and 3.3 V at code 16, compute code = ro
 
 ![VREF after trim against temperature, at each corner's supply](vref_temperature.png)
 
-The curve is the first-order bow of the core, with its peak near 35 C. The box TC is 39.0 to 47.2 ppm/C after trim at the corners, against the specification's 60 ppm/C. The stretch goal of 25 ppm/C needs a curvature-correction branch, which is not built.
+The curvature correction makes Q1's current grow about as T^0.68, which cancels most of the V_BE bow. The box TC is 10.5 ppm/C at typical and 19.0 and 18.8 ppm/C at slow_cold and fast_hot after trim, against the specification's 60 ppm/C and its 25 ppm/C stretch goal, and 18.1 to 18.9 ppm/C at the four crossings. What remains at the two outer corners is mostly a tilt. The HBT corners move V_BE by a PTAT amount, which the R5 trim scales but cannot tilt back, so a part trimmed at 27 C keeps that slope.
 
 ![VREF at code 16 against VDD, at each corner's temperature](line.png)
 
@@ -109,24 +109,24 @@ The supply rejection falls by about 20 dB a decade above a few hundred hertz, an
 
 ![Output noise density](noise.png)
 
-Below about 2 kHz the noise is the flicker noise of the mirror's I2 and IOUT units, the DVCC's load mirror and its input pairs. From 10 to 100 kHz it is the thermal noise of the DVCC's input pairs and degeneration resistors, about 240 nV/rtHz at typical. The output pole rolls it off above about 400 kHz. The rppd resistors carry their thermal noise in these runs: a lone 25.76 kOhm unit gave 4kTR, and the trim string's share at VREF matches 4kT times the output resistance. Integrated from 10 Hz to 100 kHz, the noise is 85 uV rms at typical. It is an unclocked circuit, so these .noise figures are the whole noise. The converter's sampling of it is not simulated.
+Below about 2 kHz the noise is the flicker noise of the mirror's I2 and IOUT units, the DVCC's load mirror and its input pairs. From 10 to 100 kHz it is the thermal noise of the DVCC's input pairs and degeneration resistors, about 270 nV/rtHz at typical. The output pole rolls it off above about 400 kHz. The rppd resistors carry their thermal noise in these runs: a lone 25.76 kOhm unit gave 4kTR, and the trim string's share at VREF matches 4kT times the output resistance. Integrated from 10 Hz to 100 kHz, the noise is 98 uV rms at typical. It is an unclocked circuit, so these .noise figures are the whole noise. The converter's sampling of it is not simulated. The split by source was made on the first circuit (CI run of commit 05cb55d). The correction's larger gain from the core's errors to VREF raised the integrated noise from 85 to 98 uV rms at typical, and the split has not been made again.
 
 ## Power-down and start-up
 
-EN low pulls the mirror's gate line to VDD, turns off the DVCC's bias and the start-up, and lets VREF fall to VSS through the string. The reference then draws under 5 nA at 125 C and 3.6 V. The EN level shifter is built unbalanced towards off, so the reference stays off while VDDD is absent or late, and turns off when VDDD is removed while it runs (3.34 nA at 2.7 V and 4.49 nA at 3.6 V, fast_hot, vddd bench).
+EN low pulls the mirror's gate line to VDD, turns off the DVCC's bias and the start-up, and lets VREF fall to VSS through the string. The reference then draws under 5 nA at 125 C and 3.6 V, and the correction's string RC, which hangs on Q1's node, carries nothing. The EN level shifter is built unbalanced towards off, so the reference stays off while VDDD is absent or late, and turns off when VDDD is removed while it runs (3.38 nA at 2.7 V and 4.60 nA at 3.6 V, fast_hot, vddd bench).
 
 The DVCC, mirror and core form a self-biased loop with a second state in which every current is zero. The start-up holds the gate line down until the mirror's branch through the start-up's sense input conducts, and then injects nothing (at most 8.9e-4 nA at fast_hot). A 10 us supply ramp from 0 V starts the reference at every corner, also with VDDD raised 20 us late (ramp and ramp_late benches).
 
 ![VREF after EN rises at 20 us, code 16](wake.png)
 
-On wake-up, the start-up's kick overshoots VREF to 538 to 638 mV at the corners, and VREF then settles without ringing. It is within 1 mV of its final value 4.25 to 5.08 us after EN rises.
+On wake-up, the start-up's kick overshoots VREF to 548 to 647 mV at the corners, and VREF then settles without ringing. It is within 1 mV of its final value 4.69 to 5.76 us after EN rises.
 
 ## Application notes
 
 - Load VREF with the converter's sampling capacitance only. The output resistance is about 160 kOhm, so a DC load of 1 MOhm would pull VREF down by about 14 %. The benches load VREF with 2 pF, and the wake-up and phase margin figures hold for that load.
 - At a full battery (3.6 V), gate-source voltages reach 3.6 V, 0.3 V above the 3.3 V at which the process specification rates sg13_hv (its HV-NMOS and HV-PMOS sections). Every device is drawn at or above the rated length (0.6 um NMOS, 0.5 um PMOS), which does not remove that stress.
-- Q2 runs at 0.58 V at 27 C and 0.42 V at 125 C, below the 0.65 V from which the kit's npn13G2 model was fitted, so the figures at high temperature rest on an extrapolation of that model.
-- The trim pins may change while the reference runs. The toggle bench switches every pin from code 16 to 15 and back at ss, -40 C, 3.6 V and a VDDD of 1.08 V, and VREF moves by one step (2.476 mV) each way.
+- Q2 runs near 0.55 V at 27 C and 0.38 V at 125 C, below the 0.65 V from which the kit's npn13G2 model was fitted, so the figures at high temperature rest on an extrapolation of that model. The core's units are simulated with the model's self-heating off (selft=0), which moves VREF by 0.02 mV.
+- The trim pins may change while the reference runs. The toggle bench switches every pin from code 16 to 15 and back at ss, -40 C, 3.6 V and a VDDD of 1.08 V, and VREF moves by one step (2.542 mV) each way.
 
 ## Verilog-A model
 
@@ -150,9 +150,9 @@ The parameters are fitted at each corner by the model bench (benches/model.py) f
 
 | Corner | Model error | Model box TC | Transistors' box TC | Model settling | Transistors' settling |
 | --- | --- | --- | --- | --- | --- |
-| typical | 0.045 mV at 15 C | 39.6 ppm/C | 39.0 ppm/C | 4.80 us | 4.26 us |
-| slow_cold | 0.054 mV at 15 C | 42.5 ppm/C | 41.8 ppm/C | 5.42 us | 4.42 us |
-| fast_hot | 0.052 mV at -40 C | 47.6 ppm/C | 47.2 ppm/C | 5.07 us | 5.09 us |
+| typical | 0.052 mV at 60 C | 10.4 ppm/C | 10.5 ppm/C | 5.05 us | 4.68 us |
+| slow_cold | 0.054 mV at 55 C | 19.2 ppm/C | 19.0 ppm/C | 5.35 us | 4.66 us |
+| fast_hot | 0.042 mV at 60 C | 18.8 ppm/C | 18.8 ppm/C | 5.53 us | 5.75 us |
 
 ![Model against the transistors](model.png)
 
@@ -160,7 +160,7 @@ The parameters are fitted at each corner by the model bench (benches/model.py) f
 
 ## Layout
 
-The core (ludref_core, 179.16 x 75.22 um) and the DVCC (ludref_dvcc, 116.65 x 135.07 um) are drawn. Both pass the kit's DRC and LVS, and the project's own script measures two of the kit's rules on them: every part of an N+ area outside an NWell lies within 2.1 um (core) and 8.0 um (DVCC) of a substrate tie, against 20 um (LU.b), and the smallest space beside a wide line is 0.45 um (core, Metal3, against 0.24 um) and 0.48 um (DVCC, Metal1, against 0.22 um).
+The core (ludref_core, 221.16 x 91.38 um) and the DVCC (ludref_dvcc, 116.65 x 135.07 um) are drawn. Both pass the kit's DRC and LVS, and the project's own script measures two of the kit's rules on them: every part of an N+ area outside an NWell lies within 2.1 um (core) and 8.0 um (DVCC) of a substrate tie, against 20 um (LU.b), and the smallest space beside a wide line is 0.34 um (core, Metal4, against 0.24 um) and 0.48 um (DVCC, Metal1, against 0.22 um).
 
 ![Layout of ludref_core](ludref_core_layout.png)
 

@@ -332,3 +332,21 @@ ludref_curv draws half a mirror unit, 1.72 uA at typical. The split that balance
 | fast_hot_wcs | 12 | 499.53 | 509.75 | 18.9 | 0.680 | 0.017 | 6.57 | 681.8 | 509.85 | 8.9e-04 | 509.85 | 8.9e-04 | 29.45 | 4.82 | 4.60 | 73.6 | 87.7 |
 
 The box TC holds its 20 ppm/C budget at every crossing, and the correction's exponent moves by under 1 % over them. Every figure is inside the specification's limit for it. The wake-up still overshoots to 844.5 mV at slow_cold_high and takes 6.57 us at fast_hot_wcs, which the start-up's redesign must mend. The vddd deck at fast_hot_wcs ran for about 14 of the 24 minutes, because the transient crawls through the VDDD loss at ff, wcs, 3.6 V and 125 C, as the note on the supply transients describes.
+
+## CI grew with the larger core
+
+The first clean-clone CI run with the correction and the lumped view (commit db491a7) passed every row but took 1904 s on 8 cores, with 1347 s in the spec check and 445 s in the planted faults, against the 1200 s budget. The run folders' times add up to 10,478 core-seconds: the tc and trim benches with their 30 samples 2589 and 2525 s, the four supply transients (ramp, ramp_late, supply and vddd) 3539 s in eleven runs, and the model bench 750 s. The lumped view had cut each run by about a third, but the core now holds 100 working and 44 dummy HBT units in place of 36 and 28, each with the kit's self-heating node, and the supply transients still held their steps to 10 ns for that node's sake.
+
+Scratch copies of the ramp deck at typical from that run, simulated by ngspice alone, separated the causes:
+
+| Deck | Run time | VREF |
+| --- | --- | --- |
+| as in CI | 232 s | 506.995 mV |
+| shorted dummies removed | 185 s | 506.995 mV |
+| dummies removed, selft=0 | 215 s | 507.014 mV |
+| selft=0 on every unit | 234 s | 507.014 mV |
+| dummies removed, selft=0, 100 ns steps | 32 s | 507.014 mV |
+
+Self-heating costs little by itself, but it is the reason for the 10 ns steps, so three changes were made. Every npn13G2 of the core runs with selft=0, in the generator's schematic and in the lumped view, which copies the schematic's switch. A unit dissipates under 1 uW, about 0.01 K at the kit's 11 K/mW, and VREF moved by 0.02 mV. The lumped view drops every device whose terminals all lie on one net (44 HBT and 28 rppd dummies in the core), which carry no current and hold no charge, and signoff still matches the view with the schematic. The ramp, ramp_late, supply and vddd decks take 100 ns steps again. `signoff sim signoff/ludref.toml BENCH --corner fast_hot` then took 46 s for ramp, 57 s for ramp_late, 60 s for supply and 62 s for vddd (each bench's runs at fast_hot together), against 341, 339, 373 and 278 s for the longest of those runs alone in that CI, with the same figures to 0.02 mV and 0.01 nA. The tc bench at the three corners gave 10.47, 18.95 and 18.78 ppm/C, against 10.31, 19.14 and 18.62 ppm/C with self-heating on.
+
+The CI run of commit c4addc7, with these changes, took 976 s on 8 cores: 679 s for the spec check, 234 s for the three planted faults of signoff/ludref.toml, and the rest for the build, the 216 pytest cases and the two leaf configurations. Every row was met and all three configurations ended in SIGNOFF PASS. Its draw of the 30 mismatch samples is not the draw of commit 698548e, because the dummies no longer take part in it, and gave an untrimmed sigma of 4.04 mV, and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2` on the same commit).
