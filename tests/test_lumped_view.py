@@ -11,10 +11,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 FEMTO = 1e-15
 
 
-def run(netlist, output, ext=None):
+def run(netlist, output, ext=None, schematic=None):
     command = [sys.executable, str(SCRIPT), str(CASES / netlist), str(output)]
     if ext:
         command += ["--ext", str(CASES / ext)]
+    if schematic:
+        command += ["--schematic", str(CASES / schematic)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     return result
@@ -156,17 +158,10 @@ def test_refuses(tmp_path, netlist, ext, message):
     assert not output.exists()
 
 
-def run_with_schematic(netlist, output, schematic):
-    command = [sys.executable, str(SCRIPT), str(CASES / netlist), str(output), "--schematic", str(CASES / schematic)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
-    return result
-
-
 def test_shorted_dummies_are_dropped_and_switches_carried(tmp_path):
     # the dummies go, the units stay, and the unit npn gets the schematic's selft=0
     output = tmp_path / "view.spice"
-    result = run_with_schematic("lumped_dummies.spice", output, "lumped_dummies_schematic.spice")
+    result = run("lumped_dummies.spice", output, schematic="lumped_dummies_schematic.spice")
     assert result.returncode == 0
     assert "2 shorted dummies dropped" in result.stdout
     capacitance, others = read_view(output)
@@ -181,7 +176,7 @@ def test_shorted_dummies_are_dropped_and_switches_carried(tmp_path):
 def test_schematic_switches_must_agree(tmp_path):
     # units that differ in a switch cannot be carried over to a view
     output = tmp_path / "view.spice"
-    result = run_with_schematic("lumped_dummies.spice", output, "lumped_dummies_mixed.spice")
+    result = run("lumped_dummies.spice", output, schematic="lumped_dummies_mixed.spice")
     assert result.returncode != 0
     assert "differ" in result.stderr
     assert not output.exists()
