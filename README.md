@@ -82,7 +82,7 @@ In every bench of the whole reference, ludref_core and ludref_dvcc are simulated
 | psrr_dc, psrr_1khz, psrr_100khz, psrr_1mhz | reported | 90.2, 73.5, 34.1, 28.5 dB | 87.4, 73.5, 34.2, 29.0 dB | 93.9, 73.1, 34.1, 28.0 dB | reported |
 | zout_dc, zout_1mhz | reported | 159.3, 63.6 kOhm | 171.8, 59.6 kOhm | 149.7, 68.2 kOhm | reported |
 
-The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported noise and supply figures. The supply current is 0.32 uA above the 32 uA that the plan budgets for the correction (doc/design_notes.md), inside the 40 uA limit.
+The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported noise and supply figures. The supply current is 0.32 uA above the 32 uA that the plan budgets for the correction (doc/design_notes.md), inside the 40 uA limit, and that budget stands in signoff/pending.
 
 The wake bench also prints the peak of VREF after EN rises: 647 mV at typical, 548 mV at slow_cold and 622 mV at fast_hot in the same run. The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 845 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
 
