@@ -165,7 +165,7 @@ make plots       # draws the datasheet plots from the last sign-off run
 make record      # the model at every code, both supply ends and 1 C steps, from the last run's parameters
 ```
 
-`make test` is what CI runs. The CI run above took 976 s on 8 cores, inside the 1200 s that keeps a 2-core machine within CI's two hours. You need OpenVAF as `openvaf` for the model.
+`make test` is what CI runs. The CI run above took 976 s on 8 cores, and the CI run of commit b50e8b0, which gave the same figures, 924 s, both inside the 1200 s that keeps a 2-core machine within CI's two hours. You need OpenVAF as `openvaf` for the model.
 
 `make crossings` runs the trim, tc, curv, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 

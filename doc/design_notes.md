@@ -350,3 +350,5 @@ Scratch copies of the ramp deck at typical from that run, simulated by ngspice a
 Self-heating costs little by itself, but it is the reason for the 10 ns steps, so three changes were made. Every npn13G2 of the core runs with selft=0, in the generator's schematic and in the lumped view, which copies the schematic's switch. A unit dissipates under 1 uW, about 0.01 K at the kit's 11 K/mW, and VREF moved by 0.02 mV. The lumped view drops every device whose terminals all lie on one net (44 HBT and 28 rppd dummies in the core), which carry no current and hold no charge, and signoff still matches the view with the schematic. The ramp, ramp_late, supply and vddd decks take 100 ns steps again. `signoff sim signoff/ludref.toml BENCH --corner fast_hot` then took 46 s for ramp, 57 s for ramp_late, 60 s for supply and 62 s for vddd (each bench's runs at fast_hot together), against 341, 339, 373 and 278 s for the longest of those runs alone in that CI, with the same figures to 0.02 mV and 0.01 nA. The tc bench at the three corners gave 10.47, 18.95 and 18.78 ppm/C, against 10.31, 19.14 and 18.62 ppm/C with self-heating on.
 
 The CI run of commit c4addc7, with these changes, took 976 s on 8 cores: 679 s for the spec check, 234 s for the three planted faults of signoff/ludref.toml, and the rest for the build, the 216 pytest cases and the two leaf configurations. Every row was met and all three configurations ended in SIGNOFF PASS. Its draw of the 30 mismatch samples is not the draw of commit 698548e, because the dummies no longer take part in it, and gave an untrimmed sigma of 4.04 mV, and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2` on the same commit).
+
+The CI run of commit b50e8b0, which changed only documents and the lumped view's test runner, took 924 s (spec check 615 s, faults 242 s) with the same figures in every row.
