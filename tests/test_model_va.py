@@ -57,18 +57,12 @@ def settled_vref(folder, code, law):
 
 
 @pytest.mark.parametrize("code", [0, 16, 31])
-def test_settled_vref_matches_the_equations(tmp_path, code):
-    print(f"sweeping the compiled model over temperature at code {code}")
-    values = settled_vref(str(tmp_path), code, LAW)
-    expected = fit.vref(LAW, CELSIUS, code, 3.3)
-    assert np.allclose(values, expected, atol=2e-6)
-
-
-@pytest.mark.parametrize("code", [0, 16, 31])
-def test_settled_vref_matches_the_equations_with_the_correction(tmp_path, code):
-    print(f"sweeping the compiled model with RC and ludref_curv at code {code}")
-    values = settled_vref(str(tmp_path), code, CURVED)
-    expected = fit.vref(CURVED, CELSIUS, code, 3.3)
+@pytest.mark.parametrize("name", ["first_order", "corrected"])
+def test_settled_vref_matches_the_equations(tmp_path, name, code):
+    law = {"first_order": LAW, "corrected": CURVED}[name]
+    print(f"sweeping the compiled {name} model over temperature at code {code}")
+    values = settled_vref(str(tmp_path), code, law)
+    expected = fit.vref(law, CELSIUS, code, 3.3)
     assert np.allclose(values, expected, atol=2e-6)
 
 
