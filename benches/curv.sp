@@ -11,7 +11,7 @@ XLS_T4 T4 TH4 TL4 VDDD VDD VSS VDD ludref_ls
 XDVCC Y1 Y2 X X PG PC IB ENH ENL VDD VSS ludref_dvcc
 XCORE Y1 Y2 X VSS ludref_core
 XMIRROR PG PC I1 Y2 IOUT IB ISU ENH ENL VDD VSS ludref_mirror
-XSTARTUP PG ISU ENH ENL VDD VSS ludref_startup
+XSTARTUP PG PC ISU ENH ENL VDD VSS ludref_startup
 XCURV PG PC IC VDD VSS ludref_curv
 XTRIM TOP VREF TH0 TH1 TH2 TH3 TH4 TL0 TL1 TL2 TL3 TL4 VSS ludref_trim
 VA1 I1 Y1 0

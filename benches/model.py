@@ -152,7 +152,7 @@ def characterise_dvcc(session, workdir, header, netlist, law, vdd):
         "VXS x xr 0",
         "XR3 xr 0 0 rppd w=10u l=7.4u",
         "XMIRROR pg pc i1 i2 iout ib isu enh enl vdd 0 ludref_mirror",
-        "XSTARTUP pg isu enh enl vdd 0 ludref_startup",
+        "XSTARTUP pg pc isu enh enl vdd 0 ludref_startup",
         "XCURV pg pc icurv vdd 0 ludref_curv",
         "VI1 i1 y1 0",
         "VIC icurv y1 0",

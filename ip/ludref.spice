@@ -16,7 +16,7 @@ XLS_T4 T4 TH4 TL4 VDDD VDD VSS VDD ludref_ls
 XDVCC Y1 Y2 X X PG PC IB ENH ENL VDD VSS ludref_dvcc
 XCORE Y1 Y2 X VSS ludref_core
 XMIRROR PG PC Y1 Y2 IOUT IB ISU ENH ENL VDD VSS ludref_mirror
-XSTARTUP PG ISU ENH ENL VDD VSS ludref_startup
+XSTARTUP PG PC ISU ENH ENL VDD VSS ludref_startup
 
 * curvature correction, half a unit more into Y1
 XCURV PG PC Y1 VDD VSS ludref_curv

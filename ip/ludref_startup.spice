@@ -1,43 +1,70 @@
-* Start-up latch and injector
+* Start-up, proportional injector with supply-return preset
 
-.subckt ludref_startup PG ISU EN ENB VDD VSS
+* PC is a port because the cascode bias must come down with PG. Pulled only
+* by PG, the cascoded copies waited about 0.4 us for PC while the DVCC's
+* uncascoded tails already ran, so the DVCC drove PG past its operating point.
+.subckt ludref_startup PG PC ISU EN ENB VDD VSS
 
 * sense diode, the end of the mirror's cascode-bias branch
 * same size as the mirror's copy of it
 XMS1 ISU ISU VSS VSS sg13_hv_nmos w=1u l=4u
 
-* sense switch, clears the latch once ISU carries current
-* four times the diode's W/L, so a quarter of the nominal current already wins
-XMS2 SUG ISU VSS VSS sg13_hv_nmos w=2u l=2u
+* sense switch, ten times the diode
+* 10 x 0.85 uA of final sense current against the 4.2 to 8.1 uA reference
+* current ends the injection at 50 to 85 % of the final current
+XMS2 SUG ISU VSS VSS sg13_hv_nmos w=10u l=4u
 
-* latch, inject state with SUG high
-* Every short device here is at the rated length for 3.3 V of VGS (PMOS
-* 0.5 um, NMOS 0.6 um). Only the latch's speed rests on them, so they stay 1 um wide.
-XMP3 SUGB SUG VDD VDD sg13_hv_pmos w=1u l=0.5u
-XMN3 SUGB SUG VSS VSS sg13_hv_nmos w=1u l=0.6u
-* weak keeper, the sense switch must overpower it
-XMP4 SUG SUGB VDD VDD sg13_hv_pmos w=0.3u l=10u
+* reference current into SUG, only while injecting and enabled
+* 260 kOhm from VDD sets the hand-over as a ratio of two rppd currents, so
+* the resistor corners cancel and only VDD moves it (1.5 times over 2.7 to 3.6 V)
+XRK VDD KA VSS rppd w=1u l=1000u
+XMK KA SUGB KB VDD sg13_hv_pmos w=2u l=0.5u
+* 2 um long keeps its leakage into SUG far below the power-down limit at 125 C
+XMKE KB ENB SUG VDD sg13_hv_pmos w=2u l=2u
+
+* diode of the reference current less the sense current
+XMD SUG SUG VSS VSS sg13_hv_nmos w=2u l=2u
+
+* injectors, copies of the diode on PG and PC
+* The injection falls to zero as the sense current reaches the reference, so
+* the loop finishes from below and no latch has to clear in time.
+XMI1 PG SUG INJ VSS sg13_hv_nmos w=2u l=2u
+* half of XMI1 brings PC to its level while PG falls
+XMI3 PC SUG INJ VSS sg13_hv_nmos w=1u l=2u
+* 2/0.6 adds little resistance below both
+XMI2 INJ EN VSS VSS sg13_hv_nmos w=2u l=0.6u
+
+* latch, SUGB low injects
+* XMN3 holds the inject state while the diode carries current, and the weak
+* pull-up clears it once the sense current has taken over. SUGB high then
+* cuts the reference current, so the start-up draws nothing once the core runs.
+XMN3 SUGB SUG VSS VSS sg13_hv_nmos w=2u l=2u
+XMPW SW VSS VL VDD sg13_hv_pmos w=0.3u l=10u
+XMPWE SUGB ENB SW VDD sg13_hv_pmos w=1u l=0.5u
 XMN4 SUG SUGB VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 * reset to the inject state while disabled
-XMP5 SUG EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMN5 SUGB ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
+* keeps SUGB low against the coupling of a fast VDD ramp
+XCN SUGB VSS cap_cmim w=4u l=4u
 
-* power-up bias towards the inject state
-* SUG follows a VDD ramp and SUGB stays low, so an enabled ramp starts the core
-XCP SUG VDD cap_cmim w=6u l=6u
-XCN SUGB VSS cap_cmim w=6u l=6u
-
-* injector, enabled only with EN high
-* long and narrow, so PG falls at a few V/us and the latch clears before VREF overshoots
-XMI1 PG SUG INJ VSS sg13_hv_nmos w=0.3u l=10u
-* 2/0.6 adds little resistance beside XMI1
-XMI2 INJ EN VSS VSS sg13_hv_nmos w=2u l=0.6u
+* run memory
+* VL is charged only by a copy of PG, so it reaches VDD only once the core
+* runs, and a VDD dip below about 1 V empties it through the copy's drain
+* junction. SUGB can rise no higher than VL, so on every VDD return the
+* reference current flows again and sets the inject state, whatever the
+* speed of the return. A loss of current with VDD in range is not re-armed.
+XMV VL PG VDD VDD sg13_hv_pmos w=0.5u l=12u
+XCV VL VSS cap_cmim w=10u l=10u
 
 * wire loads
 XCW_SUG SUG VSS cparasitic c=4f
 XCW_SUGB SUGB VSS cparasitic c=4f
 XCW_INJ INJ VSS cparasitic c=2f
 XCW_ISU ISU VSS cparasitic c=3f
+XCW_KA KA VSS cparasitic c=10f
+XCW_KB KB VSS cparasitic c=1f
+XCW_SW SW VSS cparasitic c=1f
+XCW_VL VL VSS cparasitic c=3f
 
 .ends ludref_startup
