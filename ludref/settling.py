@@ -49,3 +49,49 @@ def settling_time(times, values, start, band, final=None):
     fraction = 0.0 if v1 == v0 else (edge - v0) / (v1 - v0)
     fraction = min(max(fraction, 0.0), 1.0)
     return t0 + fraction * (t1 - t0) - start
+
+
+def overshoot(times, values, start, reference):
+    """Return how far values rise above reference at or after start.
+
+    The figure is zero when the waveform never rises above reference, so a
+    response that approaches from below reads as no overshoot.
+    """
+    return max(peak_value(times, values, start) - reference, 0.0)
+
+
+def value_at(times, values, time):
+    """Return values interpolated at time."""
+    times, values = checked_waveform(times, values, time)
+    for index in range(len(times) - 1):
+        if times[index] <= time <= times[index + 1]:
+            span = times[index + 1] - times[index]
+            fraction = 0.0 if span == 0 else (time - times[index]) / span
+            return values[index] + fraction * (values[index + 1] - values[index])
+    raise ValueError(f"time {time} lies outside the waveform")
+
+
+def supply_dip(times, supply, tolerance=1e-3):
+    """Return the last time at full value before a supply dips, and the time it is back.
+
+    The full value is the supply's last sample. The dip is the first run of
+    samples, after the supply has first reached full value, that lie more
+    than tolerance (in volts) below it. A supply that never reaches full
+    value or never dips raises ValueError.
+    """
+    times, supply = paired_columns(times, supply, "times", "supply values")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance {tolerance} is not positive")
+    full = supply[-1]
+    if full <= 0:
+        raise ValueError(f"the supply ends at {full} V")
+
+    # find the first time at full value
+    up = next(index for index, value in enumerate(supply) if value >= full - tolerance)
+
+    # find the fall and the return after it
+    fall = next((index for index in range(up, len(supply)) if supply[index] < full - tolerance), None)
+    if fall is None:
+        raise ValueError("the supply never leaves its full value")
+    back = next(index for index in range(fall, len(supply)) if supply[index] >= full - tolerance)
+    return times[fall - 1], times[back]
