@@ -52,7 +52,19 @@ GR5 0 r5 i 0 1u
 set num_threads=1
 save v(y1) v(y2) v(x) v(r5)
 
-* sweep I from near zero and find where the core balances
+* sweep the leakage range from 1 nA to 50 nA and count its balance points
+* The loop's zero-current state at 125 C leaves a few to 14 nA in the
+* branches, so this range must hold no balance either.
+dc vi 0.001 0.05 0.00025
+let above_low = (v(y1) - v(y2) - v(x)) gt 0
+let low_points = length(above_low)
+let low_flips = abs(above_low[1,low_points-1] - above_low[0,low_points-2])
+let low_balance = mean(low_flips) * length(low_flips)
+set low_balance = "$&low_balance"
+let vdiff_1na_uv = (v(y1)[0] - v(y2)[0] - v(x)[0]) * 1e6
+echo "vdiff_1na_uv = $&vdiff_1na_uv"
+
+* sweep I from 0.05 uA and find where the core balances
 dc vi 0.05 8 0.02
 let vdiff = v(y1) - v(y2) - v(x)
 meas dc i_ua when vdiff=0
@@ -66,7 +78,8 @@ echo "vref16_mv = $&vref16_mv"
 let above = vdiff gt 0
 let points = length(above)
 let flips = abs(above[1,points-1] - above[0,points-2])
-let balance_points = mean(flips) * length(flips)
+let balance_points = mean(flips) * length(flips) + $low_balance
+echo "low_balance_points = $low_balance"
 echo "balance_points = $&balance_points"
 .endc
 .end
