@@ -139,7 +139,7 @@ Every port of both cells is a label on its metal in the top cell. Each cell has 
 | Wide-metal spacing, smallest margin over the rule | 0.10 um (Metal4, 0.34 against 0.24 um), 0 breaks | 0.26 um (Metal1, 0.48 against 0.22 um), 0 breaks |
 | Planted fault | X label on the VSS net, caught by LVS | none |
 
-The core's row (benches/core.sp) feeds I into Y2 and X and 3.5 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The same sweep, from 0.05 to 8 uA, counts the currents at which the core balances (core_balance_points), which must be one, so the RC string gives the loop no state beside zero and running. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
+The core's row (benches/core.sp) feeds I into Y2 and X and 3.5 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The same sweep from 0.05 to 8 uA, with a second one from 1 to 50 nA that covers the leakage currents of the zero-current state at 125 C, counts the currents at which the core balances (core_balance_points), which must be one, so the RC string gives the loop no state beside zero and running. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
 
 The two rule rows come from layout/rules.py, the project's own measurement of the kit's LU.b rule (every part of an N+ area outside an NWell within 20 um of a substrate tie) and of the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It runs as a command bench with no corners on each drawn leaf, prints the worst case and where it lies, and its pytest cases build small layouts in the test.
 
