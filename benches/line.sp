@@ -2,6 +2,10 @@
 .include ip/ludref.spice
 .include benches/nodeset.spice
 
+* The project's reltol of 1e-4 allows 50 uV of error at 0.5 V, as large as
+* the tens of uV that the sweep measures, so this deck tightens it.
+.option reltol=1e-6
+
 * supplies
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -30,9 +34,8 @@ echo "vx_mv = $&vx_mv"
 * sweep the supply
 dc vdd 2.7 3.6 0.05
 wrdata line.txt v(vref)
-meas dc vmax max v(vref)
-meas dc vmin min v(vref)
-let reg = (vmax - vmin) / 0.9 * 1000
+* take the span from the vector, because meas rounds its results to 0.1 uV
+let reg = (vecmax(v(vref)) - vecmin(v(vref))) / 0.9 * 1000
 echo "reg_mv_per_v = $&reg"
 .endc
 .end

@@ -9,6 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from ludref import boxtc, topdeck  # noqa: E402
 
 TARGET = 0.5
+# The project's reltol of 1e-4 allows 50 uV of error at 0.5 V, which put a
+# false step into the 5 C table near 55 C. Only the sweeps are tightened,
+# because the trim transient took twice as long at 1e-6 for the same codes.
+SWEEP_OPTIONS = "reltol=1e-6"
 
 
 def main():
@@ -22,7 +26,7 @@ def main():
     print(f"trimmed to code {code}", flush=True)
 
     # sweep -40 to 125 C at the corner's supply
-    temperatures, voltages = topdeck.temperature_table(session, code, vdd, workdir)
+    temperatures, voltages = topdeck.temperature_table(session, code, vdd, workdir, SWEEP_OPTIONS)
     session.close()
     table = dict(zip(temperatures, voltages))
     for temperature in temperatures:

@@ -147,18 +147,20 @@ def measure_at(session, time):
     return session.figure(f"meas tran ludref_sample find v(vref) at={time:.9g}", "ludref_sample")
 
 
-def temperature_table(session, code, vdd, workdir):
+def temperature_table(session, code, vdd, workdir, options=None):
     """Return VREF from -40 to 125 C in 5 C steps at one code and supply.
 
     A DC sweep that follows a transient starts from a corrupted state in
     ngspice 45, so each sweep begins with a reset (the sample keeps its
     mismatch) and the code and supply are set again. Both sweeps start at
-    25 C and run outwards.
+    25 C and run outwards. options, when given, are set for the sweeps alone.
     """
     for sweep, name in (("25 125 5", "tc_hot.txt"), ("25 -40 -5", "tc_cold.txt")):
         session.command("reset")
         set_code(session, code)
         session.command(f"alter vdd dc = {vdd}")
+        if options:
+            session.command(f"option {options}")
         session.command(f"dc temp {sweep}")
         session.command(f"wrdata {name} v(vref)")
     hot = read_table(os.path.join(workdir, "tc_hot.txt"))
