@@ -352,3 +352,70 @@ Self-heating costs little by itself, but it is the reason for the 10 ns steps, s
 The CI run of commit c4addc7, with these changes, took 976 s on 8 cores: 679 s for the spec check, 234 s for the three planted faults of signoff/ludref.toml, and the rest for the build, the 216 pytest cases and the two leaf configurations. Every row was met and all three configurations ended in SIGNOFF PASS. Its draw of the 30 mismatch samples is not the draw of commit 698548e, because the dummies no longer take part in it, and gave an untrimmed sigma of 4.04 mV, and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2` on the same commit).
 
 The CI run of commit b50e8b0, which changed only documents and the lumped view's test runner, took 924 s (spec check 615 s, faults 242 s) with the same figures in every row.
+
+## The reference stayed off after a brown-out at fast_hot
+
+The brownout and brownout_slow benches hold EN high at code 16 with the 2 pF load, ramp VDD up in 10 us, let it fall to 0.3 V in 1 us at 40 us, hold it there for 10 us and bring it back in 1 us (brownout) or 10 us (brownout_slow). The settling time runs from the moment VDD is back at its full value to the last time VREF leaves a 1 mV band around its value before the brown-out. The end of the run is never taken as the final value, so a stuck reference prints recovered = 0 and no settling time, and both rows fail.
+
+At fast_hot the reference did not come back at 2.7 V or at 3.6 V. VREF fell to 1.1 to 1.7 mV and stayed there to the end of the run, 30 to 39 us after VDD returned. A scratch copy of the fast_hot deck with the start-up's nodes saved shows the cause. The latch was cleared (SUG at 0 V, SUGB at VDD) before the dip, and at 0.3 V SUGB still sat above SUG, so the latch kept its state. As VDD came back, the preset cap lifted SUG to only 0.26 V before the keeper XMN4 pulled it back to 0 V, so the injector never turned on. PG followed VDD to 3.17 V and every mirror copy stayed off. Because EN never fell, the EN preset could not help. The start-up's redesign must preset the latch on every VDD return, and the rows stand in signoff/pending until it lands.
+
+| Return | Corner | VREF before (mV) | Settling (us) | Peak above (mV) | VREF at the end (mV) |
+| --- | --- | --- | --- | --- | --- |
+| 1 us | typical | 507.01 | 3.42 | 43.02 | 507.01 |
+| 1 us | slow_cold | 508.34 | 3.22 | 14.05 | 508.34 |
+| 1 us | fast_hot, 3.6 V | 503.78 | none | 0 | 1.66 |
+| 1 us | fast_hot, 2.7 V | 503.76 | none | 0 | 1.10 |
+| 10 us | typical | 507.01 | 1.43 | 8.29 | 507.01 |
+| 10 us | slow_cold | 508.34 | 1.32 | 10.07 | 508.34 |
+| 10 us | fast_hot, 3.6 V | 503.78 | none | 0 | 1.67 |
+| 10 us | fast_hot, 2.7 V | 503.76 | none | 0 | 1.11 |
+
+Where the core restarts, the start-up's kick overshoots by up to 43 mV after a 1 us return, which also fails the 10 mV peak row. After a 10 us return most of the restart happens while VDD is still rising, so VREF is within its band soon after VDD reaches full value. The figures come from `signoff sim signoff/ludref.toml brownout --corner typical,slow_cold,fast_hot -j 3`, the same for brownout_slow, and both again with `--corner fast_hot --at vdd=2.7`, on commit 2e2324a with the extracted core and DVCC and every other block on its schematic.
+
+## Overshoot above the final value on wake-up and re-enable
+
+The wake bench printed only the absolute peak of VREF. It now also prints overshoot_mv, the peak after the EN edge less the final value, and the re-enable bench prints the same figures after EN falls for 2 us and rises again. Both come from ludref/settling.py, which the brown-out post script uses too, so the three benches measure alike. The figure is zero when VREF approaches from below. The wake_overshoot and reenable_overshoot rows hold it to 10 mV (2 %).
+
+| Bench | Figure | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| wake | settling (us) | 4.69 | 4.69 | 5.76 |
+| wake | peak above final (mV) | 140.18 | 39.26 | 118.07 |
+| reenable | settling (us) | 4.91 | 4.89 | 5.98 |
+| reenable | peak above final (mV) | 140.24 | 25.54 | 112.69 |
+
+Today's start-up overshoots by far more than 10 mV on both edges, so both rows stand in signoff/pending. On a re-enable the latch is preset by EN, the injector kicks PG again, and the loop, which still holds part of its charge after 2 us, overshoots about as far as on the first wake-up. The figures come from `signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot -j 3` and the same for reenable, on commit 2e2324a with the extracted core and DVCC.
+
+## The core's balance count did not reach the leakage currents
+
+The core bench counted balance points from 0.05 to 8 uA, while the loop's zero-current state at 125 C leaves 2 to 14 nA in its branches. A second sweep from 1 to 50 nA in 0.25 nA steps now runs before the first, and its sign changes are added to the count. The count stays one at every corner (`signoff run signoff/ludref_core.toml --only spec` on commit c8409f2, the drawn core's lumped view, 30 s). Below the operating point the core sits on the side of V(Y1) - V(Y2) > V(X). The difference is 48, 53 and 61 uV at 1 nA (typical, slow_cold, fast_hot), nearly proportional to the current, because the units are still off and the resistors set every node.
+
+The same difference peaks at 84 to 93 mV near 1.5 to 1.7 uA before it falls through zero at the operating point (scratch copies of the bench's runs with a max measure added). The count is taken with an ideal DVCC. An input offset that lowers V(X) below V(Y1) - V(Y2) by Vos would move a balance point to the rising side, at about Vos / (50 uV/nA), so a few mV of offset gives one at tens of nA. The count does not tell whether such a point is a stable state of the whole loop, and that question is left open.
+
+## A false step in the tc tables near 55 C
+
+Every tc table had a step between 55 and 60 C that its neighbours did not have, for example -30, -54 and -42 uV for the steps from 50 to 65 C at typical. It came from the solver's reltol of 1e-4, which allows 50 uV of error at 0.5 V, so a point can be accepted on an early Newton iteration. The tc bench now sets reltol=1e-6 for its two temperature sweeps alone, through the session after each reset. The trim search that precedes them keeps the project's options, because it took 83 s in place of 43 s at 1e-6 and found the same codes with the same VREF to 1 uV.
+
+| Corner | Steps 50 to 65 C, before (uV) | After (uV) | Box TC before (ppm/C) | After (ppm/C) | VREF at 125 C before, after (mV) |
+| --- | --- | --- | --- | --- | --- |
+| typical | -30, -54, -42 | -30, -36, -42 | 10.470 | 10.312 | 498.548, 498.561 |
+| slow_cold | 0, +13, +6 | +19, +12, +6 | 18.952 | 19.155 | 499.664, 499.677 |
+| fast_hot | -60, -86, -72 | -60, -67, -72 | 18.779 | 18.617 | 498.726, 498.739 |
+
+The tables are from `signoff sim signoff/ludref.toml tc --corner typical,slow_cold,fast_hot -j 3` on commit 57ad647 (before) and 5869683 (after), with the extracted core and DVCC. The cost was measured by three scratch runs of the tc steps at typical side by side: the two sweeps took 26 s at 1e-6 against 24 s at 1e-4, inside the noise of the shared machine, and the trim search 41 to 43 s in both.
+
+The line bench's deck now sets reltol=1e-6 too. Its supply sweep was already accurate, because each 50 mV step moves VREF by only about 1.5 uV, and the points moved by at most 5 nV. Its figure had another error. The regulation was taken from meas results, which ngspice rounds to 0.1 uV, so the 27 uV span read 27.3 uV. The deck now takes the span from the vector, which gives 0.030281, 0.041981 and 0.017846 mV/V in place of 0.030333, 0.042 and 0.017778 (`signoff sim signoff/ludref.toml line --corner typical,slow_cold,fast_hot -j 3`, commits 57ad647 and 5869683). The run time stayed at 16 to 37 s a corner.
+
+## VREF turns upward above 115 C at slow_cold
+
+At slow_cold VREF rises from 499.607 mV at 115 C to 499.677 mV at 125 C after falling over the rest of the hot end. The cause is the collector-substrate leakage of Q2's 92 units. Each unit carries about 17 nA at 125 C, and the kit's npn13G2 model gives a substrate current of 85 pA a unit there (34 pA at 115 C, 13.5 pA at 105 C), so Q2 loses 7.8 nA, 0.5 % of its current. With less current in its junction, V_BE2 falls, delta-VBE rises, and so does I. Q1's units leak the same 85 pA each, but at 0.8 uA a unit that is a 0.01 % effect.
+
+The suspects were checked on scratch decks of the whole reference with every block on its schematic, the slow_cold models at 2.7 V, code 12 and reltol=1e-6, on commit 5869683. A second copy of a device with its emitters left open draws only that device's junction leakage, which doubles it.
+
+| Suspect | Quantity at 125 C | Effect of doubling it on VREF at 115 / 125 C |
+| --- | --- | --- |
+| Q2's collector-substrate leakage | 85 pA a unit, 7.8 nA in all | +136 / +339 uV |
+| Q1's collector-substrate leakage | 85 pA a unit, 0.68 nA in all | -4 / -9 uV |
+| drain junctions of the mirror's I2 and IOUT cascodes | 18 pA each against 3.13 uA | a few uV at most |
+| switch tree into VREF | 65 fA through the on switch, 5.5 nV of drop | none |
+
+Without Q2's leakage the table would keep falling to 125 C, so this leakage alone makes the turn. If the kit's leakage were twice as large, the box TC at slow_cold would rise from 19.15 to 22.31 ppm/C, which keeps 37.7 ppm/C of margin to the 60 ppm/C limit and 2.7 ppm/C to the 25 ppm/C stretch row, but exceeds the correction's 20 ppm/C budget (tc_box_budget) by 2.3 ppm/C. At fast_hot the same doubling lowers the box TC from 18.62 to 15.82 ppm/C, because there the leakage lifts the falling hot end. Note that Q2's units run far below the currents from which the kit's model was fitted, so this leakage is an extrapolation of the model, like the rest of the hot end.
