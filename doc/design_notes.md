@@ -389,7 +389,7 @@ Today's start-up overshoots by far more than 10 mV on both edges, so both rows s
 
 The core bench counted balance points from 0.05 to 8 uA, while the loop's zero-current state at 125 C leaves 2 to 14 nA in its branches. A second sweep from 1 to 50 nA in 0.25 nA steps now runs before the first, and its sign changes are added to the count. The count stays one at every corner (`signoff run signoff/ludref_core.toml --only spec` on commit c8409f2, the drawn core's lumped view, 30 s). Below the operating point the core sits on the side of V(Y1) - V(Y2) > V(X). The difference is 48, 53 and 61 uV at 1 nA (typical, slow_cold, fast_hot), nearly proportional to the current, because the units are still off and the resistors set every node.
 
-The same difference peaks at 84 to 93 mV near 1.5 to 1.7 uA before it falls through zero at the operating point (scratch copies of the bench's runs with a max measure added). The count is taken with an ideal DVCC. An input offset that lowers V(X) below V(Y1) - V(Y2) by Vos would move a balance point to the rising side, at about Vos / (50 uV/nA), so a few mV of offset gives one at tens of nA. The count does not tell whether such a point is a stable state of the whole loop, and that question is left open.
+The same difference peaks at 84 to 93 mV near 1.5 to 1.7 uA before it falls through zero at the operating point (scratch copies of the bench's runs with a max measure added). The count is taken with an ideal DVCC. An input offset that lowers V(X) below V(Y1) - V(Y2) by Vos would add a balance point on the rising side, at about Vos / (50 uV/nA), so a few mV of offset gives one at tens of nA. The count does not tell whether such a point is a stable state of the whole loop, and that question is left open.
 
 ## A false step in the tc tables near 55 C
 
@@ -415,7 +415,7 @@ The suspects were checked on scratch decks of the whole reference with every blo
 | --- | --- | --- |
 | Q2's collector-substrate leakage | 85 pA a unit, 7.8 nA in all | +136 / +339 uV |
 | Q1's collector-substrate leakage | 85 pA a unit, 0.68 nA in all | -4 / -9 uV |
-| drain junctions of the mirror's I2 and IOUT cascodes | 18 pA each against 3.13 uA | a few uV at most |
+| drain junctions of the mirror's I2 and IOUT cascodes | 18 pA each against 3.13 uA | under 3 uV by hand (6 ppm of each copy) |
 | switch tree into VREF | 65 fA through the on switch, 5.5 nV of drop | none |
 
 Without Q2's leakage the table would keep falling to 125 C, so this leakage alone makes the turn. If the kit's leakage were twice as large, the box TC at slow_cold would rise from 19.15 to 22.31 ppm/C, which keeps 37.7 ppm/C of margin to the 60 ppm/C limit and 2.7 ppm/C to the 25 ppm/C stretch row, but exceeds the correction's 20 ppm/C budget (tc_box_budget) by 2.3 ppm/C. At fast_hot the same doubling lowers the box TC from 18.62 to 15.82 ppm/C, because there the leakage lifts the falling hot end. Note that Q2's units run far below the currents from which the kit's model was fitted, so this leakage is an extrapolation of the model, like the rest of the hot end.
