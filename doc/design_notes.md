@@ -370,7 +370,7 @@ At fast_hot the reference did not come back at 2.7 V or at 3.6 V. VREF fell to 1
 | 10 us | fast_hot, 3.6 V | 503.78 | none | 0 | 1.67 |
 | 10 us | fast_hot, 2.7 V | 503.76 | none | 0 | 1.11 |
 
-Where the core restarts, the start-up's kick overshoots by up to 43 mV after a 1 us return, which also fails the 10 mV peak row. After a 10 us return most of the restart happens while VDD is still rising, so VREF is within its band soon after VDD reaches full value. The figures come from `signoff sim signoff/ludref.toml brownout --corner typical,slow_cold,fast_hot -j 3`, the same for brownout_slow, and both again with `--corner fast_hot --at vdd=2.7`, on commit 2e2324a with the extracted core and DVCC and every other block on its schematic.
+Where the core restarts, the start-up's kick overshoots by up to 43 mV after a 1 us return, which also fails the 10 mV peak row. Like the wake-up's, this overshoot grows with the supply. With VDD at 3.6 V it reached 78.2 mV at typical and 101.8 mV at slow_cold (`signoff sim signoff/ludref.toml brownout --corner typical,slow_cold -j 2` on commit 22e131b, whose fast_hot rows also ran at 2.7 and 3.6 V there). After a 10 us return most of the restart happens while VDD is still rising, so VREF is within its band soon after VDD reaches full value. The figures come from `signoff sim signoff/ludref.toml brownout --corner typical,slow_cold,fast_hot -j 3`, the same for brownout_slow, and both again with `--corner fast_hot --at vdd=2.7`, on commit 2e2324a with the extracted core and DVCC and every other block on its schematic.
 
 ## Overshoot above the final value on wake-up and re-enable
 
