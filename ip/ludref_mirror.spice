@@ -15,9 +15,12 @@ XM1C_3 I1 PC A1_3 VDD sg13_hv_pmos w=4u l=2u
 XM2A A2 PG VDD VDD sg13_hv_pmos w=6u l=12u
 XM2C I2 PC A2 VDD sg13_hv_pmos w=4u l=2u
 
-* IOUT, one unit
-XMOA AO PG VDD VDD sg13_hv_pmos w=6u l=12u
-XMOC IOUT PC AO VDD sg13_hv_pmos w=4u l=2u
+* IOUT, two units
+* twice the current into an R5 of half the resistance halves the output resistance
+XMOA_1 AO_1 PG VDD VDD sg13_hv_pmos w=6u l=12u
+XMOC_1 IOUT PC AO_1 VDD sg13_hv_pmos w=4u l=2u
+XMOA_2 AO_2 PG VDD VDD sg13_hv_pmos w=6u l=12u
+XMOC_2 IOUT PC AO_2 VDD sg13_hv_pmos w=4u l=2u
 
 * DVCC bias, half a unit
 XMBA AB PG VDD VDD sg13_hv_pmos w=3u l=12u
@@ -52,7 +55,8 @@ XCW_A1_1 A1_1 VSS cparasitic c=2f
 XCW_A1_2 A1_2 VSS cparasitic c=2f
 XCW_A1_3 A1_3 VSS cparasitic c=2f
 XCW_A2 A2 VSS cparasitic c=2f
-XCW_AO AO VSS cparasitic c=2f
+XCW_AO_1 AO_1 VSS cparasitic c=2f
+XCW_AO_2 AO_2 VSS cparasitic c=2f
 XCW_AB AB VSS cparasitic c=2f
 XCW_PD PD VSS cparasitic c=1f
 
