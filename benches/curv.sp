@@ -47,13 +47,15 @@ let vx_mv = v(xdut.x) * 1000
 echo "vx_mv = $&vx_mv"
 
 * Q1's current from the feeds into Y1 less RC's
-* At code 16 VREF is I across 200 string units and RC is 140 of the same
-* units (ip/ludref_core.py), so I_RC / I = (200 / 140) V(Y1) / V(VREF).
+* IOUT is two mirror units (2 I) into 200 string segments of two units in
+* parallel, so VREF is I across 200 units. RC is 140 of the same units
+* (ip/ludref_core.py), so I_RC / I = (200 / 140) V(Y1) / V(VREF), with
+* I = IOUT / 2.
 dc temp -40 125 82.5
 let ifeed = v.xdut.va1#branch + v.xdut.vac#branch
-let irc = 200 / 140 * v(xdut.y1) / v(vref) * v.xdut.vao#branch
+let irc = 200 / 140 * v(xdut.y1) / v(vref) * v.xdut.vao#branch / 2
 let iq1 = ifeed - irc
-let kc = v.xdut.vac#branch / v.xdut.vao#branch
+let kc = v.xdut.vac#branch / (v.xdut.vao#branch / 2)
 let iq1_cold_ua = iq1[0] * 1e6
 let iq1_hot_ua = iq1[2] * 1e6
 let irc_cold_ua = irc[0] * 1e6

@@ -7,29 +7,32 @@ from pathlib import Path
 DEFAULT_OUTPUT = Path("ip/ludref_trim.spice")
 
 # String sizes
-# Every segment is the w=1u l=2.6u unit of R1 and R2 in the core, so the
-# contact heads cancel in the VREF ratio. Never mix sizes or use the bend
-# parameter b, because either breaks that cancellation.
+# Every segment is two w=1u l=2.6u units of R1 and R2 in the core in
+# parallel, so the contact heads still cancel in the VREF ratio. Never mix
+# sizes or use the bend parameter b, because either breaks that cancellation.
+# The pair halves the tap resistance that the 2 pF load sees, against the
+# two IOUT units of the mirror, so VREF keeps its value and its 0.5 % step.
 UNIT = "w=1u l=2.6u"
-UNITS = 215
+PARALLEL = 2
+SEGMENTS = 215
 TAP_BASE = 184
 BITS = 5
 
 # Switch sizes
 # L = 0.6 um is the rated length for 3.3 V of VGS, and the gates see the full
 # supply. w=1u gives about 2.3 kOhm per switch at slow_cold (VGS near 2.2 V),
-# so the five-switch path is near 11 kOhm, 7 % of the tap. Wider switches
-# settle no faster, because the gate and junction capacitance of the whole
-# tree hangs on the upper taps and outweighs the lower resistance. Leakage
-# stays at tens of fA per switch at fast_hot.
+# so the five-switch path is near 11.6 kOhm, 14 % of the 85 kOhm tap at code
+# 16 once the string is paired. Leakage stays at tens of fA per switch at
+# fast_hot.
 SWITCH = "w=1u l=0.6u"
 
 # Wire load estimates in fF
-# A joint is a 2 um Metal1 jumper between heads with its contacts. A tap
-# adds a run of about 15 um to the tree. Tree nets double in length per
-# level, and VREF carries the tree output and its run to the pin.
-JOINT_FF = 0.3
-TAP_FF = 2.0
+# A joint is two 2 um Metal1 jumpers between heads with their contacts, one
+# for each unit of the pair. A tap adds a run of about 15 um to the tree and
+# a strap across the pair. Tree nets double in length per level, and VREF
+# carries the tree output and its run to the pin.
+JOINT_FF = 0.6
+TAP_FF = 2.3
 LEVEL_FF = [0.5, 1.0, 2.0, 4.0]
 VREF_FF = 8.0
 
@@ -37,7 +40,7 @@ VREF_FF = 8.0
 def string_node(height):
     if height == 0:
         return "VSS"
-    if height == UNITS:
+    if height == SEGMENTS:
         return "TOP"
     return f"S{height:03d}"
 
@@ -62,13 +65,14 @@ def build():
     # Write the string from VSS up
     lines += [
         "",
-        f"* string, {UNITS} equal units, tap k at {TAP_BASE} + k units",
+        f"* string, {SEGMENTS} equal segments of {PARALLEL} units in parallel, tap k at {TAP_BASE} + k segments",
         f"* unit {UNIT} matches R1 and R2 of the core so contact heads cancel",
     ]
-    for height in range(1, UNITS + 1):
+    for height in range(1, SEGMENTS + 1):
         upper = string_node(height)
         lower = string_node(height - 1)
-        lines.append(f"XR{height:03d} {upper} {lower} VSS rppd {UNIT}")
+        for unit in range(PARALLEL):
+            lines.append(f"XR{height:03d}{chr(ord('A') + unit)} {upper} {lower} VSS rppd {UNIT}")
 
     # Write the tree, T0 at the taps and T4 at VREF
     for level in range(1, BITS + 1):
@@ -91,7 +95,7 @@ def build():
         "* wire loads at 0.1 fF per um, 2 um joints, 15 um tap runs to the tree,",
         "* tree nets doubling per level, VREF with its run to the pin",
     ]
-    for height in range(1, UNITS):
+    for height in range(1, SEGMENTS):
         node = string_node(height)
         load = TAP_FF if height >= TAP_BASE else JOINT_FF
         lines.append(f"XCW_{node} {node} VSS cparasitic c={load:g}f")

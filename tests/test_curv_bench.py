@@ -34,3 +34,16 @@ def test_q1_feeds_match_the_top_level():
 
     assert {name: cell for name, cell in instances(deck).items() if name != "XDUT" and name != "XLOAD"} == \
         instances(top.split(".subckt ludref ")[1])
+
+
+def test_iout_share_uses_the_mirror_units():
+    # I is IOUT over the mirror's IOUT units, and the string's pairs undo them in VREF
+    mirror = (ROOT / "ip" / "ludref_mirror.spice").read_text()
+    units = len(re.findall(r"^XMOA_\d+ ", mirror, re.MULTILINE))
+    deck = (ROOT / "benches" / "curv.sp").read_text()
+    irc = re.findall(r"^let irc = .* \* v\.xdut\.vao#branch / (\d+)$", deck, re.MULTILINE)
+    kc = re.findall(r"^let kc = v\.xdut\.vac#branch / \(v\.xdut\.vao#branch / (\d+)\)$", deck, re.MULTILINE)
+    assert units == 2
+    assert [int(value) for value in irc] == [units]
+    assert [int(value) for value in kc] == [units]
+    assert generator("ludref_trim").PARALLEL == units
