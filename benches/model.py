@@ -10,6 +10,7 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import importlib.util  # noqa: E402
 import shutil  # noqa: E402
 import sys  # noqa: E402
+import time  # noqa: E402
 
 import numpy as np  # noqa: E402
 
@@ -26,6 +27,12 @@ TARGET = 0.5
 BAND = 1e-3
 EN_EDGE = 20e-6
 
+# Comparison tolerance
+# The project's reltol=1e-4 lets VREF wander by up to 50 uV at 0.5 V, which
+# left a 15 to 20 uV step between 55 and 60 C in every temperature table.
+# The comparison of the model with the whole reference runs tighter.
+COMPARISON_OPTIONS = "reltol=1e-6"
+
 # Block run grid
 # The blocks are characterised every 15 C, and the whole reference is
 # compared with the model every 5 C, so two thirds of the compared
@@ -35,13 +42,14 @@ BLOCK_TEMPERATURES = list(range(-40, 126, 15))
 SCALES = [round(0.55 + 0.15 * index, 2) for index in range(8)]
 I2_NOMINAL = 3.3e-6
 
-# Y1 takes three mirror units and half a unit from ludref_curv
+# Y1 takes three mirror units and half a unit from ludref_curv, and IOUT two units
 K1_NOMINAL = 3.0
 KC_NOMINAL = 0.5
+K2_NOMINAL = 2.0
 I1_NOMINAL = (K1_NOMINAL + KC_NOMINAL) * I2_NOMINAL
 COPIES = ("K1", "KC", "K2", "KX")
 RC_TOLERANCE = 0.05
-STRING_CURRENT = 3.3e-6
+STRING_CURRENT = K2_NOMINAL * I2_NOMINAL
 LOAD = "XLOAD vref 0 cap_cmim w=36.45u l=36.45u"
 
 
@@ -108,18 +116,32 @@ def characterise_string(session, workdir, header, netlist, vdd):
     return celsius, np.round(codes), tap / STRING_CURRENT
 
 
+def generator(name):
+    path = os.path.join(ROOT, "ip", f"{name}.py")
+    spec = importlib.util.spec_from_file_location(f"{name}_generator", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return path, module
+
+
+def drawn_parallel_units():
+    """Check that the fit's R5 segment is the one that the trim generator types out."""
+    path, trim = generator("ludref_trim")
+    parallel = getattr(trim, "PARALLEL", None)
+    if parallel != fit.R5_PARALLEL:
+        raise RuntimeError(f"{path} puts {parallel} units in each segment, the fit takes {fit.R5_PARALLEL}")
+    return parallel
+
+
 def drawn_rc_units():
     """Read the RC count from the core's generator, the start of its fit."""
-    path = os.path.join(ROOT, "ip", "ludref_core.py")
-    spec = importlib.util.spec_from_file_location("ludref_core_generator", path)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    units = getattr(generator, "RC_UNITS", None)
+    path, core = generator("ludref_core")
+    units = getattr(core, "RC_UNITS", None)
     if not isinstance(units, int) or units < 0:
         raise RuntimeError(f"{path} gives no RC count: {units!r}")
 
     # the fit's bipolar counts are fixed, so they must be the drawn ones
-    drawn = (getattr(generator, "Q1_UNITS", None), getattr(generator, "Q2_UNITS", None))
+    drawn = (getattr(core, "Q1_UNITS", None), getattr(core, "Q2_UNITS", None))
     if drawn != (fit.Q1_UNITS, fit.Q2_UNITS):
         raise RuntimeError(f"{path} draws {drawn[0]} Q1 and {drawn[1]} Q2 units, "
                            f"the fit takes {fit.Q1_UNITS} and {fit.Q2_UNITS}")
@@ -140,7 +162,7 @@ def characterise_dvcc(session, workdir, header, netlist, law, vdd):
     """
     celsius = np.array(BLOCK_TEMPERATURES, dtype=float)
     total, y2, _ = fit.core_solution(law, celsius)
-    top = total * law["RU"] * fit.resistor_scale(law, celsius) * (law["TAP_BASE"] + 31)
+    top = law["K2"] * total * law["RU"] / fit.R5_PARALLEL * fit.resistor_scale(law, celsius) * (law["TAP_BASE"] + 31)
     path = os.path.join(workdir, "dvcc.sp")
     deck(path, "* Ludref model bench, DVCC and mirror", [
         "VDD vdd 0 {vdd}",
@@ -190,13 +212,17 @@ def characterise_dvcc(session, workdir, header, netlist, law, vdd):
 
 def whole_reference(session, workdir, vdd, law):
     """Trim the whole reference at 27 C and 3.3 V from the model's code, then sweep it from -40 to 125 C."""
+    started = time.monotonic()
     predicted = [float(fit.vref(law, fit.TNOM, code, 3.3)[0]) for code in range(32)]
     guess = trimsearch.choose_code(range(32), predicted, TARGET)
     print(f"model code {guess}: {predicted[guess] * 1e3:.3f} mV", flush=True)
     path = os.path.join(workdir, "reference.sp")
-    code, measured = topdeck.search_code(session, path, "* Ludref model bench, whole reference", TARGET, guess)
+    code, measured = topdeck.search_code(session, path, "* Ludref model bench, whole reference", TARGET, guess,
+                                         options=COMPARISON_OPTIONS)
     print(f"transistors trimmed to code {code}: {measured[code] * 1e3:.3f} mV", flush=True)
     temperatures, table = topdeck.temperature_table(session, code, vdd, workdir)
+    print(f"whole reference trimmed and swept at {COMPARISON_OPTIONS} in {time.monotonic() - started:.0f} s",
+          flush=True)
     return code, temperatures, table
 
 
@@ -234,7 +260,8 @@ def run_model(session, workdir, header, netlist, law, code, vdd):
     session.command(f"osdi {compiled}")
 
     path = os.path.join(workdir, "model.sp")
-    body = [card] + wake_body(code, "NDUT vdd vddd 0 en t4 t3 t2 t1 t0 vref ludref_model")
+    body = [f".option {COMPARISON_OPTIONS}", card]
+    body += wake_body(code, "NDUT vdd vddd 0 en t4 t3 t2 t1 t0 vref ludref_model")
     deck(path, "* Ludref model bench, model", body, header, netlist)
     session.command(f"source {path}")
     session.command(f"alter vdd dc = {vdd}")
@@ -269,6 +296,7 @@ def main():
     print("trim string characterised", flush=True)
 
     # fit the string, then the core with its RC string
+    drawn_parallel_units()
     law = fit.fit_string(*string)
     celsius, scale, y1, y2, x = core
     drawn = drawn_rc_units()
@@ -284,7 +312,7 @@ def main():
         raise SimulationError(f"the core's RC string fits as {law['RC_UNITS']:.1f} units against {drawn} drawn")
 
     # fit the mirror and the DVCC at the core's operating point
-    law.update({"K1": K1_NOMINAL, "KC": KC_NOMINAL, "KC_TC1": 0.0, "KC_TC2": 0.0, "K2": 1.0, "KX": 1.0,
+    law.update({"K1": K1_NOMINAL, "KC": KC_NOMINAL, "KC_TC1": 0.0, "KC_TC2": 0.0, "K2": K2_NOMINAL, "KX": 1.0,
                 "VOFF": 0.0, "VOFF_TC1": 0.0, "VOFF_TC2": 0.0, "LINE": 0.0, "VDD0": vdd})
     temperatures, copies, ends = characterise_dvcc(session, workdir, header, netlist, law, vdd)
     print("DVCC, mirror and curvature copy characterised", flush=True)

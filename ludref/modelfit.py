@@ -14,6 +14,9 @@ I0 = 1e-6
 Q1_UNITS = 8
 Q2_UNITS = 92
 
+# every segment of the trim string R5 is this many rppd units in parallel
+R5_PARALLEL = 2
+
 # npn13G2's collector-substrate junction (eais and xii of the PDK card)
 SUBSTRATE_GAP = 1.12
 SUBSTRATE_EXPONENT = 3.3
@@ -85,7 +88,11 @@ def quadratic(celsius, values):
 
 
 def fit_string(celsius, codes, ohms):
-    """Fit the trim string, R(tap) = RU(T) (TAP_BASE + code), to the resistance at each tap."""
+    """Fit the trim string, R(tap) = RU(T) (TAP_BASE + code) / R5_PARALLEL, to the resistance at each tap.
+
+    RU is one rppd unit, the unit of R1, R2 and RC in the core, and each
+    segment of the string holds R5_PARALLEL of them in parallel.
+    """
     celsius, codes, ohms = _columns(celsius, codes, ohms, least=6)
     _spans_range(celsius)
     if np.ptp(codes) < 8:
@@ -101,11 +108,11 @@ def fit_string(celsius, codes, ohms):
         if np.ptp(codes[pick]) < 8:
             raise FitError(f"the taps at {temperature} C span fewer than 8 codes")
         step, offset = np.polyfit(codes[pick], ohms[pick], 1)
-        steps.append(step)
+        steps.append(step * R5_PARALLEL)
         bases.append(offset / step)
     ru, tc1, tc2, _ = quadratic(temperatures, steps)
     law = {"RU": ru, "RU_TC1": tc1 / ru, "RU_TC2": tc2 / ru, "TAP_BASE": float(np.mean(bases))}
-    predicted = law["RU"] * resistor_scale(law, celsius) * (law["TAP_BASE"] + codes)
+    predicted = law["RU"] / R5_PARALLEL * resistor_scale(law, celsius) * (law["TAP_BASE"] + codes)
     law["residual_ohm"] = float(np.max(np.abs(predicted - ohms)))
     return law
 
@@ -209,10 +216,13 @@ def core_solution(law, celsius):
 
 
 def vref(law, celsius, code, vdd):
-    """Settled VREF of the model at a temperature, code and supply."""
+    """Settled VREF of the model at a temperature, code and supply.
+
+    IOUT = K2 I flows through TAP_BASE + code segments of RU / R5_PARALLEL.
+    """
     total, _, _ = core_solution(law, celsius)
-    unit = law["RU"] * resistor_scale(law, np.atleast_1d(np.asarray(celsius, dtype=float)))
-    return (law["K2"] * total * (law["TAP_BASE"] + code) * unit
+    segment = law["RU"] / R5_PARALLEL * resistor_scale(law, np.atleast_1d(np.asarray(celsius, dtype=float)))
+    return (law["K2"] * total * (law["TAP_BASE"] + code) * segment
             * (1 + law["LINE"] * (vdd - law["VDD0"])))
 
 

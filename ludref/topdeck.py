@@ -21,11 +21,12 @@ def code_bit(bit, level):
             f" - 2 * floor((v(code) + 0.25) / {2 ** (bit + 1)}))")
 
 
-def write(path, title, codes=None):
+def write(path, title, codes=None, options=None):
     """Write a deck of the whole reference with EN high.
 
     The trim pins start at the first of codes (every code by default) and
-    step through the rest in a transient.
+    step through the rest in a transient. options, such as "reltol=1e-6",
+    go on an .option line after the header and so replace its values.
     """
     codes = list(range(trimsearch.CODES)) if codes is None else [int(code) for code in codes]
     if not codes or any(not 0 <= code < trimsearch.CODES for code in codes):
@@ -42,6 +43,7 @@ def write(path, title, codes=None):
     lines = [
         title,
         f".include {header}",
+        *([f".option {options}"] if options else []),
         f".include {netlist}",
         f".include {os.path.join(root, 'ip', 'ludref.spice')}",
         "* running-state guesses, shared with the deck benches; the simulator",
@@ -103,7 +105,7 @@ def trim_table(session, codes=None):
     return codes, voltages
 
 
-def search_code(session, path, title, target, guess, measured=None):
+def search_code(session, path, title, target, guess, measured=None, options=None):
     """Find the code whose VREF at 27 C and 3.3 V lies nearest target.
 
     The guess and its neighbours are run on the transistors, and the window
@@ -117,7 +119,7 @@ def search_code(session, path, title, target, guess, measured=None):
         window = [candidate for candidate in (code - 1, code, code + 1)
                   if 0 <= candidate < trimsearch.CODES and candidate not in measured]
         if window:
-            write(path, title, window)
+            write(path, title, window, options)
             session.command(f"source {path}")
             measured.update(zip(*trim_table(session, window)))
         best = trimsearch.choose_code(list(measured), list(measured.values()), target)

@@ -3,7 +3,7 @@
 import os
 import subprocess
 
-from ludref.modelfit import Q1_UNITS, Q2_UNITS, WAKE_NAMES
+from ludref.modelfit import Q1_UNITS, Q2_UNITS, R5_PARALLEL, WAKE_NAMES
 
 SOURCE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "ludref.va")
 PARAMETERS = ["VG", "VBE0", "ETA", "NF", "TNF", "CLOG", "ISUB", "EG_SUB", "XTI_SUB", "RU", "RU_TC1", "RU_TC2",
@@ -32,5 +32,6 @@ def model_card(law, name="ludref_model"):
     missing = [parameter for parameter in PARAMETERS if parameter not in law]
     if missing:
         raise ModelError(f"the parameters {missing} have no value")
-    lines = [f".model {name} ludref", f"+ Q1_UNITS={Q1_UNITS}", f"+ Q2_UNITS={Q2_UNITS}"]
+    lines = [f".model {name} ludref", f"+ Q1_UNITS={Q1_UNITS}", f"+ Q2_UNITS={Q2_UNITS}",
+             f"+ R5_PARALLEL={R5_PARALLEL}"]
     return "\n".join(lines + [f"+ {parameter}={law[parameter]:.10g}" for parameter in PARAMETERS])

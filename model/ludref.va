@@ -36,6 +36,8 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
     parameter real R1_UNITS = 106 from (0:inf);
     parameter real R2_UNITS = 470 from (0:inf);
     parameter real TAP_BASE = 184 from (0:inf);
+    // R5 segments of this many units in parallel, fed by K2 mirror units
+    parameter integer R5_PARALLEL = 2 from [1:inf);
     parameter real R3 = 200 from (0:inf);
     parameter real R3_TC1 = 0.0;
     parameter real R3_TC2 = 0.0;
@@ -48,7 +50,7 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
     parameter real KC = 0 from [0:inf);
     parameter real KC_TC1 = 0.0;
     parameter real KC_TC2 = 0.0;
-    parameter real K2 = 1 from (0:inf);
+    parameter real K2 = 2 from (0:inf);
     parameter real KX = 1 from (0:inf);
     parameter real VOFF = 0.0;
     parameter real VOFF_TC1 = 0.0;
@@ -145,8 +147,8 @@ module ludref(VDD, VDDD, VSS, EN, T4, T3, T2, T1, T0, VREF);
             + 4 * level(V(T2, VSS) - vth, VSMOOTH) + 2 * level(V(T1, VSS) - vth, VSMOOTH)
             + level(V(T0, VSS) - vth, VSMOOTH);
 
-        // settled output
-        vref_dc = K2 * itot * (TAP_BASE + code) * ru_t
+        // settled output, IOUT = K2 I through TAP_BASE + code segments of RU / R5_PARALLEL
+        vref_dc = K2 * itot * (TAP_BASE + code) * ru_t / R5_PARALLEL
             * (1 + LINE * (V(VDD, VSS) - VDD0));
 
         // enable needs EN, VDDD and VDD

@@ -13,7 +13,7 @@ from ludref import vamodel
 LAW = {"VG": 0.98, "VBE0": 0.665, "ETA": 4.1, "NF": 1.025, "TNF": 1.7e-4, "CLOG": 2.6e-4,
        "ISUB": 0.8e-15, "EG_SUB": 1.12, "XTI_SUB": 3.3,
        "RU": 738.0, "RU_TC1": 6.4e-5, "RU_TC2": 3.6e-7, "R1_UNITS": 106.0, "R2_UNITS": 470.0,
-       "TAP_BASE": 184.0, "R3": 199.0, "R3_TC1": 1.3e-4, "R3_TC2": 3.9e-7, "K1": 3.0, "K2": 1.0005,
+       "TAP_BASE": 184.0, "R3": 199.0, "R3_TC1": 1.3e-4, "R3_TC2": 3.9e-7, "K1": 3.0, "K2": 2.001,
        "KX": 1.0, "VOFF": 0.3e-3, "VOFF_TC1": 2e-6, "VOFF_TC2": 0.0, "LINE": 1e-3, "VDD0": 3.3,
        "TAU_ON": 0.25e-6, "F0": 400e3, "ZETA": 0.7, "KICK": 0.4, "TAU_KICK": 1.0e-6,
        "RC_UNITS": 0.0, "KC": 0.0, "KC_TC1": 0.0, "KC_TC2": 0.0}
@@ -92,6 +92,34 @@ def test_equations_tell_a_wrong_correction(tmp_path, change, monkeypatch):
         wrong.update(KC_TC1=0.0, KC_TC2=0.0)
     expected = fit.vref(wrong, CELSIUS, 16, 3.3)
     assert not np.allclose(values, expected, atol=2e-6)
+
+
+def test_card_names_the_paired_segments():
+    assert "+ R5_PARALLEL=2" in vamodel.model_card(LAW).splitlines()
+
+
+@pytest.mark.parametrize("change", ["one_unit_segment", "half_k2", "double_k2"])
+def test_equations_tell_a_wrong_output_factor(tmp_path, change, monkeypatch):
+    print(f"comparing the compiled model with equations that have a wrong output factor: {change}")
+    values = settled_vref(str(tmp_path), 16, LAW)
+    wrong = dict(LAW)
+    if change == "one_unit_segment":
+        monkeypatch.setattr(fit, "R5_PARALLEL", 1)
+    elif change == "half_k2":
+        wrong["K2"] /= 2
+    else:
+        wrong["K2"] *= 2
+    expected = fit.vref(wrong, CELSIUS, 16, 3.3)
+    assert not np.allclose(values, expected, atol=2e-6)
+    assert np.allclose(np.sort([values / expected, expected / values], axis=0)[1], 2.0, rtol=1e-5)
+
+
+def test_segment_count_reaches_the_compiled_model(tmp_path, monkeypatch):
+    print("compiling the model with one unit a segment on its card")
+    paired = settled_vref(str(tmp_path), 16, LAW)
+    monkeypatch.setattr(vamodel, "R5_PARALLEL", 1)
+    single = settled_vref(str(tmp_path), 16, LAW)
+    assert np.allclose(single / paired, 2.0, rtol=1e-6)
 
 
 def test_leakage_moves_the_compiled_model_when_hot(tmp_path):

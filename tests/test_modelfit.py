@@ -10,7 +10,7 @@ from ludref import modelfit as fit
 STRING = {"RU": 738.0, "RU_TC1": 6.4e-5, "RU_TC2": 3.6e-7, "TAP_BASE": 184.0}
 LAW = {"VG": 0.98, "VBE0": 0.665, "ETA": 4.1, "NF": 1.025, "TNF": 1.7e-4, "CLOG": 2.6e-4,
        "ISUB": 0.8e-15, "EG_SUB": 1.12, "XTI_SUB": 3.3, "R1_UNITS": 106.0, "R2_UNITS": 470.0}
-LOOP = {"R3": 199.0, "R3_TC1": 1.3e-4, "R3_TC2": 3.9e-7, "K1": 3.0, "K2": 1.0, "KX": 1.0,
+LOOP = {"R3": 199.0, "R3_TC1": 1.3e-4, "R3_TC2": 3.9e-7, "K1": 3.0, "K2": 2.0, "KX": 1.0,
         "VOFF": 0.0, "VOFF_TC1": 0.0, "VOFF_TC2": 0.0, "LINE": 0.0, "VDD0": 3.3,
         "RC_UNITS": 0.0, "KC": 0.0, "KC_TC1": 0.0, "KC_TC2": 0.0}
 CURVED = {"R1_UNITS": 100.0, "R2_UNITS": 444.0, "RC_UNITS": 170.0, "KC": 0.507, "KC_TC1": -5e-5, "KC_TC2": 1e-8}
@@ -40,7 +40,7 @@ def core_ports(law):
 def string_taps(law):
     celsius = np.repeat(TEMPERATURES, 32)
     codes = np.tile(np.arange(32.0), TEMPERATURES.size)
-    ohms = law["RU"] * fit.resistor_scale(law, celsius) * (law["TAP_BASE"] + codes)
+    ohms = law["RU"] / fit.R5_PARALLEL * fit.resistor_scale(law, celsius) * (law["TAP_BASE"] + codes)
     return celsius, codes, ohms
 
 
@@ -74,6 +74,18 @@ def test_string_fit_returns_unit_and_base():
     assert law["RU_TC1"] == pytest.approx(6.4e-5, rel=1e-4)
     assert law["RU_TC2"] == pytest.approx(3.6e-7, rel=1e-3)
     assert law["TAP_BASE"] == pytest.approx(184.0, abs=1e-6)
+
+
+def test_string_fit_reads_the_unit_from_paired_segments():
+    print("fitting a string of 369 Ohm segments, two 738 Ohm units in parallel")
+    celsius = np.repeat([-40.0, 27.0, 125.0], 32)
+    codes = np.tile(np.arange(32.0), 3)
+    ohms = 369.0 * (184.0 + codes)
+    law = fit.fit_string(celsius, codes, ohms)
+    assert fit.R5_PARALLEL == 2
+    assert law["RU"] == pytest.approx(738.0, rel=1e-9)
+    assert law["TAP_BASE"] == pytest.approx(184.0, abs=1e-9)
+    assert law["residual_ohm"] < 1e-6
 
 
 def test_string_fit_keeps_a_falling_resistance():
@@ -298,6 +310,16 @@ def test_vref_follows_the_tap():
     low = fit.vref(law, 27.0, 0, 3.3)[0]
     high = fit.vref(law, 27.0, 31, 3.3)[0]
     assert high / low == pytest.approx(215.0 / 184.0, rel=1e-9)
+
+
+def test_vref_is_two_units_into_paired_segments():
+    # IOUT = 2 I into 200 segments of 369 Ohm is I across 200 units of 738 Ohm
+    law = whole_law()
+    total, _, _ = fit.core_solution(law, 27.0)
+    expected = total[0] * 200 * 738.0
+    assert fit.vref(law, 27.0, 16, 3.3)[0] == pytest.approx(expected, rel=1e-12)
+    assert fit.vref(dict(law, K2=1.0), 27.0, 16, 3.3)[0] == pytest.approx(expected / 2, rel=1e-12)
+    assert 0.45 < expected < 0.56
 
 
 def test_line_fit_returns_a_known_slope():
