@@ -21,9 +21,15 @@ BITS = 5
 # Switch sizes
 # L = 0.6 um is the rated length for 3.3 V of VGS, and the gates see the full
 # supply. w=1u gives about 2.3 kOhm per switch at slow_cold (VGS near 2.2 V),
-# so the five-switch path is near 11.6 kOhm, 14 % of the 85 kOhm tap at code
-# 16 once the string is paired. Leakage stays at tens of fA per switch at
-# fast_hot.
+# so the five-switch path is near 11.6 kOhm, 14 % of the 85 kOhm at VREF at
+# code 16 once the string is paired. Leakage stays at tens of fA per switch
+# at fast_hot.
+# The width stays at 1 um after the pairing. With 6.6 uA into TOP at code 16
+# and slow_cold, VREF settles to 1 mV in 1.56, 1.45 and 1.45 us after IOUT
+# steps on, and recovers to 1 mV in 2.64, 2.38 and 2.30 us after a
+# discharged 2 pF connects, for w = 0.5, 1 and 2 um (scratch decks of
+# ludref_trim alone). The wider tree gains 3 % in the recovery only and
+# doubles the tree's gate and junction capacitance.
 SWITCH = "w=1u l=0.6u"
 
 # Wire load estimates in fF
