@@ -162,7 +162,8 @@ def characterise_dvcc(session, workdir, header, netlist, law, vdd):
     """
     celsius = np.array(BLOCK_TEMPERATURES, dtype=float)
     total, y2, _ = fit.core_solution(law, celsius)
-    top = law["K2"] * total * law["RU"] / fit.R5_PARALLEL * fit.resistor_scale(law, celsius) * (law["TAP_BASE"] + 31)
+    segment = law["RU"] / fit.R5_PARALLEL * fit.resistor_scale(law, celsius)
+    top = law["K2"] * total * segment * (law["TAP_BASE"] + 31)
     path = os.path.join(workdir, "dvcc.sp")
     deck(path, "* Ludref model bench, DVCC and mirror", [
         "VDD vdd 0 {vdd}",
