@@ -2,7 +2,7 @@
 
 Ludref is a 500 mV sub-bandgap voltage reference for IHP SG13G2. It feeds the on-chip A/D converter of a battery-powered chip that switches it off between conversion bursts, so it wakes to within 1 mV of its final value in well under 10 us. It runs from a 2.7 to 3.6 V supply (VDD) over -40 to 125 C, takes its enable and a 5-bit trim code from the 1.2 V core logic (VDDD), and drives the 2 pF sampling input of the converter.
 
-A CMOS differential voltage current conveyor (DVCC) takes the place of the error amplifier. It forces V(X) = V(Y1) - V(Y2) across R3, and its X current is copied by a cascoded PMOS mirror into the two core branches (I1 = 3 I towards Q1, I2 = I into R1, R2 and Q2) and into the output string R5. The delta-VBE is set by the current ratio of Q1 (8 units) and Q2 (92 units), so no matched Rx is needed, and VREF = IOUT x R5 at the tap that the trim code selects. A curvature correction makes Q1's current grow with temperature: ludref_curv adds half a mirror unit to I1, and the string RC from Y1 to VSS takes V_BE1 / RC back out of it, so Q1 carries 3.5 I - V_BE1 / RC and the ratio that sets delta-VBE gains the convex term that cancels most of the V_BE bow. The technique follows "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014), sections "Bandgap core circuit analysis" and "Circuit design".
+A CMOS differential voltage current conveyor (DVCC) takes the place of the error amplifier. It forces V(X) = V(Y1) - V(Y2) across R3, and its X current is copied by a cascoded PMOS mirror into the two core branches (I1 = 3 I towards Q1, I2 = I into R1, R2 and Q2) and, with two units (IOUT = 2 I), into the output string R5, whose segments are two units in parallel. The delta-VBE is set by the current ratio of Q1 (8 units) and Q2 (92 units), so no matched Rx is needed, and VREF = IOUT x R5 at the tap that the trim code selects. A curvature correction makes Q1's current grow with temperature: ludref_curv adds half a mirror unit to I1, and the string RC from Y1 to VSS takes V_BE1 / RC back out of it, so Q1 carries 3.5 I - V_BE1 / RC and the ratio that sets delta-VBE gains the convex term that cancels most of the V_BE bow. The technique follows "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014), sections "Bandgap core circuit analysis" and "Circuit design".
 
 ```
                VDDD                          VDD
@@ -42,29 +42,29 @@ In every bench of the whole reference, ludref_core and ludref_dvcc are simulated
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical: VREF after trim | 498 to 502 mV | 499.40 (code 13) | | | met |
-| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 499.40 (code 13) | 499.54 (code 12) | 500.22 (code 14) | met |
-| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.71 to 501.27 (codes 10 to 16) | | | met |
+| function_typical: VREF after trim | 498 to 502 mV | 499.41 (code 13) | | | met |
+| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 499.41 (code 13) | 499.56 (code 12) | 500.22 (code 14) | met |
+| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.83 to 501.20 (codes 10 to 16) | | | met |
 | vref_untrimmed: VREF at code 16 | reported | 507.01 | 509.76 | 505.27 | reported |
-| vref_untrimmed_sigma: 30 samples | reported | 4.04 mV | | | reported |
-| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 4.04 mV | | | met |
-| trim_step | 2.25 to 2.75 mV | 2.535 | 2.548 | 2.526 | met |
-| trim_range | at least 7.5 % | 7.749 | 7.747 | 7.750 | met |
+| vref_untrimmed_sigma: 30 samples | reported | 3.92 mV | | | reported |
+| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 3.92 mV | | | met |
+| trim_step | 2.25 to 2.75 mV | 2.535 | 2.549 | 2.526 | met |
+| trim_range | at least 7.5 % | 7.750 | 7.750 | 7.750 | met |
 | tc_box: -40 to 125 C after trim | at most 60 ppm/C | 10.5 | 19.0 | 18.8 | met |
 | tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 49.2 (samples 10.5 to 41.0) | | | met |
 | tc_box_stretch | at most 25 ppm/C | 10.5 | 19.0 | 18.8 | met, stretch |
 | tc_box_budget: the correction's budget | at most 20 ppm/C | 10.5 | 19.0 | 18.8 | met |
 | curv_strength: exponent of Q1's current, -40 to 125 C | 0.580 to 0.785 | 0.682 | 0.681 | 0.685 | met |
 | line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.030 | 0.042 | 0.018 | met |
-| iq: enabled, 27 C, 3.3 V | at most 40 uA | 32.32 | | | met |
-| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 4.82 | met |
-| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 4.69 | 4.69 | 5.76 | met |
-| wake_time_stretch | at most 3 us | 4.69 | 4.69 | 5.76 | missed, stretch |
+| iq: enabled, 27 C, 3.3 V | at most 40 uA | 35.76 | | | met |
+| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 4.94 | met |
+| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 4.63 | 4.38 | 5.99 | met |
+| wake_time_stretch | at most 3 us | 4.63 | 4.38 | 5.99 | missed, stretch |
 | start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 507.01 | 508.34 | 503.78 | met |
 | startup_off: start-up current once running | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
-| pm_reference_loop | at least 55 deg | 71.9 | 70.7 | 73.1 | met |
+| pm_reference_loop | at least 55 deg | 72.9 | 71.6 | 74.1 | met |
 | pm_x_loop | at least 55 deg | 88.8 | 89.2 | 87.9 | met |
-| model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.052 | 0.054 | 0.042 | met |
+| model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.040 | 0.037 | 0.033 | met |
 | toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 508.38 | | met |
 | toggle_off_full_battery_cold: VREF with EN low | at most 5 mV | | 0.003 | | met |
 | toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV | | 2.542 | | met |
@@ -72,30 +72,34 @@ In every bench of the whole reference, ludref_core and ludref_dvcc are simulated
 | start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 507.01 | 508.34 | 503.78 | met |
 | startup_off_vddd_late | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
 | start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV | | | 503.76 | met |
-| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 4.65 | met |
-| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA | | | 3.38, 4.60 | met |
+| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 4.77 | met |
+| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA | | | 3.44, 4.72 | met |
 | running_line, running_wake, running_curv, running_noise, running_psrr: V(X) | 0.5 to 0.9 mV | 0.684 | 0.687 | 0.680 | met |
 | running_loop, running_lone_dvcc: V(X) | 0.5 to 0.9 mV | 0.651 | 0.655 | 0.646 | met |
 | model_box: box TC of the model | at most 60 ppm/C | 10.4 | 19.2 | 18.8 | met |
-| model_settle: wake-up of the model | at most 10 us | 5.05 | 5.35 | 5.53 | met, stretch |
-| noise_integrated: 10 Hz to 100 kHz | reported | 97.8 uV | 83.2 uV | 120.0 uV | reported |
-| psrr_dc, psrr_1khz, psrr_100khz, psrr_1mhz | reported | 90.2, 73.5, 34.1, 28.5 dB | 87.4, 73.5, 34.2, 29.0 dB | 93.9, 73.1, 34.1, 28.0 dB | reported |
-| zout_dc, zout_1mhz | reported | 159.3, 63.6 kOhm | 171.8, 59.6 kOhm | 149.7, 68.2 kOhm | reported |
+| model_settle: wake-up of the model | at most 10 us | 4.88 | 5.03 | 5.54 | met, stretch |
+| noise_integrated: 10 Hz to 100 kHz | reported | 95.9 uV | 81.3 uV | 117.9 uV | reported |
+| psrr_dc, psrr_1khz, psrr_100khz, psrr_1mhz | reported | 90.2, 75.4, 36.1, 29.5 dB | 87.4, 75.6, 36.2, 29.3 dB | 93.9, 74.9, 36.1, 29.8 dB | reported |
+| zout_dc, zout_1mhz | reported | 85.5, 53.6 kOhm | 91.6, 51.8 kOhm | 82.0, 55.9 kOhm | reported |
+| sampling_dip, sampling_recovery, sampling_recovery_fine: a discharged 2 pF connects to VREF | reported | 270.8 mV, 2.01, 2.86 us | 269.4 mV, 2.36, 3.37 us | 271.3 mV, 1.73, 2.46 us | reported |
+| running_sampling: V(X) | 0.5 to 0.9 mV | 0.684 | 0.687 | 0.680 | met |
 
-The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported noise and supply figures. The supply current is 0.32 uA above the 32 uA that the plan budgets for the correction (doc/design_notes.md), inside the 40 uA limit, and that budget stands in signoff/pending.
+In commit 338e37c IOUT takes two mirror units and every segment of R5 is two units in parallel, which halves the output resistance and keeps VREF, its step and its range. The corner rows of the trim, tc, line, psrr, curv, wake, ramp, ramp_late, vddd, loop, noise, toggle, supply and sampling benches were run again on that commit with `signoff sim signoff/ludref.toml BENCH --corner typical,slow_cold,fast_hot -j 3 --samples 0` (toggle at slow_cold, supply at typical and fast_hot, and vddd at fast_hot on commit 07e9a54, whose deck holds its step to 20 ns), the 30 mismatch samples with `signoff sim signoff/ludref.toml trim --corner typical --samples 30`, and the model rows on commit 09069e9, which holds the same circuit. Those rows show the new figures, on the same mixed netlist, and every other row, such as tc_box_mismatch, is from the CI run above. The sampling rows are the project's own and reported only: a discharged 2 pF connected to VREF, its lowest VREF and the time from the switch's edge until VREF stays within 1 mV and 0.1 mV of its value before.
 
-The wake bench also prints the peak of VREF after EN rises: 647 mV at typical, 548 mV at slow_cold and 622 mV at fast_hot in the same run. The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 845 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
+The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported noise and supply figures. The supply current is 35.76 uA with the second IOUT unit, 0.24 uA under the 36 uA that the plan budgets for the faster wake-up and inside the 40 uA limit, and that budget stands in signoff/pending.
+
+The wake bench also prints the peak of VREF after EN rises: 672 mV at typical, 563 mV at slow_cold and 634 mV at fast_hot (wake bench on commit 338e37c). The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 845 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
 
 ### Before and after trim
 
-The 30 mismatch samples of the trim bench in the same CI run give these figures at 27 C and 3.3 V.
+The 30 mismatch samples of the trim bench give these figures at 27 C and 3.3 V, from `signoff sim signoff/ludref.toml trim --corner typical --samples 30` on commit 338e37c.
 
 | VREF | Mean | Sigma | Range |
 | --- | --- | --- | --- |
-| untrimmed, code 16 | 507.42 mV | 4.04 mV | 499.78 to 514.20 mV |
-| after trim | 500.02 mV | 0.90 mV | 498.71 to 501.27 mV (codes 10 to 16) |
+| untrimmed, code 16 | 507.54 mV | 3.92 mV | 500.97 to 514.76 mV |
+| after trim | 500.15 mV | 0.81 mV | 498.83 to 501.20 mV (codes 10 to 16) |
 
-Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505.27 to 509.76 mV) lie near the middle of that reach, so every corner keeps more than eight sigma of margin to either end. The spread depends on the draw. Commit c4addc7 gives 4.04 mV over the default seeds (this CI run) and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2`). Commit 698548e, whose lumped view still held the dummy units and so drew its mismatch in another order, gave 3.29 and 3.65 mV over the same seeds, against 3.45 mV for the first circuit in the CI run of commit 05cb55d. The same seeds with every block on its schematic give 4.23 mV (the all row of `make shares` on commit 698548e, VREF at code 16 from the line bench's operating point).
+Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505.27 to 509.76 mV) lie near the middle of that reach, so every corner keeps more than eight sigma of margin to either end. The spread depends on the draw. Commit 338e37c, whose mirror and string hold more devices and so draw their mismatch in another order, gives 3.92 mV over the default seeds. Commit c4addc7 gave 4.04 mV over the same seeds (the CI run above) and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2`). Commit 698548e, whose lumped view still held the dummy units and so drew its mismatch in another order, gave 3.29 and 3.65 mV over the same seeds, against 3.45 mV for the first circuit in the CI run of commit 05cb55d. The same seeds with every block on its schematic give 4.23 mV (the all row of `make shares` on commit 698548e, VREF at code 16 from the line bench's operating point).
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 

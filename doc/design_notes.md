@@ -352,3 +352,27 @@ Self-heating costs little by itself, but it is the reason for the 10 ns steps, s
 The CI run of commit c4addc7, with these changes, took 976 s on 8 cores: 679 s for the spec check, 234 s for the three planted faults of signoff/ludref.toml, and the rest for the build, the 216 pytest cases and the two leaf configurations. Every row was met and all three configurations ended in SIGNOFF PASS. Its draw of the 30 mismatch samples is not the draw of commit 698548e, because the dummies no longer take part in it, and gave an untrimmed sigma of 4.04 mV, and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2` on the same commit).
 
 The CI run of commit b50e8b0, which changed only documents and the lumped view's test runner, took 924 s (spec check 615 s, faults 242 s) with the same figures in every row.
+
+## The sampling capacitance took up to 4.4 us to recover
+
+When the converter connects a discharged 2 pF sampling capacitance to VREF, the charge is shared with the 2 pF load, so VREF falls to about 270 mV, and IOUT then recharges both capacitances through the tap. With one IOUT unit into the single-unit string, the tap and tree came to about 160 kOhm at code 16, and VREF took 3.16 to 4.42 us to come back within 1 mV (3.73 us at typical) and 4.48 to 6.29 us to come back within 0.1 mV. That allows a conversion only every 4.4 us at slow_cold. The sampling bench (benches/sampling.sp) on a scratch copy of commit 57ad647 with the bench added, `signoff sim signoff/ludref.toml sampling --corner typical,slow_cold,fast_hot -j 3 --samples 0`, extracted core.
+
+The recovery is set by the output's own RC. A scratch deck of ludref_trim alone with an ideal 6.6 uA into TOP at slow_cold recovers in 2.38 us, against 2.36 us for the whole reference, so the loop adds almost nothing to it. IOUT now takes two mirror units, and each segment of R5 is two w=1u l=2.6u units in parallel, so VREF keeps its value, its 0.5 % step and its -8 to +7.5 % range, while the string below the tap halves to about 74 kOhm. The tree keeps its 1 um switches (ip/ludref_trim.py gives the scratch figures), so its 11.6 kOhm is now 14 % of the 85 kOhm at VREF. VREF now recovers to within 1 mV in 1.73 to 2.36 us (2.01 us at typical) and to within 0.1 mV in 2.46 to 3.37 us, with the same dip, in the same bench on commit 338e37c.
+
+The wake-up does not get shorter with the output pole. The second unit's 6/12 um gate loads PG, which lowers the reference loop's crossover from 172, 215 and 124 kHz to 162, 203 and 116 kHz at typical, slow_cold and fast_hot and raises its phase margin by about a degree (`signoff sim signoff/ludref.toml loop --corner typical,slow_cold,fast_hot -j 3 --samples 0` on commits 57ad647 and 338e37c). The wake bench gives 4.63, 4.38 and 5.99 us against 4.69, 4.69 and 5.76 us in the CI run of commit c4addc7, faster at slow_cold and slower at fast_hot, where the loop is slowest, and a peak of 672 mV at typical against 647 mV. The wake-up stays set by the start-up and the loop. The second IOUT unit raises the supply current at typical from 32.32 to 35.76 uA, inside the 36 uA that the plan budgets for the faster wake-up. The fast_hot process draws 39.18 uA at 27 C and 3.3 V, which the iq row does not judge, and 4.94 nA powered down at 125 C and 3.6 V (`signoff sim signoff/ludref.toml supply --corner C --samples 0` on the same commit).
+
+## The curvature bench would have read I_RC and KC from IOUT
+
+benches/curv.sp took the loop current I as IOUT, so the second IOUT unit doubled its I_RC and halved its KC. With the deck of commit 51b230e on the paired string (`signoff sim signoff/ludref.toml curv --corner typical --samples 0`, scratch copy of commit 338e37c), it read I_RC as 14.49 uA at -40 C, KC as 0.255 and Q1's current at -40 C as -2.42 uA, and ngspice stopped on the logarithm of the exponent, so curv_strength was not measured. The deck now takes I as IOUT / 2, and tests/test_curv_bench.py checks the divisor against the mirror's IOUT units and the string's parallel units. The fixed deck gives 0.682, 0.681 and 0.685 at the three corners, as before the change (`signoff sim signoff/ludref.toml curv --corner typical,slow_cold,fast_hot -j 3 --samples 0`, extracted core).
+
+## The first sampling runs found VREF unsettled before the edge
+
+The sampling bench's first post script took the switch's edge where its gate crossed half of VDD and read VREF over the 2 us before it. All three corners stopped with VREF moving by 0.8 to 1.5 mV in that window. The sampling switch conducts once its gate passes V(VREF) plus a threshold, near a third of VDD, and the gate's 0.3 ns rise lifts VREF by about 0.9 mV through the switch's overlap capacitance before that. The edge is now taken where the gate has risen by a tenth of VDD, and the settled value is read over a window that ends 10 ns before it (ludref/sampling.py).
+
+## The model comparison ran at the project's reltol
+
+The model bench compares the model with the whole reference every 5 C. At the project's reltol=1e-4 ngspice may leave VREF up to 50 uV from its solution at 0.5 V, and every tc table showed a step of 15 to 20 uV between 55 and 60 C, which set a floor under model_agreement and moved the transistors' box TC. The bench's own decks of the whole reference and of the model now carry `.option reltol=1e-6` after the header. At typical, the step between 55 and 60 C went from 18 uV to none, the agreement from 0.052 to 0.040 mV, and the transistors' box TC from 10.467 to 10.309 ppm/C, against 10.413 ppm/C for the model. The trim search and temperature sweep of the whole reference took 124 s in place of 72 s, on a machine shared with other runs. `signoff sim signoff/ludref.toml model --corner typical --samples 0` on a scratch copy of commit 09069e9 with reltol=1e-4 in the bench, and `signoff sim signoff/ludref.toml model --corner typical,slow_cold,fast_hot -j 3 --samples 0` on commit 09069e9, extracted core.
+
+## The VDDD loss stopped at fast_hot and 3.6 V with two IOUT units
+
+With IOUT on two mirror units, the vddd bench at fast_hot, 125 C and 3.6 V stopped with 'Timestep too small' at 50.165 us, 165 ns after VDDD was lost, as the EN shifter's latch began its regenerative flip (ENH at 3.54 V). ngspice named a unit of Q2 in the core, or the node ENH. The same bench at 2.7 V, and every other corner, ran through. The parent commit 57ad647 runs through with 4.60 nA, commit 51b230e (two IOUT units, single-unit string) stops at the same time, and so does the paired string, so the second unit's change of the matrix brings it out and the string does not. A scratch copy of the deck stopped there with 100 and 50 ns steps and ran through with 20 ns steps, so the vddd deck now holds its step to 20 ns. `signoff sim signoff/ludref.toml vddd --corner fast_hot --samples 0 -j 2` stopped on commit 338e37c and gave 4.77 nA with VDDD absent and 3.44 and 4.72 nA after VDDD is lost (2.7 and 3.6 V) on commit 07e9a54, in 151 s for both runs against 57 s with 100 ns steps on the parent commit. The step change costs that time in CI, and the cause of the failed steps inside the flip is not known.
