@@ -10,8 +10,9 @@ DEFAULT_OUTPUT = Path("ip/ludref_trim.spice")
 # Every segment is two w=1u l=2.6u units of R1 and R2 in the core in
 # parallel, so the contact heads still cancel in the VREF ratio. Never mix
 # sizes or use the bend parameter b, because either breaks that cancellation.
-# The pair halves the tap resistance that the 2 pF load sees, against the
-# two IOUT units of the mirror, so VREF keeps its value and its 0.5 % step.
+# The pair halves the tap resistance that the 2 pF load sees, and the two
+# IOUT units of the mirror double the current, so VREF keeps its value and
+# its 0.5 % step.
 UNIT = "w=1u l=2.6u"
 PARALLEL = 2
 SEGMENTS = 215
