@@ -9,15 +9,15 @@
 * same size as the mirror's copy of it
 XMS1 ISU ISU VSS VSS sg13_hv_nmos w=1u l=4u
 
-* sense switch, ten times the diode
-* 10 x 0.85 uA of final sense current against the 4.2 to 8.1 uA reference
-* current ends the injection at 50 to 85 % of the final current
-XMS2 SUG ISU VSS VSS sg13_hv_nmos w=10u l=4u
+* sense switch, eight times the diode
+* Eight final sense currents against the reference current end the
+* injection short of the operating point at every corner and supply.
+XMS2 SUG ISU VSS VSS sg13_hv_nmos w=8u l=4u
 
 * reference current into SUG, only while injecting and enabled
-* 260 kOhm from VDD sets the hand-over as a ratio of two rppd currents, so
+* 340 kOhm from VDD sets the hand-over as a ratio of two rppd currents, so
 * the resistor corners cancel and only VDD moves it (1.5 times over 2.7 to 3.6 V)
-XRK VDD KA VSS rppd w=1u l=1000u
+XRK VDD KA VSS rppd w=1u l=1300u
 XMK KA SUGB KB VDD sg13_hv_pmos w=2u l=0.5u
 * 2 um long keeps its leakage into SUG far below the power-down limit at 125 C
 XMKE KB ENB SUG VDD sg13_hv_pmos w=2u l=2u
@@ -28,9 +28,12 @@ XMD SUG SUG VSS VSS sg13_hv_nmos w=2u l=2u
 * injectors, copies of the diode on PG and PC
 * The injection falls to zero as the sense current reaches the reference, so
 * the loop finishes from below and no latch has to clear in time.
-XMI1 PG SUG INJ VSS sg13_hv_nmos w=2u l=2u
+* 1.25 times the diode. A 2/2 um copy of a 260 kOhm reference pulled PG down
+* faster than the DVCC's bias could follow, and VREF overshot by 43 mV at ss,
+* -40 C and 3.6 V.
+XMI1 PG SUG INJ VSS sg13_hv_nmos w=2.5u l=2u
 * half of XMI1 brings PC to its level while PG falls
-XMI3 PC SUG INJ VSS sg13_hv_nmos w=1u l=2u
+XMI3 PC SUG INJ VSS sg13_hv_nmos w=1.25u l=2u
 * 2/0.6 adds little resistance below both
 XMI2 INJ EN VSS VSS sg13_hv_nmos w=2u l=0.6u
 
