@@ -24,7 +24,8 @@ XMPD2 pc pc pd vdd sg13_hv_pmos w=0.3u l=4u
 IPC pc 0 0.8u
 RPC pc 0 100meg
 
-* PG loaded by the mirror's gates: five units, the bias and the start-up sense
+* PG loaded by the mirror's gates: five units, the bias, the start-up sense
+* and the correction's half unit
 XMLOAD1 load1 pg vdd vdd sg13_hv_pmos w=6u l=12u
 XMLOAD2 load2 pg vdd vdd sg13_hv_pmos w=6u l=12u
 XMLOAD3 load3 pg vdd vdd sg13_hv_pmos w=6u l=12u
@@ -32,6 +33,7 @@ XMLOAD4 load4 pg vdd vdd sg13_hv_pmos w=6u l=12u
 XMLOAD5 load5 pg vdd vdd sg13_hv_pmos w=6u l=12u
 XMLOAD6 load6 pg vdd vdd sg13_hv_pmos w=3u l=12u
 XMLOAD7 load7 pg vdd vdd sg13_hv_pmos w=1.5u l=12u
+XMLOAD8 load8 pg vdd vdd sg13_hv_pmos w=3u l=12u
 RLOAD1 load1 0 100k
 RLOAD2 load2 0 100k
 RLOAD3 load3 0 100k
@@ -39,6 +41,7 @@ RLOAD4 load4 0 100k
 RLOAD5 load5 0 100k
 RLOAD6 load6 0 200k
 RLOAD7 load7 0 400k
+RLOAD8 load8 0 200k
 
 * running-state guesses
 * PG at VDD with the tails and IB off is also a solution.

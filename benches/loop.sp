@@ -26,6 +26,7 @@ XDVCC y1 y2 x x pgd pc ib enh enl vdd 0 ludref_dvcc
 XCORE y1 y2 x 0 ludref_core
 XMIRROR pgm pc y1 y2 iout ib isu enh enl vdd 0 ludref_mirror
 XSTARTUP pgd isu enh enl vdd 0 ludref_startup
+XCURV pgm pc y1 vdd 0 ludref_curv
 XTRIM iout vref th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 0 ludref_trim
 XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 VZ pgm pgd DC 0 AC 1
@@ -33,7 +34,8 @@ IZ 0 pgm DC 0 AC 0
 
 * lone DVCC for the X loop
 * Y1 and Y2 follow the reference's own operating point through 10 kOhm,
-* and a mirror with its start-up sense loads PG as in the reference
+* and a mirror with its start-up sense and the correction's copy loads PG
+* as in the reference
 EY1 y1_hold 0 y1 0 1
 RY1 y1_hold y1x 10k
 EY2 y2_hold 0 y2 0 1
@@ -42,7 +44,9 @@ XDVCCX y1x y2x xx xsx pgx pcx ibx enh enl vdd 0 ludref_dvcc
 XR3X xx 0 0 rppd w=10u l=7.4u
 XMIRRORX pgx pcx i1x i2x ioutx ibx isux enh enl vdd 0 ludref_mirror
 XSTARTUPX pgx isux enh enl vdd 0 ludref_startup
-RI1X i1x 0 70k
+XCURVX pgx pcx i1x vdd 0 ludref_curv
+* 3.5 units of I1 into 60 kOhm hold I1X near V(Y1)
+RI1X i1x 0 60k
 RI2X i2x 0 200k
 ROUTX ioutx 0 150k
 VZX xsx xx DC 0 AC 0
