@@ -9,25 +9,37 @@ XMX1 XA PG VDD VDD sg13_hv_pmos w=6u l=12u
 XMX2 X PC XA VDD sg13_hv_pmos w=4u l=2u
 
 * tail sources, half a unit each
-* uncascoded to leave pair A about 0.9 V of room at slow_cold
-XMTA SA PG VDD VDD sg13_hv_pmos w=3u l=12u
-XMTB SB PG VDD VDD sg13_hv_pmos w=3u l=12u
+* uncascoded to leave pair A about 1 V of room at slow_cold
+* Only the pairs' gm rests on the tail current, so the tails are short to
+* keep their gate off PG, whose load sets the loop's crossover. 1.4/6 um
+* copies half the X device's current at its VSG (1.5/6 um gave 6 % more,
+* which moved DD 38 mV from PG).
+XMTA SA PG VDD VDD sg13_hv_pmos w=1.4u l=6u
+XMTB SB PG VDD VDD sg13_hv_pmos w=1.4u l=6u
 
 * pair A on the core nodes
-* 160 um2 a device holds each pair's offset near 0.5 mV sigma, and weak inversion keeps VSG low
-XMA1 FO Y1 SA SA sg13_hv_pmos w=20u l=8u ng=2
-XMA2 FD Y2 SA SA sg13_hv_pmos w=20u l=8u ng=2
+* 40/8 um puts the pair nearer weak inversion, which raises gm by a quarter
+* at the same tail current, and its 320 um2 holds the offset near 0.35 mV sigma
+XMA1 FO Y1 SA SA sg13_hv_pmos w=40u l=8u ng=2
+XMA2 FD Y2 SA SA sg13_hv_pmos w=40u l=8u ng=2
 
 * pair B on the X sense and ground
 * same size as pair A so both convert alike
 * bulk at VDD lifts SB by the body effect, which keeps FO and FD saturating pair B at fast_hot
-XMB1 FD XS SB VDD sg13_hv_pmos w=20u l=8u ng=2
-XMB2 FO VSS SB VDD sg13_hv_pmos w=20u l=8u ng=2
+XMB1 FD XS SB VDD sg13_hv_pmos w=40u l=8u ng=2
+XMB2 FO VSS SB VDD sg13_hv_pmos w=40u l=8u ng=2
 
 * bias diode fed by IB
 * two thirds of a sink with 1.5 times its degeneration, so the sinks copy 1.5 IB
 XRNB SNB VSS VSS rppd w=1u l=576u
 XMNB IB IB SNB VSS sg13_hv_nmos w=8u l=8u
+* IB filter to VSS
+* IB follows PG through the mirror's bias copy, and the sinks pass that
+* change to FO at once but to FD only through the load mirror. The difference
+* reaches PG late and cost about 25 degrees at the crossover. 2.6 pF beside
+* the sinks' 0.85 pF of gate on the diode's 170 kOhm puts a pole near 270 kHz
+* in that path alone.
+XCB IB VSS cap_cmim w=42u l=42u
 
 * folded sinks, 1.5 times IB
 * each takes half of both tails plus a quarter-unit fold current
@@ -42,7 +54,8 @@ XMN2 FD IB SN2 VSS sg13_hv_nmos w=12u l=8u
 * cascode bias from a quarter-unit copy into a long diode
 * the long diode sets FO and FD near 0.65 V, above the sinks' VDSAT plus
 * their degeneration and below pair B's gates plus threshold
-XMPC NC PG VDD VDD sg13_hv_pmos w=1.5u l=12u
+* a quarter-unit copy, short as the tails
+XMPC NC PG VDD VDD sg13_hv_pmos w=0.7u l=6u
 XMNC NC NC VSS VSS sg13_hv_nmos w=0.7u l=30u
 
 * folded cascodes
@@ -55,14 +68,13 @@ XMC2 DD NC FD VSS sg13_hv_nmos w=2u l=2u
 XMPL1 DD DD VDD VDD sg13_hv_pmos w=2u l=16u
 XMPL2 PG DD VDD VDD sg13_hv_pmos w=2u l=16u
 
-* compensation on PG
-* returned to VDD so supply steps move PG with the sources
-* 30 x 30 um with the mirror's 72 um2 gates gives the PG node the same total as before
-XCC PG VDD cap_cmim w=30u l=30u
+* no compensation cap on PG
+* The gates on PG (about 575 um2, 1.8 pF) set the dominant pole alone, so the
+* loop's crossover is as high as that floor allows at this current.
 
 * power-down
 * EN low lifts PG to VDD and ENB grounds the bias lines
-* 0.5 um is the rated PMOS length for a full-supply gate, and 1 um lifts PG and XCC well within the off time
+* 0.5 um is the rated PMOS length for a full-supply gate, and 1 um lifts PG well within the off time
 XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 * 0.6 um is the rated NMOS length, and 1 um is ample to ground a micro-amp bias line
 XMEB IB ENB VSS VSS sg13_hv_nmos w=1u l=0.6u

@@ -43,6 +43,7 @@ VIA_PAD_WIDTH = 260
 VIA_PAD_HEIGHT = 290
 CONTACT_SIZE = 160
 CONTACT_PITCH = 340
+CORNER_CONTACT_SPACE = 200
 GATE_CONTACTS = 4
 GATE_CONTACT_LIFT = 300
 POLY_ENCLOSURE = 70
@@ -368,9 +369,9 @@ def x_device_and_tails(kit, devices):
     return Block("x_device", units, ring="VDD", well=True, oxide=True)
 
 
-def compensation_cap(kit, devices):
-    """MIM cap with the top plate (PG) and bottom plate (VDD) brought down to Metal1 below it."""
-    device = devices["XCC"]
+def filter_cap(kit, devices):
+    """MIM cap with the top plate (IB) and bottom plate (VSS) brought down to Metal1 below it."""
+    device = devices["XCB"]
     top_net, bottom_net = device.nodes[:2]
     width = nm(spice_value(device.params["w"]))
     length = nm(spice_value(device.params["l"]))
@@ -385,7 +386,7 @@ def compensation_cap(kit, devices):
     top_x = width // 4
     bottom_x = 3 * width // 4
 
-    unit = Unit("XCC", plate[0], plate[2], stack_y - 1000, kit.bbox(cap)[3], gap=0)
+    unit = Unit("XCB", plate[0], plate[2], stack_y - 1000, kit.bbox(cap)[3], gap=0)
     unit.instances += [(cap, 0, 0), (top_stack, top_x, stack_y), (bottom_stack, bottom_x, stack_y)]
 
     # strap each plate to its stack
@@ -489,13 +490,14 @@ def assign_trunks(rows, channels, ties):
         for block in row.blocks:
             for unit in block.units:
                 for net, x1, x2 in unit.obstacles:
-                    occupied.append((net, unit.x + x1, unit.x + x2, 3 * number + 1, 3 * number + 1))
+                    occupied.append((net, unit.x + x1, unit.x + x2, 3 * number + 1, 3 * number + 1, False))
 
-    # reserve the guard ties' Metal3 columns
+    # reserve the guard ties' Metal3 columns, from their own net's trunk too,
+    # because a trunk beside a column of its net leaves a notch
     for (number, side), pins in ties.items():
         for net, x, kind in pins:
             if kind == "guard":
-                occupied.append((net, x - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2, level(number, side), level(number, side) + 1))
+                occupied.append((net, x - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2, level(number, side), level(number, side) + 1, True))
 
     trunks = {}
     ordered = sorted((net for net in nets if len(nets[net]["levels"]) > 1),
@@ -508,15 +510,15 @@ def assign_trunks(rows, channels, ties):
             offset = (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)
             x = median + offset
             left, right = x - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2
-            clash = any(other != net and not (last < low or first > high)
+            clash = any((other != net or strict) and not (last < low or first > high)
                         and left - TRUNK_PITCH + TRUNK_WIDTH < x2 and right + TRUNK_PITCH - TRUNK_WIDTH > x1
-                        for other, x1, x2, low, high in occupied)
+                        for other, x1, x2, low, high, strict in occupied)
             if not clash:
                 break
         else:
             raise SystemExit(f"no room for the trunk of {net}")
         trunks[net] = x
-        occupied.append((net, left, right, first, last))
+        occupied.append((net, left, right, first, last, False))
     return trunks
 
 
@@ -553,7 +555,27 @@ def plan_channels(rows, channels, ties, trunks):
     return plans
 
 
-def stack_rows(rows):
+def corner_space(kit, pcell, height):
+    """Space between the contacts of a ring's side strip and those of its top and bottom strips."""
+    side = kit.variant(pcell, {"w": um_text(RING_WIDTH), "l": um_text(height - 2 * RING_WIDTH)})
+    end = kit.variant(pcell, {"w": um_text(2 * RING_WIDTH), "l": um_text(RING_WIDTH)})
+    side_first = min(box[1] for box in kit.boxes(side, CONTACT))
+    end_last = max(box[3] for box in kit.boxes(end, CONTACT))
+    return RING_WIDTH + side_first - end_last
+
+
+def ring_fits(kit, row, height):
+    for block in row.blocks:
+        if block.ring:
+            pcell = "ntap1" if block.well else "ptap1"
+            if corner_space(kit, pcell, height - 2 * row.guard()) < CORNER_CONTACT_SPACE:
+                return False
+        if block.guard and corner_space(kit, "ptap1", height) < CORNER_CONTACT_SPACE:
+            return False
+    return True
+
+
+def stack_rows(kit, rows):
     """Set each row's height from its channels and stack the rows from the bottom."""
     y = 0
     for row in reversed(rows):
@@ -562,6 +584,15 @@ def stack_rows(rows):
         row.y = y
         row.device_y = y + row.guard() + RING_WIDTH + bottom_channel + DEVICE_MARGIN - row.band_bottom
         row.top = row.device_y + row.band_top + DEVICE_MARGIN + top_channel + RING_WIDTH + row.guard()
+
+        # Raise the row's top until the rings' corner contacts keep their
+        # space, because the PCells centre their contacts along each strip.
+        for _ in range(CONTACT_PITCH // 10 + 1):
+            if ring_fits(kit, row, row.top - row.y):
+                break
+            row.top += 10
+        else:
+            raise SystemExit("no row height keeps the ring contacts apart")
         y = row.top + ROW_GAP
     return rows[0].top
 
@@ -704,9 +735,9 @@ def build(netlist=NETLIST, output=OUTPUT):
     mirror_block, cascode_block = load_mirror_and_cascodes(kit, devices)
     pair_a, pair_b = pairs(kit, devices)
 
-    # stack the rows from the X device down to the degeneration and the cap
+    # stack the rows from the X device down to the degeneration
     rows = [Row([x_block, cascode_block]), Row([mirror_block]), Row([pair_a, pair_b]),
-            Row([sinks(kit, devices)]), Row([degeneration(kit, devices), compensation_cap(kit, devices)])]
+            Row([sinks(kit, devices), filter_cap(kit, devices)]), Row([degeneration(kit, devices)])]
     place_rows(rows)
 
     print("dvcc_layout: routing")
@@ -714,7 +745,7 @@ def build(netlist=NETLIST, output=OUTPUT):
     tie_pins = ring_pins(rows)
     trunks = assign_trunks(rows, channels, tie_pins)
     plans = plan_channels(rows, channels, tie_pins, trunks)
-    stack_rows(rows)
+    stack_rows(kit, rows)
 
     print("dvcc_layout: drawing")
     draw_units(kit, rows)
