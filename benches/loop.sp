@@ -76,8 +76,10 @@ meas ac ugf_hz when mag = 1 fall = 1
 meas ac phase_at find phase when mag = 1 fall = 1
 let pm_deg = 180 + phase_at
 let gain_db = db(mag[0])
+let ugf_khz = ugf_hz / 1000
 echo "gain_db = $&gain_db"
 echo "ugf_hz = $&ugf_hz"
+echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
 
 * X loop: voltage, then current injection

@@ -33,13 +33,6 @@ XMB2 FO VSS SB VDD sg13_hv_pmos w=40u l=8u ng=2
 * two thirds of a sink with 1.5 times its degeneration, so the sinks copy 1.5 IB
 XRNB SNB VSS VSS rppd w=1u l=576u
 XMNB IB IB SNB VSS sg13_hv_nmos w=8u l=8u
-* IB filter to VSS
-* IB follows PG through the mirror's bias copy, and the sinks pass that
-* change to FO at once but to FD only through the load mirror. The difference
-* reaches PG late and cost about 25 degrees at the crossover. 2.6 pF beside
-* the sinks' 0.85 pF of gate on the diode's 170 kOhm puts a pole near 270 kHz
-* in that path alone.
-XCB IB VSS cap_cmim w=42u l=42u
 
 * folded sinks, 1.5 times IB
 * each takes half of both tails plus a quarter-unit fold current
@@ -63,18 +56,24 @@ XMC1 PG NC FO VSS sg13_hv_nmos w=2u l=2u
 XMC2 DD NC FD VSS sg13_hv_nmos w=2u l=2u
 
 * load mirror at the unit's current density
-* 32 um2 a device keeps its share of the VREF spread under 1 mV
 * PG then sits at the X device's own VSG, which removes systematic offset
-XMPL1 DD DD VDD VDD sg13_hv_pmos w=2u l=16u
-XMPL2 PG DD VDD VDD sg13_hv_pmos w=2u l=16u
+* IB follows PG through the mirror's bias copy, and the sinks pass that
+* change to FO at once but to FD only through this mirror. 1/8 um keeps the
+* mirror's pole near 10 MHz, so the difference stays small at the crossover
+* (2/16 um cost 10 degrees of margin). Its share of the VREF spread is then
+* about 1.3 mV, beside the wider pairs' gain.
+XMPL1 DD DD VDD VDD sg13_hv_pmos w=1u l=8u
+XMPL2 PG DD VDD VDD sg13_hv_pmos w=1u l=8u
 
-* no compensation cap on PG
-* The gates on PG (about 575 um2, 1.8 pF) set the dominant pole alone, so the
-* loop's crossover is as high as that floor allows at this current.
+* compensation on PG
+* returned to VDD so supply steps move PG with the sources
+* The gates on PG (about 550 um2, 1.7 pF) set most of the dominant pole. The
+* cap's 0.34 pF holds the loop's margin at typical above 70 degrees.
+XCC PG VDD cap_cmim w=15u l=15u
 
 * power-down
 * EN low lifts PG to VDD and ENB grounds the bias lines
-* 0.5 um is the rated PMOS length for a full-supply gate, and 1 um lifts PG well within the off time
+* 0.5 um is the rated PMOS length for a full-supply gate, and 1 um lifts PG and XCC well within the off time
 XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 * 0.6 um is the rated NMOS length, and 1 um is ample to ground a micro-amp bias line
 XMEB IB ENB VSS VSS sg13_hv_nmos w=1u l=0.6u

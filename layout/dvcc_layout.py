@@ -369,9 +369,9 @@ def x_device_and_tails(kit, devices):
     return Block("x_device", units, ring="VDD", well=True, oxide=True)
 
 
-def filter_cap(kit, devices):
-    """MIM cap with the top plate (IB) and bottom plate (VSS) brought down to Metal1 below it."""
-    device = devices["XCB"]
+def compensation_cap(kit, devices):
+    """MIM cap with the top plate (PG) and bottom plate (VDD) brought down to Metal1 below it."""
+    device = devices["XCC"]
     top_net, bottom_net = device.nodes[:2]
     width = nm(spice_value(device.params["w"]))
     length = nm(spice_value(device.params["l"]))
@@ -386,7 +386,7 @@ def filter_cap(kit, devices):
     top_x = width // 4
     bottom_x = 3 * width // 4
 
-    unit = Unit("XCB", plate[0], plate[2], stack_y - 1000, kit.bbox(cap)[3], gap=0)
+    unit = Unit("XCC", plate[0], plate[2], stack_y - 1000, kit.bbox(cap)[3], gap=0)
     unit.instances += [(cap, 0, 0), (top_stack, top_x, stack_y), (bottom_stack, bottom_x, stack_y)]
 
     # strap each plate to its stack
@@ -737,7 +737,7 @@ def build(netlist=NETLIST, output=OUTPUT):
 
     # stack the rows from the X device down to the degeneration
     rows = [Row([x_block, cascode_block]), Row([mirror_block]), Row([pair_a, pair_b]),
-            Row([sinks(kit, devices), filter_cap(kit, devices)]), Row([degeneration(kit, devices)])]
+            Row([sinks(kit, devices)]), Row([degeneration(kit, devices), compensation_cap(kit, devices)])]
     place_rows(rows)
 
     print("dvcc_layout: routing")
