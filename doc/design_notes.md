@@ -352,3 +352,67 @@ Self-heating costs little by itself, but it is the reason for the 10 ns steps, s
 The CI run of commit c4addc7, with these changes, took 976 s on 8 cores: 679 s for the spec check, 234 s for the three planted faults of signoff/ludref.toml, and the rest for the build, the 216 pytest cases and the two leaf configurations. Every row was met and all three configurations ended in SIGNOFF PASS. Its draw of the 30 mismatch samples is not the draw of commit 698548e, because the dummies no longer take part in it, and gave an untrimmed sigma of 4.04 mV, and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2` on the same commit).
 
 The CI run of commit b50e8b0, which changed only documents and the lumped view's test runner, took 924 s (spec check 615 s, faults 242 s) with the same figures in every row.
+
+## The loop bench left out the curvature correction
+
+benches/loop.sp wires the blocks itself, and it had no ludref_curv. Its half mirror unit was missing from PG, and its current into Y1, part of the loop's positive feedback path through Q1, was missing from the core, so V(X) read 0.651 mV against the 0.684 mV of every other DC bench. The correction is now in the reference loop, the lone DVCC's mirror load has a copy of it (with 60 kOhm for the 3.5 units of I1), and benches/dvcc_xloop.sp loads PG with its half unit too. These are the figures of `signoff sim signoff/ludref.toml loop --corner typical,slow_cold,fast_hot -j 3` on commit 57ad647 (before) and 4d3f677 (after), with the extracted DVCC.
+
+| Loop bench | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| V(X), before | 0.651 mV | 0.655 mV | 0.646 mV |
+| crossover, before | 171.6 kHz | 214.7 kHz | 123.7 kHz |
+| phase margin, before | 71.9 deg | 70.7 deg | 73.1 deg |
+| V(X), after | 0.684 mV | 0.687 mV | 0.680 mV |
+| crossover, after | 188.0 kHz | 240.3 kHz | 132.5 kHz |
+| phase margin, after | 71.9 deg | 70.6 deg | 73.3 deg |
+
+## The reference loop was too slow for the wake-up
+
+The wake-up's overshoot decays with the reference loop's own time constant, which was 0.85 us at typical and 1.2 us at fast_hot with the crossovers above, and VREF follows the loop current one to one. The loop's dominant pole is PG, which carried the 30 x 30 um XCC (1.35 pF) and about 620 um2 of PMOS gate (1.9 pF), driven by pair A's transconductance at a fixed tail current.
+
+Raising the crossover uncovered a second path around the loop. The sinks' bias IB comes from the mirror's half-unit copy on PG, so it follows PG, and the sinks pass that change to FO at once but to FD only through the load mirror, whose pole sat near 2.5 MHz with 2/16 um devices. The difference reaches PG late. A scratch copy of the loop bench with IB fed from an ideal source read 84.8 degrees at fast_hot against 74.8 degrees (schematic DVCC, before any change), and the gap grows with the crossover. A cap on IB mends the phase but makes IB charge slowly after EN rises. The tails then drive FO and FD up to the tail nodes, the cascodes turn off and PG hangs low, as in the earlier note on the untrimmed spread.
+
+The DVCC was changed in four places (commit 9315cd0):
+
+| Device | Before | After | Reason |
+| --- | --- | --- | --- |
+| pairs A and B | 20/8 um | 40/8 um | a quarter more gm at the same tail current, and half the pairs' offset variance |
+| tails XMTA, XMTB | 3/12 um | 1.4/6 um | 59 um2 less gate on PG at the same current |
+| cascode-bias copy XMPC | 1.5/12 um | 0.7/6 um | 14 um2 less gate on PG |
+| load mirror XMPL1, XMPL2 | 2/16 um | 1/8 um | four times faster mirror pole, which keeps the IB path small at the crossover |
+| XCC | 30 x 30 um | 15 x 15 um | 0.34 pF holds the margin at typical above 70 degrees |
+
+The extracted DVCC measures 101.65 x 137.73 um (14,000 um2) and passes `signoff run signoff/ludref_dvcc.toml` (pm_x_loop_drawn 88.4, 88.9 and 87.3 degrees, LU.b 8.03 um). With it, `signoff sim signoff/ludref.toml loop --corner typical,slow_cold,fast_hot -j 2` gives the figures below, and at typical the wake bench gives 3.24 us with a 696 mV peak (4.69 us and 647 mV before), the supply bench 32.32 uA and the line bench 0.023 mV/V.
+
+| Loop bench | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| crossover | 378.5 kHz | 498.7 kHz | 257.4 kHz |
+| phase margin | 71.0 deg | 66.7 deg | 75.1 deg |
+| X loop margin | 88.4 deg | 88.9 deg | 87.5 deg |
+
+The peak grew because PG carries about 1.2 pF less, so the start-up's injector pulls it down faster. The injector is being redesigned, so the DVCC was not tuned against it.
+
+### Attempts at 0.4 MHz at fast_hot
+
+The plan asks for about 0.4 MHz at fast_hot with 70 degrees of margin at typical. These attempts fell short. Each was a scratch copy of the loop bench with the DVCC changed as listed, on its schematic unless the row says extracted.
+
+| Attempt | typical | slow_cold | fast_hot | Why it fell short |
+| --- | --- | --- | --- | --- |
+| XCC removed, nothing else | 297 kHz, 65.9 deg | | 202 kHz, 68.5 deg | the IB path leaves typical under 70 degrees |
+| XCC removed, tails 1.5/6 um, pairs 40/8 um | 409 kHz, 59.2 deg | 542 kHz, 54.8 deg | 276 kHz, 63.5 deg | under 55 degrees at slow_cold |
+| the same with 2.65 pF from IB to VSS (42 x 42 um), extracted | 343 kHz, 71.1 deg | 472 kHz, 68.1 deg | 227 kHz, 71.7 deg | wake-up 8.45 us with a 957 mV peak, because IB took 4 us to charge |
+| the same with the cap on the bias diode's source | 372 kHz, 66.8 deg | 502 kHz, 64.4 deg | 253 kHz, 68.0 deg | under 70 degrees, and a 4.48 us wake-up |
+| pairs 80/8 um with 1.35 pF on IB | 438 kHz, 63.0 deg | 592 kHz, 58.5 deg | 294 kHz, 65.9 deg | the larger pairs' own capacitance costs more phase than their gm gains |
+| load mirror 1/8 um and no XCC, extracted | 440 kHz, 68.2 deg | 587 kHz, 63.2 deg | 295 kHz, 73.0 deg | under 70 degrees at typical |
+| the same with pairs 80/8 um and a 20 x 20 um XCC, extracted | 411 kHz, 66.8 deg | 539 kHz, 60.9 deg | | under 70 degrees at typical |
+| load mirror 2/16 um with a 30 x 30 um XCC, extracted | 252 kHz, 68.5 deg | 325 kHz, 65.9 deg | | under 70 degrees, and slower |
+
+With IB fed from an ideal source, the extracted loop with the 1/8 um mirror and no XCC still lags 16 degrees beyond its dominant pole at 440 kHz at typical, from the core's Y2 network, the fold nodes and the load mirror. Pair A runs near weak inversion, so its gm falls with temperature, and fast_hot crosses at about 0.68 times the typical frequency. 0.4 MHz at fast_hot therefore means about 0.6 MHz at typical, where the trend of these runs leaves about 60 degrees. A faster load mirror would close part of the gap, but its share of the untrimmed spread grows as its area falls.
+
+## Taller DVCC rows broke Cnt.b at the tie rings' corners
+
+With 40/8 um pairs the pair row grew, and `signoff run signoff/ludref_dvcc.toml --only drc,lvs` found 36 Cnt.b errors, all at the corners of the tie and guard rings. The PCells centre their contacts along each strip, so a side strip's first contact landed 0.155 um from the end strip's last one for some row heights. The layout script now raises each row's top in 10 nm steps until every ring corner keeps 0.2 um between contacts. The same run then found no Cnt.b error.
+
+## A trunk beside a guard tie of its own net left a Metal3 notch
+
+The same run found one M3.b and one V2.b error, where the VSS trunk stood 0.07 um from the Metal3 column of a VSS guard tie. The trunk placement skipped every obstacle of its own net. The guard ties' columns now keep every trunk at its pitch, those of their own net too, and the run passed DRC and LVS.
