@@ -390,7 +390,18 @@ The extracted DVCC measures 101.65 x 137.73 um (14,000 um2) and passes `signoff 
 | phase margin | 71.0 deg | 66.7 deg | 75.1 deg |
 | X loop margin | 88.4 deg | 88.9 deg | 87.5 deg |
 
-The peak grew because PG carries about 1.2 pF less, so the start-up's injector pulls it down faster. The injector is being redesigned, so the DVCC was not tuned against it.
+The wake bench at slow_cold and fast_hot (`signoff sim signoff/ludref.toml wake --corner slow_cold,fast_hot -j 2`) gives 3.29 us with a 576 mV peak and 3.72 us with a 673 mV peak, against 4.69 us and 548 mV and 5.76 us and 622 mV in the CI run of commit c4addc7. The peak grew because PG carries about 1.2 pF less, so the start-up's injector pulls it down faster. The injector is being redesigned, so the DVCC was not tuned against it.
+
+`signoff sim crossings/ludref_crossings.toml loop --corner slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2` on the same commit gives these figures.
+
+| Crossing | Crossover | Phase margin | X loop margin |
+| --- | --- | --- | --- |
+| slow_cold_high | 499.5 kHz | 66.7 deg | 88.5 deg |
+| fast_hot_low | 256.1 kHz | 75.2 deg | 87.8 deg |
+| slow_cold_bcs | 525.4 kHz | 68.0 deg | 89.1 deg |
+| fast_hot_wcs | 244.3 kHz | 74.4 deg | 87.3 deg |
+
+A second IOUT unit adds 72 um2 of gate to PG, which by hand lowers every crossover by about a tenth and raises the margins.
 
 ### Attempts at 0.4 MHz at fast_hot
 
