@@ -47,7 +47,7 @@ XMN2 FD IB SN2 VSS sg13_hv_nmos w=12u l=8u
 * cascode bias from a quarter-unit copy into a long diode
 * the long diode sets FO and FD near 0.65 V, above the sinks' VDSAT plus
 * their degeneration and below pair B's gates plus threshold
-* a quarter-unit copy, short as the tails
+* the copy is short, as the tails are
 XMPC NC PG VDD VDD sg13_hv_pmos w=0.7u l=6u
 XMNC NC NC VSS VSS sg13_hv_nmos w=0.7u l=30u
 
@@ -58,10 +58,10 @@ XMC2 DD NC FD VSS sg13_hv_nmos w=2u l=2u
 * load mirror at the unit's current density
 * PG then sits at the X device's own VSG, which removes systematic offset
 * IB follows PG through the mirror's bias copy, and the sinks pass that
-* change to FO at once but to FD only through this mirror. 1/8 um keeps the
+* change to FO at once but to FD only through this mirror. 1/8 um puts the
 * mirror's pole near 10 MHz, so the difference stays small at the crossover
-* (2/16 um cost 10 degrees of margin). Its share of the VREF spread is then
-* about 1.3 mV, beside the wider pairs' gain.
+* (2/16 um cost about 10 degrees of margin). Its share of the VREF spread
+* is then about 1.3 mV by hand, with the wider pairs' gm.
 XMPL1 DD DD VDD VDD sg13_hv_pmos w=1u l=8u
 XMPL2 PG DD VDD VDD sg13_hv_pmos w=1u l=8u
 

@@ -735,7 +735,7 @@ def build(netlist=NETLIST, output=OUTPUT):
     mirror_block, cascode_block = load_mirror_and_cascodes(kit, devices)
     pair_a, pair_b = pairs(kit, devices)
 
-    # stack the rows from the X device down to the degeneration
+    # stack the rows from the X device down to the degeneration and the cap
     rows = [Row([x_block, cascode_block]), Row([mirror_block]), Row([pair_a, pair_b]),
             Row([sinks(kit, devices)]), Row([degeneration(kit, devices), compensation_cap(kit, devices)])]
     place_rows(rows)
