@@ -390,6 +390,8 @@ The extracted DVCC measures 101.65 x 137.73 um (14,000 um2) and passes `signoff 
 | phase margin | 71.0 deg | 66.7 deg | 75.1 deg |
 | X loop margin | 88.4 deg | 88.9 deg | 87.5 deg |
 
+The trim bench with 30 samples at typical (`signoff sim signoff/ludref.toml trim --corner typical --samples 30`) gives an untrimmed sigma of 3.91 mV at code 16 (500.31 to 516.99 mV) and 498.89 to 501.19 mV after trim (codes 9 to 16). The same bench gave 4.14 mV for commit c6e3c45, with the wider pairs and the 2/16 um load mirror, and 4.04 mV in the CI run of commit c4addc7. The hand estimate for the smaller load mirror was about 0.16 mV more than 4.14 mV, so the difference lies within the draw of 30 samples, which also changes with the extracted DVCC's device order.
+
 The wake bench at slow_cold and fast_hot (`signoff sim signoff/ludref.toml wake --corner slow_cold,fast_hot -j 2`) gives 3.29 us with a 576 mV peak and 3.72 us with a 673 mV peak, against 4.69 us and 548 mV and 5.76 us and 622 mV in the CI run of commit c4addc7. The peak grew because PG carries about 1.2 pF less, so the start-up's injector pulls it down faster. The injector is being redesigned, so the DVCC was not tuned against it.
 
 `signoff sim crossings/ludref_crossings.toml loop --corner slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2` on the same commit gives these figures.
