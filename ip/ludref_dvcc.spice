@@ -9,20 +9,25 @@ XMX1 XA PG VDD VDD sg13_hv_pmos w=6u l=12u
 XMX2 X PC XA VDD sg13_hv_pmos w=4u l=2u
 
 * tail sources, half a unit each
-* uncascoded to leave pair A about 0.9 V of room at slow_cold
-XMTA SA PG VDD VDD sg13_hv_pmos w=3u l=12u
-XMTB SB PG VDD VDD sg13_hv_pmos w=3u l=12u
+* uncascoded to leave pair A about 1 V of room at slow_cold
+* Only the pairs' gm rests on the tail current, so the tails are short to
+* keep their gate off PG, whose load sets the loop's crossover. 1.4/6 um
+* copies half the X device's current at its VSG (1.5/6 um gave 6 % more,
+* which moved DD 38 mV from PG).
+XMTA SA PG VDD VDD sg13_hv_pmos w=1.4u l=6u
+XMTB SB PG VDD VDD sg13_hv_pmos w=1.4u l=6u
 
 * pair A on the core nodes
-* 160 um2 a device holds each pair's offset near 0.5 mV sigma, and weak inversion keeps VSG low
-XMA1 FO Y1 SA SA sg13_hv_pmos w=20u l=8u ng=2
-XMA2 FD Y2 SA SA sg13_hv_pmos w=20u l=8u ng=2
+* 40/8 um puts the pair nearer weak inversion, which raises gm by a quarter
+* at the same tail current, and its 320 um2 holds the offset near 0.35 mV sigma
+XMA1 FO Y1 SA SA sg13_hv_pmos w=40u l=8u ng=2
+XMA2 FD Y2 SA SA sg13_hv_pmos w=40u l=8u ng=2
 
 * pair B on the X sense and ground
 * same size as pair A so both convert alike
 * bulk at VDD lifts SB by the body effect, which keeps FO and FD saturating pair B at fast_hot
-XMB1 FD XS SB VDD sg13_hv_pmos w=20u l=8u ng=2
-XMB2 FO VSS SB VDD sg13_hv_pmos w=20u l=8u ng=2
+XMB1 FD XS SB VDD sg13_hv_pmos w=40u l=8u ng=2
+XMB2 FO VSS SB VDD sg13_hv_pmos w=40u l=8u ng=2
 
 * bias diode fed by IB
 * two thirds of a sink with 1.5 times its degeneration, so the sinks copy 1.5 IB
@@ -42,7 +47,8 @@ XMN2 FD IB SN2 VSS sg13_hv_nmos w=12u l=8u
 * cascode bias from a quarter-unit copy into a long diode
 * the long diode sets FO and FD near 0.65 V, above the sinks' VDSAT plus
 * their degeneration and below pair B's gates plus threshold
-XMPC NC PG VDD VDD sg13_hv_pmos w=1.5u l=12u
+* the copy is short, as the tails are
+XMPC NC PG VDD VDD sg13_hv_pmos w=0.7u l=6u
 XMNC NC NC VSS VSS sg13_hv_nmos w=0.7u l=30u
 
 * folded cascodes
@@ -50,15 +56,20 @@ XMC1 PG NC FO VSS sg13_hv_nmos w=2u l=2u
 XMC2 DD NC FD VSS sg13_hv_nmos w=2u l=2u
 
 * load mirror at the unit's current density
-* 32 um2 a device keeps its share of the VREF spread under 1 mV
 * PG then sits at the X device's own VSG, which removes systematic offset
-XMPL1 DD DD VDD VDD sg13_hv_pmos w=2u l=16u
-XMPL2 PG DD VDD VDD sg13_hv_pmos w=2u l=16u
+* IB follows PG through the mirror's bias copy, and the sinks pass that
+* change to FO at once but to FD only through this mirror. 1/8 um puts the
+* mirror's pole near 10 MHz, so the difference stays small at the crossover
+* (2/16 um cost about 10 degrees of margin). Its share of the VREF spread
+* is then about 1.3 mV by hand, with the wider pairs' gm.
+XMPL1 DD DD VDD VDD sg13_hv_pmos w=1u l=8u
+XMPL2 PG DD VDD VDD sg13_hv_pmos w=1u l=8u
 
 * compensation on PG
 * returned to VDD so supply steps move PG with the sources
-* 30 x 30 um with the mirror's 72 um2 gates gives the PG node the same total as before
-XCC PG VDD cap_cmim w=30u l=30u
+* The gates on PG (about 550 um2, 1.7 pF) set most of the dominant pole. The
+* cap's 0.34 pF holds the loop's margin at typical above 70 degrees.
+XCC PG VDD cap_cmim w=15u l=15u
 
 * power-down
 * EN low lifts PG to VDD and ENB grounds the bias lines
