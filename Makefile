@@ -7,7 +7,7 @@ BENCHES := trim tc line wake ramp ramp_late supply vddd loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
 LEAVES := ludref_core ludref_dvcc
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
-CROSSING_BENCHES := trim tc curv line wake ramp ramp_late supply vddd loop
+CROSSING_BENCHES := trim tc curv line wake reenable brownout brownout_slow sampling ramp ramp_late supply vddd loop
 
 .PHONY: all deps netlists schematics layout layout-png extracted characterise test pytest signoff crossings plots shares record clean
 

@@ -17,11 +17,9 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) i(vdd)
-* Hold the step to 20 ns. With 50 or 100 ns steps the run stopped with
-* 'Timestep too small' as the EN shifter's latch flipped after VDDD was lost
-* at fast_hot and 3.6 V, once IOUT had two mirror units (see
-* doc/design_notes.md).
-tran 20n 80u 0 20n
+* Hold the step to 100 ns. The core's units run without self-heating, whose
+* node left NaN in 40 to 60 ns steps at 125 C (see doc/design_notes.md).
+tran 20n 80u 0 100n
 
 * VDDD absent before it rises, and after it is lost
 meas tran idd_absent avg i(vdd) from=20u to=30u

@@ -79,5 +79,13 @@ XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMEB IB ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 * same as XMEB
 XMEC NC ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
+* ENB also grounds the fold and tail nodes, which otherwise keep their running
+* voltages for microseconds. A wake-up soon after EN fell then started from
+* them and overshot by 19 mV at ss, -40 C and 3.6 V, against none after a
+* long power-down.
+XMEFO FO ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMEFD FD ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMESA SA ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMESB SB ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 .ends ludref_dvcc

@@ -357,7 +357,9 @@ def load_mirror_and_cascodes(kit, devices):
     mirror = mirrored_pair(kit, devices, "XMPL1", "XMPL2", "p", "VDD")
     cascodes = [single(kit, devices, "XMC1", "n"), single(kit, devices, "XMC2", "n", flip=True),
                 single(kit, devices, "XMNC", "n"), single(kit, devices, "XMEC", "n"),
-                single(kit, devices, "XMEB", "n")]
+                single(kit, devices, "XMEB", "n"), single(kit, devices, "XMEFO", "n"),
+                single(kit, devices, "XMEFD", "n"), single(kit, devices, "XMESA", "n"),
+                single(kit, devices, "XMESB", "n")]
     return (Block("load_mirror", mirror, ring="VDD", well=True, oxide=True, guard=True),
             Block("cascodes", cascodes, ring="VSS", oxide=True))
 
