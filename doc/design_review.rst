@@ -1,7 +1,7 @@
 Ludref plan review
 ==================
 
-The plan was reviewed before any design work by passes that saw only the specification, the plan and the locked limits, and worked by hand calculation with the kit's device parameters. A second set of cases came later from reading the plan against the specification. The T cases come from a second pass over the revised plan with the first circuit's measured figures, and the U cases from a third pass over the plan beyond the specification, read against the built circuit's netlists and figures. The table keeps each finding that held, the fix, and the test or run that covers it. "Run" means that the named bench ran at the named corners in this project and its row is met; "not run yet" means that the covering part is not built.
+The plan was reviewed before any design work by passes that saw only the specification, the plan and the locked limits, and worked by hand calculation with the kit's device parameters. A second set of cases came later from reading the plan against the specification. The T cases come from a second pass over the revised plan with the first circuit's measured figures, and the U cases from a third pass over the plan beyond the specification, read against the built circuit's netlists and figures. The V cases come from a review of the curvature correction as built, and the W cases from a pass over the wake-up and integrator plans. The table keeps each finding that held, the fix, and the test or run that covers it. "Run" means that the named bench ran at the named corners in this project and its row is met; "not run yet" means that the covering part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +130,13 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - U1
      - The wake budget gave the reference loop 1 us, but the start-up's overshoot decays with the loop's own time constant of about 0.7 us, and VREF follows the loop current one to one, so the loop must settle to 0.2 %.
      - serious
-     - Dead time 0.5 us, a loop time constant of 0.3 us or less with 70 degrees counting every gate on PG, and an output pole of 0.2 us, in the wake-up design that follows the curvature correction.
-     - not run yet: the wake-up redesign is not built. wake_time_stretch (3 us) is printed as missed.
+     - A faster loop (pairs 40/8 um, shorter tails and bias copy, a 1/8 um load mirror and a 15 x 15 um XCC), IOUT on two units into an R5 of paired segments (an output pole of about 0.2 us), and a start-up that hands over short of the operating point. The loop reaches 344, 456 and 233 kHz, not the 0.55 MHz first planned, because more DVCC current would break the supply budget (W2).
+     - loop bench at every corner (pm_reference_loop, pm_reference_loop_typical at 70 degrees, ugf_reference_loop) and wake bench (wake_time, wake_time_stretch, wake_time_fast): run. The wake-up takes 3.19, 3.27 and 3.61 us (`signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot` on commit f6f53d0), so the 3 us stretch rows stay missed after three recorded attempts (doc/design_notes.md).
    * - U2
      - A peak of 1 % cannot come from the injector's strength, because the cold latch clears late and a gate drive from VDDD or a diode spreads the injected current about five times over the corners.
      - serious
-     - A start-up that hands over short of the operating point and trips within 30 ns at ss, -40 C, 3.6 V, with a peak budget of 10 mV, in the wake-up design that follows.
-     - not run yet: the start-up redesign is not built. The wake bench prints the peak at every corner.
+     - A proportional injector: a reference current from an rppd at VDD less eight sense currents drives copies on PG and PC, so the injection fades to zero at 43 to 71 % of the final sense current and the loop finishes from below. SUG carries no preset capacitor, and the injector falls from 90 % to 10 % in 44 ns at ss, -40 C, 3.6 V. The reference current still grows 1.5 times over the supply range, and the 30 ns trip and a half-current hand-over at 2.7 V are not reached (signoff/pending).
+     - wake bench (wake_overshoot) and re-enable bench (reenable_overshoot, 2 us off) at every corner: run, no overshoot at any corner (commit f6f53d0). The planted fault tests/faults/startup_pc_injector_on_pg.patch overshoots by 48 to 153 mV and is caught by wake_overshoot. The crossings: doc/design_notes.md.
    * - U3
      - A curvature strength set by a MOS threshold against V_BE moves by 14 % for each 10 mV of shift, which leaves about 40 ppm/C at fast_hot.
      - serious
@@ -152,3 +152,28 @@ The plan was reviewed before any design work by passes that saw only the specifi
      - serious
      - The project's own view (layout/lumped_view.py) splits each body's capacitance between its unit's terminals, and signoff signs off on it through the extracted key after matching it with the schematic. A 'tool:' row in signoff/pending records the fault of Magic's view.
      - CI time in the .ci/run log: 976 s on 8 cores for the CI run of commit c4addc7, after 1904 s for commit db491a7, whose larger core still ran with self-heating and 10 ns steps in the supply transients (doc/design_notes.md). Every bench at typical on both views (doc/design_notes.md).
+   * - V1
+     - A brown-out at 125 C lost the reference: with EN high and VDD at 0.3 V for 10 us, VREF stayed at 1.1 to 1.7 mV at fast_hot at both supply ends, because the start-up's latch held its cleared state through the dip and the RC string holds the zero-current state at hot.
+     - serious
+     - The start-up's run memory VL is charged only by a copy of PG and emptied by a VDD dip through the copy's drain junction, and the latch's clear state can rise no higher than VL, so the reference current sets the inject state on every VDD return. A loss of current with VDD in range is not re-armed, and the datasheet says so.
+     - brownout and brownout_slow benches (1 us and 10 us returns) at every corner and at fast_hot with 2.7 V: run, every recovery met, 0.55 to 3.91 us, at most 7.3 mV above the value before (commit f6f53d0). The core bench's balance count now starts at 1 nA and stays one at every corner.
+   * - V2
+     - Every tc table stepped by 15 to 20 uV between 55 and 60 C, from the solver's reltol of 1e-4.
+     - minor
+     - The tc bench's temperature sweeps, the line bench and the model bench's comparison run at reltol=1e-6.
+     - tc bench at every corner: run, the steps read -30, -36 and -42 uV at typical, and the box TC 10.31 in place of 10.47 ppm/C (doc/design_notes.md).
+   * - V3
+     - The supply budget with the second IOUT unit was 35.3 uA in the plan against about 35.8 uA by the correction's measured current.
+     - minor
+     - The budget is 36 uA at typical, and the faster loop takes no more current.
+     - supply bench at typical (iq, iq_budget): run, 35.76 uA (commit f6f53d0).
+   * - W1
+     - A re-arm that senses lost current needs a standing current of about 100 nA to tell the stuck state from a running core.
+     - serious
+     - The start-up re-arms on VDD returns and on EN only, through the run memory and the EN reset, with no standing current.
+     - brownout benches and startup_off (0.03 nA at fast_hot): run. The datasheet states that a loss of current with VDD in range is not re-armed.
+   * - W2
+     - A 0.55 MHz loop does not fit in 36 uA, because PG's gate floor and a pair near weak inversion limit the crossover.
+     - serious
+     - The crossover is raised as far as PG's load allows, and the 3 us rows stay printed as missed stretch rows with their best figures after three recorded attempts.
+     - loop bench (ugf_reference_loop 344, 456 and 233 kHz, pm_reference_loop 72.4, 68.2 and 76.3 degrees) and wake bench: run (commit f6f53d0). The 0.4 MHz at fast_hot and the 3 us wake-up stand in signoff/pending.

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # Datasheet plots from a sign-off run: writes the generated files
-# doc/vref_temperature.png, trim_transfer.png, wake.png, line.png, noise.png,
-# psrr.png, mismatch.png and model.png from the bench folders that
-# `signoff run signoff/ludref.toml` leaves under build/signoff/ludref/spec.
+# doc/vref_temperature.png, trim_transfer.png, wake.png, brownout.png,
+# sampling.png, line.png, noise.png, psrr.png, zout.png, mismatch.png and
+# model.png from the bench folders that `signoff run signoff/ludref.toml`
+# leaves under build/signoff/ludref/spec.
 
 import re
 import sys
@@ -135,12 +136,19 @@ def main():
     save(transfers, "Trim code", "VREF at 27 C and 3.3 V (mV)", output / "trim_transfer.png")
     save({corner: table(folder(spec, "wake", corner) / "wake.txt", 1e6, 1e3) for corner in CORNERS},
          "Time (us), EN rises at 20 us", "VREF at code 16 (mV)", output / "wake.png", xlim=(19, 30))
+    save({corner: table(folder(spec, "brownout", corner) / "brownout_vref.txt", 1e6, 1e3) for corner in CORNERS},
+         "Time (us), VDD at 0.3 V from 41 us, back at 52 us", "VREF at code 16 (mV)", output / "brownout.png",
+         xlim=(38, 60))
+    save({corner: table(folder(spec, "sampling", corner) / "sampling.txt", 1e6, 1e3) for corner in CORNERS},
+         "Time (us), 2 pF connected at 30 us", "VREF at code 16 (mV)", output / "sampling.png", xlim=(29.5, 35))
     save({corner: table(folder(spec, "line", corner) / "line.txt", 1.0, 1e3) for corner in CORNERS},
          "VDD (V)", "VREF at code 16 (mV)", output / "line.png")
     save({corner: table(folder(spec, "noise", corner) / "noise.txt", 1.0, 1e9) for corner in CORNERS},
          "Frequency (Hz)", "Output noise (nV/rtHz)", output / "noise.png", logx=True, logy=True)
     save({corner: table(folder(spec, "psrr", corner) / "psrr.txt") for corner in CORNERS},
          "Frequency (Hz)", "PSRR (dB)", output / "psrr.png", xlim=(1, 1e7), logx=True)
+    save({corner: table(folder(spec, "psrr", corner) / "zout.txt") for corner in CORNERS},
+         "Frequency (Hz)", "Output impedance with 2 pF (kOhm)", output / "zout.png", xlim=(1, 1e7), logx=True)
     mismatch(spec, output / "mismatch.png")
     model_comparison(spec, output / "model.png")
 

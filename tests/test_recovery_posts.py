@@ -1,11 +1,10 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from waveforms import run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -13,12 +12,6 @@ CASES = ROOT / "tests" / "cases"
 
 def write_table(path, times, values):
     path.write_text("".join(f" {time:.9e}  {value:.12e}\n" for time, value in zip(times, values)))
-
-
-def run_post(script, workdir, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(workdir))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *args],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def figures(output):

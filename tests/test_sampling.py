@@ -1,15 +1,12 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from ludref.sampling import read_columns, recovery, rising_edge
+from waveforms import run_post as run_bench_post
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).parent.parent
 
 
 def dip_and_recover(tau, depth=0.25, before=0.5, after=None, edge=30e-6, stop=45e-6, step=5e-9):
@@ -142,11 +139,7 @@ def test_shifted_time_column_raises(tmp_path):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="3.3")
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sampling_post.py")],
-        env=environment, capture_output=True, text=True, cwd=ROOT,
-    )
+    return run_bench_post("sampling_post.py", folder, SIGNOFF_VDD="3.3")
 
 
 def test_post_prints_the_case_figures(tmp_path):

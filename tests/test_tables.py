@@ -1,17 +1,13 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from ludref.ngspice import SimulationError, read_table
 from ludref.settling import settling_time
-from waveforms import second_order
+from waveforms import run_post as run_bench_post, second_order
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).parent.parent
 
 
 def test_wrdata_table_reads_both_columns():
@@ -35,11 +31,7 @@ def test_bad_tables_raise(name):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "wake_post.py")],
-        env=environment, capture_output=True, text=True, cwd=ROOT,
-    )
+    return run_bench_post("wake_post.py", folder)
 
 
 def test_wake_post_prints_settling_in_us(tmp_path):

@@ -1,6 +1,12 @@
-"""Step responses with known answers for the tests."""
+"""Step responses with known answers for the tests, and a runner for the bench post scripts."""
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def exponential(start, tau, final, initial=0.0, stop=20e-6, points=20001):
@@ -26,3 +32,10 @@ def second_order(zeta, natural_hz, final, start=1e-6, stop=20e-6, points=40001):
         envelope = math.exp(-zeta * omega * elapsed) / math.sqrt(1 - zeta ** 2)
         values.append(final * (1 - envelope * math.sin(damped * elapsed + phase)))
     return times, values
+
+
+def run_post(script, workdir, *args, **environment):
+    """Run benches/SCRIPT as signoff does, in the project's root with SIGNOFF_DIR set."""
+    env = dict(os.environ, SIGNOFF_DIR=str(workdir), **environment)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True)

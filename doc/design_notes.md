@@ -372,6 +372,21 @@ At fast_hot the reference did not come back at 2.7 V or at 3.6 V. VREF fell to 1
 
 Where the core restarts, the start-up's kick overshoots by up to 43 mV after a 1 us return, which also fails the 10 mV peak row. Like the wake-up's, this overshoot grows with the supply. With VDD at 3.6 V it reached 78.2 mV at typical and 101.8 mV at slow_cold (`signoff sim signoff/ludref.toml brownout --corner typical,slow_cold -j 2` on commit 22e131b, whose fast_hot rows also ran at 2.7 and 3.6 V there). After a 10 us return most of the restart happens while VDD is still rising, so VREF is within its band soon after VDD reaches full value. The figures come from `signoff sim signoff/ludref.toml brownout --corner typical,slow_cold,fast_hot -j 3`, the same for brownout_slow, and both again with `--corner fast_hot --at vdd=2.7`, on commit 2e2324a with the extracted core and DVCC and every other block on its schematic.
 
+With the proportional start-up, whose run memory VL re-arms it on every VDD return (the note on the start-up below), the reference comes back at every corner and return time (`signoff sim signoff/ludref.toml brownout brownout_slow --corner typical,slow_cold,fast_hot -j 8` on commit f6f53d0, which also ran the fast_hot rows' 2.7 V at the other corners):
+
+| Return | Corner | Settling (us) | Peak above (mV) |
+| --- | --- | --- | --- |
+| 1 us | typical | 2.57 | 0 |
+| 1 us | slow_cold | 2.42 | 0 |
+| 1 us | fast_hot, 3.6 V | 3.17 | 0 |
+| 1 us | fast_hot, 2.7 V | 3.91 | 0 |
+| 10 us | typical | 0.68 | 6.46 |
+| 10 us | slow_cold | 0.55 | 4.97 |
+| 10 us | fast_hot, 3.6 V | 0.97 | 7.32 |
+| 10 us | fast_hot, 2.7 V | 0.75 | 0 |
+
+With a 10 us return the core restarts while VDD is still rising, so the settling time, counted from the moment VDD is back, is short. Scratch decks with VDD dipping to 0.8, 1.2, 1.5, 1.8 and 2.1 V in place of 0.3 V, run on the start-up's first sizes (ten sense diodes and a 260 kOhm reference) with the earlier DVCC, brought the reference back at fast_hot at 2.7 V, and at 1.2 and 1.8 V at fast_hot at 3.6 V and at slow_cold, so the run memory re-arms the start-up whenever the dip stops the core.
+
 ## Overshoot above the final value on wake-up and re-enable
 
 The wake bench printed only the absolute peak of VREF. It now also prints overshoot_mv, the peak after the EN edge less the final value, and the re-enable bench prints the same figures after EN falls for 2 us and rises again. Both come from ludref/settling.py, which the brown-out post script uses too, so the three benches measure alike. The figure is zero when VREF approaches from below. The wake_overshoot and reenable_overshoot rows hold it to 10 mV (2 %).
@@ -384,6 +399,8 @@ The wake bench printed only the absolute peak of VREF. It now also prints oversh
 | reenable | peak above final (mV) | 140.24 | 25.54 | 112.69 |
 
 Today's start-up overshoots by far more than 10 mV on both edges, so both rows stand in signoff/pending. On a re-enable the latch is preset by EN, the injector kicks PG again, and the loop, which still holds part of its charge after 2 us, overshoots about as far as on the first wake-up. The figures come from `signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot -j 3` and the same for reenable, on commit 2e2324a with the extracted core and DVCC.
+
+With the built start-up and the DVCC's reset switches, neither edge overshoots at any corner: the wake-up settles in 3.19, 3.27 and 3.61 us and the re-enable in 2.89, 3.09 and 3.43 us at typical, slow_cold and fast_hot, both from below (`signoff sim signoff/ludref.toml wake reenable --corner typical,slow_cold,fast_hot -j 8` on commit f6f53d0).
 
 ## The core's balance count did not reach the leakage currents
 
@@ -442,7 +459,7 @@ The model bench compares the model with the whole reference every 5 C. At the pr
 
 ## The VDDD loss stopped at fast_hot and 3.6 V with two IOUT units
 
-With IOUT on two mirror units, the vddd bench at fast_hot, 125 C and 3.6 V stopped with 'Timestep too small' at 50.165 us, 165 ns after VDDD was lost, as the EN shifter's latch began its regenerative flip (ENH at 3.54 V). ngspice named a unit of Q2 in the core, or the node ENH. The same bench at 2.7 V, and every other corner, ran through. The parent commit 57ad647 runs through with 4.60 nA, commit 51b230e (two IOUT units, single-unit string) stops at the same time, and so does the paired string, so the second unit's change of the matrix brings it out and the string does not. A scratch copy of the deck stopped there with 100 and 50 ns steps and ran through with 20 ns steps, so the vddd deck now holds its step to 20 ns. `signoff sim signoff/ludref.toml vddd --corner fast_hot --samples 0 -j 2` stopped on commit 338e37c and gave 4.77 nA with VDDD absent and 3.44 and 4.72 nA after VDDD is lost (2.7 and 3.6 V) on commit 07e9a54, in 151 s for both runs against 57 s with 100 ns steps on the parent commit. The step change costs that time in CI, and the cause of the failed steps inside the flip is not known.
+With IOUT on two mirror units, the vddd bench at fast_hot, 125 C and 3.6 V stopped with 'Timestep too small' at 50.165 us, 165 ns after VDDD was lost, as the EN shifter's latch began its regenerative flip (ENH at 3.54 V). ngspice named a unit of Q2 in the core, or the node ENH. The same bench at 2.7 V, and every other corner, ran through. The parent commit 57ad647 runs through with 4.60 nA, commit 51b230e (two IOUT units, single-unit string) stops at the same time, and so does the paired string, so the second unit's change of the matrix brings it out and the string does not. A scratch copy of the deck stopped there with 100 and 50 ns steps and ran through with 20 ns steps, so the vddd deck now holds its step to 20 ns. `signoff sim signoff/ludref.toml vddd --corner fast_hot --samples 0 -j 2` stopped on commit 338e37c and gave 4.77 nA with VDDD absent and 3.44 and 4.72 nA after VDDD is lost (2.7 and 3.6 V) on commit 07e9a54, in 151 s for both runs against 57 s with 100 ns steps on the parent commit. The step change costs that time in CI, and the cause of the failed steps inside the flip is not known. With the proportional start-up and the DVCC's reset switches, the same deck runs through with 100 ns steps again, in 47 s at fast_hot and 3.6 V (scratch run, DVCC on its schematic), and `signoff sim signoff/ludref.toml vddd --corner typical,slow_cold,fast_hot -j 8` on commit f6f53d0 gives 5.39 nA with VDDD absent and 5.34 nA after VDDD is lost at fast_hot and 3.6 V, so the deck takes 100 ns steps again.
 
 ## The loop bench left out the curvature correction
 
@@ -520,3 +537,47 @@ With 40/8 um pairs the pair row grew, and `signoff run signoff/ludref_dvcc.toml 
 ## A trunk beside a guard tie of its own net left a Metal3 notch
 
 The same run found one M3.b and one V2.b error, where the VSS trunk stood 0.07 um from the Metal3 column of a VSS guard tie. The trunk placement skipped every obstacle of its own net. The guard ties' columns now keep every trunk at its pitch, those of their own net too, and the run passed DRC and LVS.
+
+## The start-up overshot because its latch cleared late and PC lagged PG
+
+The first start-up pulled PG down through a 0.3/10 um injector whose gate was the latch node SUG at VDD, and cleared its latch when four times the sense current overpowered a 0.3/10 um keeper. SUG carried a 36 um2 preset capacitor to VDD, so at ss, -40 C and 3.6 V it took about 200 ns to fall once the sense current arrived, the injector kept pulling PG for that time, and VREF peaked at 845 mV (`make crossings` on commit 762aba0). The injector's strength grew with the square of VDD, so the peak grew with the battery voltage. The latch also held its cleared state through a brown-out (the note above).
+
+The start-up is now a proportional injector. A reference current from a 340 kOhm rppd at VDD flows into the diode XMD, and the sense switch XMS2, eight times the sense diode, takes its share away. The injectors on PG and PC copy what is left, so the injection falls to zero when eight sense currents equal the reference, and the loop finishes from below. Because the reference and the core's current both come from rppd, the resistor corners cancel in that ratio, and only VDD and the corner's V_GS move it. A latch then cuts the reference current, so the start-up draws nothing once the core runs. The hand-over lies at these fractions of the final sense current (scratch runs of the wake deck with the reference current and the settled sense current measured, on the sizes of commit ff957f5):
+
+| Corner | typical | slow_cold | slow_cold at 3.6 V | fast_hot | fast_hot at 2.7 V |
+| --- | --- | --- | --- | --- | --- |
+| Hand-over | 61 % | 43 % | 67 % | 71 % | 48 % |
+
+The reference current grows 1.5 times from 2.7 to 3.6 V, so the hand-over falls below half the current at 2.7 V and the cold and hot corners. The injector's current falls from 90 % to 10 % of its initial value in 44 ns at ss, -40 C and 3.6 V and 50 ns at typical, while the sense current rises from about 14 % to 60 to 70 % of its final value (scratch wake decks, final sizes). There is no capacitor on SUG.
+
+A first cut with the injector on PG alone still overshot by 64 to 120 mV (scratch wake decks at the three corners and at ss, -40 C, 3.6 V). The waveforms showed why: the sense copy and the DVCC's tails are uncascoded and conduct as soon as PG falls, but the cascoded copies into the core (I1, I2, IOUT and the X device) waited about 0.4 us for the cascode bias PC, which only the sense current pulled down. In that time the DVCC saw no core current, drove PG further, and the core then started with too much current. A second injector, half the first, now pulls PC down with PG, so PC is a port of the start-up. The peak fell to 10 to 38 mV in the same scratch runs. Making the DVCC's bias copy uncascoded instead gave the same figures within 1 mV, so the mirror keeps its cascoded bias copy.
+
+## The faster DVCC overshot where the start-up outran its bias
+
+With the faster DVCC (the note on the reference loop below), the injector pulled PG down faster than the DVCC's fold nodes and sink bias could follow, and the overshoot came back. Scratch wake decks with the extracted core and each DVCC on its schematic gave these figures (overshoot above the final value):
+
+| DVCC and start-up | typical | fast_hot | ss, -40 C, 3.6 V |
+| --- | --- | --- | --- |
+| IB cap, no XCC (commit c6e3c45), reference 260 kOhm, ten sense diodes, injector 2/2 um | 8.08 us, 124 mV | 7.73 us, 145 mV | 8.75 us, 191 mV |
+| no IB cap, no XCC | 2.67 us, 86 mV | 2.90 us, 96 mV | |
+| no IB cap, 30 x 30 um XCC | 3.18 us, 0 | 2.56 us, 6.2 mV | 2.09 us, 9.5 mV |
+| load mirror 1/8 um, 15 x 15 um XCC (commit 9315cd0) | 2.86 us, 0 | 2.06 us, 6.3 mV | 1.48 us, 42.7 mV |
+| the same, twelve sense diodes | | 2.14 us, 10.7 mV | 1.61 us, 60.0 mV |
+| the same, injector 2/2 um into a 340 kOhm reference, eight sense diodes | 3.15 us, 0 | 3.49 us, 0 | 2.22 us, 0 |
+| the same, injector 2.5/2 um (built) | 2.95 us, 0 | 3.12 us, 0 | 1.93 us, 6.0 mV |
+
+An earlier hand-over made the overshoot larger, not smaller, because the DVCC then drives more of the current's rise from a state that its sinks' bias has not reached. Feeding IB from the start-up as well, or 1.4 to 3 pF on Y1, changed nothing or made it worse. The built start-up injects at 1.25 times its diode current into a 340 kOhm reference.
+
+## A re-enable overshot where the first wake-up did not
+
+The re-enable bench brings EN back 2 us after it fell. With the built start-up it overshot by 10.24 mV at typical (`signoff sim signoff/ludref.toml reenable --corner typical,slow_cold,fast_hot -j 8` on commit bb2e73c), and a scratch deck at ss, -40 C and 3.6 V by 28 mV, while the first wake-up after power-up settled from below. Neither the latch, which clears earlier on a re-enable, nor the core's nodes, which are empty after 2 us, made the difference: a 10 us pause gave the same peak, and a latch that never cleared too. The DVCC's fold nodes FO and FD and its tail nodes SA and SB kept their running voltages for microseconds, because nothing discharges them while PG is at VDD. The tails then conducted into fold nodes that sat at the tail voltage, the fold cascodes stayed off for 0.8 us, and PG was left to the injector. Four 1/0.6 um NMOS switches on ENB now ground FO, FD, SA and SB while the reference is disabled, as XMEB and XMEC ground IB and NC. In scratch decks the re-enable then settled without overshoot (typical 2.86 us, ss, -40 C, 3.6 V 2.49 us), and the DVCC passes `signoff run signoff/ludref_dvcc.toml` (14,061 um2) with the four switches in its cascode row.
+
+## Three attempts at a 3 us wake-up
+
+The specification's stretch row asks for 3 us, and the plan's budget for it assumed a loop of 0.4 us and a hand-over about 10 % short of the final value. These attempts were made, each recorded above with its runs.
+
+1. The reference loop was made about twice as fast within the supply budget (the note on the reference loop below). With the first start-up, the wake-up took 3.24, 3.29 and 3.72 us at typical, slow_cold and fast_hot, with peaks of 189, 68 and 169 mV above the final value.
+2. The proportional start-up with a 260 kOhm reference, ten sense diodes and a 2/2 um injector on that loop gave 2.86, 2.89 and 2.06 us, but overshot by 42.7 mV at ss, -40 C and 3.6 V.
+3. Stronger injection (3/2 um with the 340 kOhm reference) gave 2.99, 3.01 and 3.32 us, with 21.8 mV at ss, -40 C and 3.6 V. A later hand-over (seven sense diodes) gave 3.18 us at typical and 3.60 us at fast_hot, no better than the built eight.
+
+The built circuit takes 3.19, 3.27 and 3.61 us at typical, slow_cold and fast_hot without overshoot (`signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot -j 8` on commit f6f53d0), and 4.2 to 4.3 us at fast_hot with 2.7 V. Two things hold it above 3 us. The reference current follows VDD, so an injection strong enough at 2.7 V overshoots at 3.6 V and cold, and the hand-over at 2.7 V lies near half the final current. The loop's crossover at fast_hot is 233 kHz (a time constant of 0.68 us), and from a hand-over near 60 % the loop needs about five time constants to come within 1 mV. The 3 us rows stay printed as missed stretch rows and stand in signoff/pending with these figures.
