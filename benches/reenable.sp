@@ -6,8 +6,8 @@
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDD vddd 0 {vddd}
 
-* EN rises at 20 us, falls at 32 us and rises again at 34 us, 2 ns edges, code 16
-VEN en_drive 0 PWL(0 0 20u 0 20.002u {vddd} 32u {vddd} 32.002u 0 34u 0 34.002u {vddd})
+* EN rises at 12 us, falls at 22 us and rises again at 24 us, 2 ns edges, code 16
+VEN en_drive 0 PWL(0 0 12u 0 12.002u {vddd} 22u {vddd} 22.002u 0 24u 0 24.002u {vddd})
 REN en_drive en 1k
 VT4 t4_drive 0 {vddd}
 RT4 t4_drive t4 1k
@@ -21,10 +21,10 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) v(xdut.x)
-tran 5n 54u 0 20n
+tran 5n 34u 0 20n
 
 * VREF as EN falls, after the first wake-up
-meas tran vfirst find v(vref) at=31.99u
+meas tran vfirst find v(vref) at=21.99u
 let vref_first_mv = vfirst * 1000
 echo "vref_first_mv = $&vref_first_mv"
 

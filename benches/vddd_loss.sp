@@ -17,9 +17,10 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) i(vdd)
-* Hold the step to 100 ns. The core's units run without self-heating, whose
-* node left NaN in 40 to 60 ns steps at 125 C (see doc/design_notes.md).
-tran 20n 80u 0 100n
+* Hold the step to 30 ns. With VDDD absent the ramp stopped at 100 ns steps
+* at ss, bcs, 2.7 V and -40 C, and the loss of VDDD at 50 ns steps at ff,
+* bcs, 2.7 V and 125 C (see doc/design_notes.md).
+tran 20n 80u 0 30n
 
 * VDDD absent before it rises, and after it is lost
 meas tran idd_absent avg i(vdd) from=20u to=30u

@@ -109,6 +109,8 @@ The supply rejection falls by about 20 dB a decade above a few hundred hertz, an
 
 VREF is a tap of the trim string R5, which two mirror units of the loop current feed, so the output is a resistance and not a buffer. At DC and code 16 it is 85.5 kOhm at typical and 82.0 to 91.6 kOhm over the corners, of which the tap tree is about 11.6 kOhm. You should load VREF with capacitance only.
 
+![Output impedance with the 2 pF load, code 16](zout.png)
+
 When the converter connects a discharged 2 pF sampling capacitance, it shares its charge with the 2 pF load and VREF falls to about 270 mV. IOUT then recharges both through the tap.
 
 | Figure | slow_cold | typical | fast_hot | Unit |
@@ -116,6 +118,8 @@ When the converter connects a discharged 2 pF sampling capacitance, it shares it
 | Lowest VREF after the connection | 269.36 | 270.83 | 271.27 | mV |
 | Back within 1 mV of its value before | 2.36 | 2.01 | 1.73 | us |
 | Back within 0.1 mV of its value before | 3.37 | 2.86 | 2.46 | us |
+
+![VREF after a discharged 2 pF connects at 30 us, code 16](sampling.png)
 
 A converter that connects a discharged 2 pF once per conversion therefore finds VREF within 1 mV at every connection up to about 420 kHz (one conversion every 2.36 us at slow_cold), and within 0.1 mV up to about 290 kHz. The figures come from `signoff sim signoff/ludref.toml sampling --corner typical,slow_cold,fast_hot -j 3 --samples 0` on commit 338e37c, extracted core, with the sampling switch's edge taken where its gate has risen by a tenth of VDD. With one IOUT unit and the single-unit string (commit 57ad647 with the same bench), the recovery to 1 mV took 3.16 to 4.42 us.
 
@@ -127,13 +131,17 @@ Below about 2 kHz the noise is the flicker noise of the mirror's I2 and IOUT uni
 
 ## Power-down and start-up
 
-EN low pulls the mirror's gate line to VDD, turns off the DVCC's bias and the start-up, and lets VREF fall to VSS through the string. The reference then draws under 5 nA at 125 C and 3.6 V, and the correction's string RC, which hangs on Q1's node, carries nothing. The EN level shifter is built unbalanced towards off, so the reference stays off while VDDD is absent or late, and turns off when VDDD is removed while it runs (3.44 nA at 2.7 V and 4.72 nA at 3.6 V, fast_hot, vddd bench).
+EN low pulls the mirror's gate line to VDD, turns off the DVCC's bias and the start-up, grounds the DVCC's fold and tail nodes, and lets VREF fall to VSS through the string. The reference then draws under {IPD} nA at 125 C and 3.6 V, and the correction's string RC, which hangs on Q1's node, carries nothing. The EN level shifter is built unbalanced towards off, so the reference stays off while VDDD is absent or late, and turns off when VDDD is removed while it runs ({IPDLOST} at 2.7 and 3.6 V, fast_hot, vddd bench).
 
-The DVCC, mirror and core form a self-biased loop with a second state in which every current is zero. The start-up holds the gate line down until the mirror's branch through the start-up's sense input conducts, and then injects nothing (at most 8.9e-4 nA at fast_hot). A 10 us supply ramp from 0 V starts the reference at every corner, also with VDDD raised 20 us late (ramp and ramp_late benches).
+The DVCC, mirror and core form a self-biased loop with a second state in which every current is zero. The start-up injects into the mirror's gate line PG and its cascode bias PC a current that falls to zero as the mirror's sense branch approaches its final current, so the loop finishes the wake-up from below. The injection stops at 43 to 71 % of the final current over the corners and both supply ends. A latch then cuts the start-up's reference current, which leaves at most {STARTUPOFF} nA in the injector once the core runs. A 10 us supply ramp from 0 V starts the reference at every corner, also with VDDD raised 20 us late (ramp and ramp_late benches).
 
 ![VREF after EN rises at 20 us, code 16](wake.png)
 
-On wake-up, the start-up's kick overshoots VREF to 563 to 672 mV at the corners, and VREF then settles without ringing. It is within 1 mV of its final value 4.38 to 5.99 us after EN rises (wake bench on commit 338e37c).
+VREF rises from below without overshoot and is within 1 mV of its final value {WAKE} after EN rises (wake bench). If EN falls and rises again after 2 us, VREF is back within 1 mV after {REEN}, again from below (reenable bench). The 3 us that the specification asks as a stretch goal is not reached at the corners.
+
+![VREF after a brown-out: VDD at 0.3 V from 41 to 51 us and back at 52 us, code 16](brownout.png)
+
+The start-up is armed again on every return of VDD from a brown-out, with EN held high. A run memory inside the start-up is charged only while the core runs and follows VDD down, within a junction drop, during a dip, so the start-up injects again when VDD comes back, after a 1 us return as after a 10 us one. With VDD at 0.3 V for 10 us, VREF is back within 1 mV of its value before the brown-out {BO1} after VDD returns in 1 us, and {BO10} after a 10 us return, when the core restarts on the way up (brownout and brownout_slow benches, fast_hot also at 2.7 V). A loss of the reference's current while VDD stays inside its range, which no supply or EN event causes, is not detected: telling it from a running core would need a standing current of about 100 nA. Toggle EN to restart the reference in that case.
 
 ## Application notes
 

@@ -581,3 +581,7 @@ The specification's stretch row asks for 3 us, and the plan's budget for it assu
 3. Stronger injection (3/2 um with the 340 kOhm reference) gave 2.99, 3.01 and 3.32 us, with 21.8 mV at ss, -40 C and 3.6 V. A later hand-over (seven sense diodes) gave 3.18 us at typical and 3.60 us at fast_hot, no better than the built eight.
 
 The built circuit takes 3.19, 3.27 and 3.61 us at typical, slow_cold and fast_hot without overshoot (`signoff sim signoff/ludref.toml wake --corner typical,slow_cold,fast_hot -j 8` on commit f6f53d0), and 4.2 to 4.3 us at fast_hot with 2.7 V. Two things hold it above 3 us. The reference current follows VDD, so an injection strong enough at 2.7 V overshoots at 3.6 V and cold, and the hand-over at 2.7 V lies near half the final current. The loop's crossover at fast_hot is 233 kHz (a time constant of 0.68 us), and from a hand-over near 60 % the loop needs about five time constants to come within 1 mV. The 3 us rows stay printed as missed stretch rows and stand in signoff/pending with these figures.
+
+## The VDDD-late ramp stopped at ss, bcs, 2.7 V and -40 C
+
+In the crossings run of commit 18a2db1 (`make crossings JOBS=6`), the ramp_late and vddd benches stopped at slow_cold_bcs with 'Timestep too small' 3.39 us into the supply ramp, with VDD near 0.9 V, VDDD still absent and ngspice naming the trim pin T3. Every other crossing and corner ran through, and so did the same deck with the DVCC on its schematic (scratch run). The run folder's deck with 50 ns steps in place of 100 ns ran through to 504.85 mV, so the ramp decks (benches/ramp_run.spice, which ramp.sp and ramp_late.sp share) hold their step to 50 ns. The vddd deck at 50 ns then stopped at fast_hot_low, 277 ns after VDDD was lost, in a unit of the core, the range of steps in which the self-heating node once failed at 125 C. Copies of the run folders with 30 ns and 20 ns steps ran through at slow_cold_bcs, fast_hot_low and fast_hot_wcs in 106 to 114 s and 135 to 146 s (six runs side by side), with the same currents to 0.02 pA, so the vddd deck holds its step to 30 ns. The cause inside the ramp was not found.
