@@ -218,11 +218,10 @@ def whole_reference(session, workdir, vdd, law):
     guess = trimsearch.choose_code(range(32), predicted, TARGET)
     print(f"model code {guess}: {predicted[guess] * 1e3:.3f} mV", flush=True)
     path = os.path.join(workdir, "reference.sp")
-    code, measured = topdeck.search_code(session, path, "* Ludref model bench, whole reference", TARGET, guess,
-                                         options=COMPARISON_OPTIONS)
+    code, measured = topdeck.search_code(session, path, "* Ludref model bench, whole reference", TARGET, guess)
     print(f"transistors trimmed to code {code}: {measured[code] * 1e3:.3f} mV", flush=True)
-    temperatures, table = topdeck.temperature_table(session, code, vdd, workdir)
-    print(f"whole reference trimmed and swept at {COMPARISON_OPTIONS} in {time.monotonic() - started:.0f} s",
+    temperatures, table = topdeck.temperature_table(session, code, vdd, workdir, options=COMPARISON_OPTIONS)
+    print(f"whole reference trimmed, and swept at {COMPARISON_OPTIONS} in {time.monotonic() - started:.0f} s",
           flush=True)
     return code, temperatures, table
 
@@ -247,7 +246,7 @@ def wake_waveform(session, workdir, header, netlist, code):
     deck(path, "* Ludref model bench, wake-up", body, header, netlist)
     session.command(f"source {path}")
     session.command("save v(vref)")
-    session.command("tran 5n 40u 0 20n")
+    session.command("tran 5n 40u 0 50n")
     session.command("wrdata wake.txt v(vref)")
     return read_table(os.path.join(workdir, "wake.txt"))
 
@@ -269,7 +268,7 @@ def run_model(session, workdir, header, netlist, law, code, vdd):
     session.command("dc temp -40 125 5")
     session.command("wrdata model_tc.txt v(vref)")
     temperatures, voltages = read_table(os.path.join(workdir, "model_tc.txt"))
-    session.command("tran 5n 40u 0 20n")
+    session.command("tran 5n 40u 0 50n")
     session.command("wrdata model_wake.txt v(vref)")
     wake = read_table(os.path.join(workdir, "model_wake.txt"))
     return temperatures, voltages, wake

@@ -21,7 +21,7 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) v(xdut.x)
-tran 5n 34u 0 20n
+tran 5n 34u 0 50n
 
 * VREF as EN falls, after the first wake-up
 meas tran vfirst find v(vref) at=21.99u

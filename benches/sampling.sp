@@ -38,9 +38,9 @@ XSAMPLE_IN sample_nin sample_in 0 0 sg13_hv_nmos w=1u l=0.6u
 
 .control
 save v(vref) v(sample_gate) v(sample) v(xdut.x)
-* Hold the step to 20 ns, as in the wake bench, so that the recovery is
-* resolved to a few ns.
-tran 5n 45u 0 20n
+* Hold the step to 50 ns, as in the wake bench. The recovery is taken by
+* interpolation between time points, and 20 ns steps gave the same figures.
+tran 5n 45u 0 50n
 let vx_mv = v(xdut.x)[length(v(xdut.x)) - 1] * 1000
 echo "vx_mv = $&vx_mv"
 wrdata sampling.txt v(vref) v(sample_gate)

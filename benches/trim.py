@@ -7,7 +7,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from ludref import topdeck, trimsearch  # noqa: E402
-from ludref.ngspice import Session  # noqa: E402
 
 TARGET = 0.5
 
@@ -27,18 +26,22 @@ def main():
         print(f"vref_untrimmed_mv = {measured[trimsearch.NOMINAL_CODE] * 1e3:.4f}")
         return
 
-    # sweep every code in one ngspice run at a corner
-    topdeck.write(deck, "* Ludref trim search")
-    session = Session(deck, workdir)
-    codes, voltages = topdeck.trim_table(session)
+    # search as in a sample, then add the end codes for the step and range
+    # A table of all 32 codes took about 285 s a corner, and the mean step
+    # needs only the two ends.
+    session, code, measured = topdeck.trim_from_nominal(deck, "* Ludref trim search", workdir, TARGET)
+    ends = [end for end in (0, trimsearch.CODES - 1) if end not in measured]
+    if ends:
+        topdeck.write(deck, "* Ludref trim ends", ends)
+        session.command(f"source {deck}")
+        measured.update(zip(*topdeck.trim_table(session, ends)))
     session.close()
 
-    # choose the code and report
-    code = trimsearch.choose_code(codes, voltages, TARGET)
-    step, span = trimsearch.step_and_range(codes, voltages)
+    # report
+    step, span = trimsearch.end_step_and_range(list(measured), list(measured.values()))
     print(f"code = {code}")
-    print(f"vref_mv = {voltages[code] * 1e3:.4f}")
-    print(f"vref_untrimmed_mv = {voltages[trimsearch.NOMINAL_CODE] * 1e3:.4f}")
+    print(f"vref_mv = {measured[code] * 1e3:.4f}")
+    print(f"vref_untrimmed_mv = {measured[trimsearch.NOMINAL_CODE] * 1e3:.4f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"range_pct = {span:.4f}")
 

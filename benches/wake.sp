@@ -22,7 +22,7 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) v(xdut.x)
-tran 5n 40u 0 20n
+tran 5n 40u 0 50n
 let vx_mv = v(xdut.x)[length(v(xdut.x)) - 1] * 1000
 echo "vx_mv = $&vx_mv"
 wrdata wake.txt v(vref)

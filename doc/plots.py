@@ -46,16 +46,17 @@ def temperature_sweep(spec, corner):
 
 
 def trim_table(log):
-    points = [(int(code), float(value)) for code, value in CODE_POINT.findall(log.read_text())]
-    if len(points) != 32:
-        raise SystemExit(f"{log} holds {len(points)} codes, not 32")
-    return dict(points)
+    """The codes that a corner's trim run measured: its search window and both end codes."""
+    points = dict((int(code), float(value)) for code, value in CODE_POINT.findall(log.read_text()))
+    if not {0, 16, 31} <= set(points):
+        raise SystemExit(f"{log} lacks code 0, 16 or 31")
+    return points
 
 
-def save(curves, xlabel, ylabel, path, xlim=None, logx=False, logy=False):
+def save(curves, xlabel, ylabel, path, xlim=None, logx=False, logy=False, marker=None):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner, (xs, ys) in curves.items():
-        axes.plot(xs, ys, label=corner)
+        axes.plot(xs, ys, label=corner, marker=marker)
     if xlim:
         axes.set_xlim(*xlim)
     if logx:
@@ -133,7 +134,7 @@ def main():
     for corner in CORNERS:
         codes = trim_table(folder(spec, "trim", corner) / "command.log")
         transfers[corner] = (sorted(codes), [codes[code] for code in sorted(codes)])
-    save(transfers, "Trim code", "VREF at 27 C and 3.3 V (mV)", output / "trim_transfer.png")
+    save(transfers, "Trim code", "VREF at 27 C and 3.3 V (mV)", output / "trim_transfer.png", marker="o")
     save({corner: table(folder(spec, "wake", corner) / "wake.txt", 1e6, 1e3) for corner in CORNERS},
          "Time (us), EN rises at 20 us", "VREF at code 16 (mV)", output / "wake.png", xlim=(19, 30))
     save({corner: table(folder(spec, "brownout", corner) / "brownout_vref.txt", 1e6, 1e3) for corner in CORNERS},

@@ -16,7 +16,8 @@ XMS2 SUG ISU VSS VSS sg13_hv_nmos w=8u l=4u
 
 * reference current into SUG, only while injecting and enabled
 * 340 kOhm from VDD sets the hand-over as a ratio of two rppd currents, so
-* the resistor corners cancel and only VDD moves it (1.5 times over 2.7 to 3.6 V)
+* the resistor corners cancel. VDD moves it most: the current grows 1.5 times
+* from 2.7 to 3.6 V.
 XRK VDD KA VSS rppd w=1u l=1300u
 XMK KA SUGB KB VDD sg13_hv_pmos w=2u l=0.5u
 * 2 um long keeps its leakage into SUG far below the power-down limit at 125 C
@@ -42,6 +43,7 @@ XMI2 INJ EN VSS VSS sg13_hv_nmos w=2u l=0.6u
 * pull-up clears it once the sense current has taken over. SUGB high then
 * cuts the reference current, so the start-up draws nothing once the core runs.
 XMN3 SUGB SUG VSS VSS sg13_hv_nmos w=2u l=2u
+* weak pull-up from the run memory, off while disabled
 XMPW SW VSS VL VDD sg13_hv_pmos w=0.3u l=10u
 XMPWE SUGB ENB SW VDD sg13_hv_pmos w=1u l=0.5u
 XMN4 SUG SUGB VSS VSS sg13_hv_nmos w=1u l=0.6u
@@ -53,10 +55,10 @@ XCN SUGB VSS cap_cmim w=4u l=4u
 
 * run memory
 * VL is charged only by a copy of PG, so it reaches VDD only once the core
-* runs, and a VDD dip below about 1 V empties it through the copy's drain
-* junction. SUGB can rise no higher than VL, so on every VDD return the
-* reference current flows again and sets the inject state, whatever the
-* speed of the return. A loss of current with VDD in range is not re-armed.
+* runs, and it follows a VDD dip down within a junction drop of the copy's
+* drain. SUGB can rise no higher than VL, so when VDD returns the reference
+* current flows again and sets the inject state, after a 1 us return as after
+* a 10 us one. A loss of current with VDD in range is not re-armed.
 XMV VL PG VDD VDD sg13_hv_pmos w=0.5u l=12u
 XCV VL VSS cap_cmim w=10u l=10u
 

@@ -44,6 +44,20 @@ def guess_code(vref_nominal, target):
     return min(max(code, 0), CODES - 1)
 
 
+def end_step_and_range(codes, voltages):
+    """Return the mean step and the half span from codes 0, 16 and 31 alone.
+
+    The mean of the 31 steps is the span between the end codes over 31, so
+    the other codes are not needed for either figure.
+    """
+    table = _table(codes, voltages)
+    missing = [code for code in (0, NOMINAL_CODE, CODES - 1) if code not in table]
+    if missing:
+        raise ValueError(f"codes {missing} are missing from the table")
+    span = table[CODES - 1] - table[0]
+    return span / (CODES - 1), span / 2 / table[NOMINAL_CODE] * 100
+
+
 def step_and_range(codes, voltages):
     """Return the mean step and the half span over VREF at code 16, in % of it."""
     table = _table(codes, voltages)

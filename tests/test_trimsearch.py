@@ -1,7 +1,7 @@
 import pytest
 
 from ludref import trimsearch
-from ludref.trimsearch import choose_code, step_and_range
+from ludref.trimsearch import choose_code, end_step_and_range, step_and_range
 
 
 def table(at_16, step):
@@ -98,3 +98,37 @@ def test_guess_code_from_code_16(nominal, code):
 def test_guess_code_refuses_a_dead_reference(nominal):
     with pytest.raises(ValueError):
         trimsearch.guess_code(nominal, 0.5)
+
+
+def test_end_step_and_range_match_the_full_table():
+    codes = list(range(32))
+    volts = [0.460 + 0.0025 * code + 0.0001 * (code % 3) for code in codes]
+    full = step_and_range(codes, volts)
+    ends = end_step_and_range([0, 16, 31], [volts[0], volts[16], volts[31]])
+    assert ends == pytest.approx(full)
+    assert end_step_and_range(codes, volts) == pytest.approx(full)
+
+
+def test_end_step_and_range_known_answer():
+    step, span = end_step_and_range([31, 16, 0, 13], [0.5375, 0.5, 0.46, 0.4925])
+    assert step == pytest.approx(0.0775 / 31)
+    assert span == pytest.approx(7.75)
+
+
+def test_end_step_and_range_falls_with_swapped_ends():
+    step, span = end_step_and_range([0, 16, 31], [0.5375, 0.5, 0.46])
+    assert step == pytest.approx(-0.0775 / 31)
+    assert span == pytest.approx(-7.75)
+
+
+@pytest.mark.parametrize("codes", [[16, 31], [0, 31], [0, 16]])
+def test_end_step_and_range_needs_both_ends_and_code_16(codes):
+    with pytest.raises(ValueError, match="missing"):
+        end_step_and_range(codes, [0.5] * len(codes))
+
+
+def test_end_step_and_range_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        end_step_and_range([0, 16, 31], [0.46, float("nan"), 0.5375])
+    with pytest.raises(ValueError):
+        end_step_and_range([0, 16, 31], [0.46, 0.5])

@@ -14,7 +14,7 @@ The DVCC, mirror and core form a self-biased loop that also has a state with no 
                                               |        |        |
             +-------------+   PG, PC   +------+------+ |   +----+----+
             |    dvcc     |----------->|   mirror    | |   | startup |
-            | pairs A, B  |<----IB-----| I1 I2 IOUT  |-ISU>|  on PG  |
+            | pairs A, B  |<----IB-----| I1 I2 IOUT  |-ISU>|PG and PC|
             |  X device   |            +--+---+---+--+ |   +---------+
             +--+--+---+---+               |   |   |    |
           Y1   |  |   | X, XS          I1 |I2 |   |IOUT|

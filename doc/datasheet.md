@@ -1,6 +1,6 @@
 # Ludref datasheet
 
-Ludref is a 500 mV voltage reference for IHP SG13G2. It is made for the on-chip A/D converter of a battery-powered chip that switches the reference off between conversion bursts, so it wakes to within 1 mV of its final value in about 5 us. It runs from a 2.7 to 3.6 V supply over -40 to 125 C, takes its enable and a 5-bit trim code from the 1.2 V core logic, and drives the 2 pF sampling input of the converter directly.
+Ludref is a 500 mV voltage reference for IHP SG13G2. It is made for the on-chip A/D converter of a battery-powered chip that switches the reference off between conversion bursts, so it wakes to within 1 mV of its final value in 3.2 to 3.6 us, from below and without overshoot. It runs from a 2.7 to 3.6 V supply over -40 to 125 C, takes its enable and a 5-bit trim code from the 1.2 V core logic, and drives the 2 pF sampling input of the converter directly.
 
 The reference is a sub-bandgap circuit built around a CMOS differential voltage current conveyor (DVCC) in place of an op-amp, after "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014). The DVCC forces the difference of the two core nodes across R3, and its X current is mirrored into the two core branches and into the output string R5. Q1 (8 units) is fed 3.5 times the loop current, and Q2 (92 units) sits below R1, so the delta-VBE across R1 is set by the current ratio. A string RC from Q1's node to VSS takes V_BE1 / RC back out of Q1's feed, so Q1's current grows with temperature and cancels most of the curvature of V_BE. The PTAT current in R1 and the CTAT current in R2 add up in one current I, and VREF is I times the part of R5 below the tap that the trim code selects. Every resistor is built of one rppd unit, so VREF depends on resistor ratios only.
 
@@ -12,7 +12,7 @@ The reference is a sub-bandgap circuit built around a CMOS differential voltage 
                                               |        |        |
             +-------------+   PG, PC   +------+------+ |   +----+----+
             |    dvcc     |----------->|   mirror    | |   | startup |
-            | pairs A, B  |<----IB-----| I1 I2 IOUT  |-ISU>|  on PG  |
+            | pairs A, B  |<----IB-----| I1 I2 IOUT  |-ISU>|PG and PC|
             |  X device   |            +--+---+---+--+ |   +---------+
             +--+--+---+---+               |   |   |    |
           Y1   |  |   | X, XS          I1 |I2 |   |IOUT|
@@ -184,7 +184,7 @@ The bench runs its comparison of the model with the whole reference at reltol=1e
 
 ## Layout
 
-The core (ludref_core, 221.16 x 91.38 um) and the DVCC (ludref_dvcc, 116.65 x 135.07 um) are drawn. Both pass the kit's DRC and LVS, and the project's own script measures two of the kit's rules on them: every part of an N+ area outside an NWell lies within 2.1 um (core) and 8.0 um (DVCC) of a substrate tie, against 20 um (LU.b), and the smallest space beside a wide line is 0.34 um (core, Metal4, against 0.24 um) and 0.48 um (DVCC, Metal1, against 0.22 um).
+The core (ludref_core, 221.16 x 91.38 um) and the DVCC (ludref_dvcc, 101.65 x 138.33 um) are drawn. Both pass the kit's DRC and LVS, and the project's own script measures two of the kit's rules on them: every part of an N+ area outside an NWell lies within 2.1 um (core) and 8.0 um (DVCC) of a substrate tie, against 20 um (LU.b), and the smallest space beside a wide line is 0.34 um (core, Metal4, against 0.24 um) and 0.48 um (DVCC, Metal1, against 0.22 um).
 
 ![Layout of ludref_core](ludref_core_layout.png)
 

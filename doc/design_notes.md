@@ -585,3 +585,16 @@ The built circuit takes 3.19, 3.27 and 3.61 us at typical, slow_cold and fast_ho
 ## The VDDD-late ramp stopped at ss, bcs, 2.7 V and -40 C
 
 In the crossings run of commit 18a2db1 (`make crossings JOBS=6`), the ramp_late and vddd benches stopped at slow_cold_bcs with 'Timestep too small' 3.39 us into the supply ramp, with VDD near 0.9 V, VDDD still absent and ngspice naming the trim pin T3. Every other crossing and corner ran through, and so did the same deck with the DVCC on its schematic (scratch run). The run folder's deck with 50 ns steps in place of 100 ns ran through to 504.85 mV, so the ramp decks (benches/ramp_run.spice, which ramp.sp and ramp_late.sp share) hold their step to 50 ns. The vddd deck at 50 ns then stopped at fast_hot_low, 277 ns after VDDD was lost, in a unit of the core, the range of steps in which the self-heating node once failed at 125 C. Copies of the run folders with 30 ns and 20 ns steps ran through at slow_cold_bcs, fast_hot_low and fast_hot_wcs in 106 to 114 s and 135 to 146 s (six runs side by side), with the same currents to 0.02 pA, so the vddd deck holds its step to 30 ns. The cause inside the ramp was not found.
+
+## Crossings with the fast wake-up
+
+`make crossings JOBS=6` on commit 18a2db1 ran every bench at the four crossings with ludref_core and ludref_dvcc on their lumped extracted views. Its ramp_late and vddd runs stopped at slow_cold_bcs (the note above), so the ramp, ramp_late and vddd benches were run again at all four crossings on the decks with 50 and 30 ns steps (`signoff sim crossings/ludref_crossings.toml ramp ramp_late vddd` with the same corners, commit 7943827 with the vddd deck at 30 ns), and the table takes those three benches from that run. The start-up, DVCC and string are the same in both commits. Overshoot is the peak above the final value, or above the value before a brown-out.
+
+| Crossing | Code | VREF trimmed (mV) | VREF code 16 (mV) | Box TC (ppm/C) | Alpha | Line (mV/V) | Wake (us) | Wake overshoot (mV) | Re-enable (us) | Re-enable overshoot (mV) | Brown-out, 1 us back (us) | Brown-out overshoot, 1 us back (mV) | Brown-out, 10 us back (us) | Brown-out overshoot, 10 us back (mV) | Sampling dip (mV) | Sampling recovery to 1 mV (us) | Ramp VREF (mV) | Start-up (nA) | Ramp VREF, VDDD late (mV) | Start-up, VDDD late (nA) | IQ (uA) | IPD (nA) | IPD, VDDD lost (nA) | Loop crossover (kHz) | PM reference (deg) | PM X (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 12 | 499.53 | 509.72 | 18.9 | 0.681 | 0.035 | 2.31 | 0.0 | 2.53 | 0.0 | 1.39 | 0.0 | 0.60 | 6.9 | 271.1 | 2.31 | 508.34 | 3.7e-09 | 508.34 | 3.7e-09 | 33.22 | 0.05 | 0.05 | 456 | 68.3 | 88.5 |
+| fast_hot_low | 14 | 500.18 | 505.23 | 18.3 | 0.685 | 0.011 | 4.42 | 0.0 | 4.42 | 0.0 | 3.91 | 0.0 | 0.75 | 0.0 | 268.9 | 1.83 | 503.74 | 3.1e-02 | 503.74 | 3.1e-02 | 38.41 | 4.15 | 3.93 | 232 | 76.4 | 88.0 |
+| slow_cold_bcs | 14 | 500.17 | 505.23 | 18.0 | 0.685 | 0.037 | 2.70 | 0.0 | 2.65 | 0.0 | 1.91 | 0.0 | 0.41 | 4.1 | 268.8 | 1.66 | 504.85 | 3.4e-09 | 504.85 | 3.4e-09 | 39.18 | 0.04 | 0.05 | 478 | 69.6 | 89.1 |
+| fast_hot_wcs | 12 | 499.53 | 509.73 | 18.8 | 0.680 | 0.009 | 4.28 | 0.0 | 3.81 | 0.0 | 3.73 | 0.0 | 1.20 | 8.9 | 272.6 | 2.46 | 509.84 | 3.2e-02 | 509.84 | 3.2e-02 | 32.57 | 5.56 | 5.33 | 222 | 75.6 | 87.5 |
+
+Every crossing holds the 10 mV peak budget on the wake-up, the re-enable and both brown-outs, and every figure is inside the specification's limit for it. The 3 us wake-up is met at slow_cold_high and slow_cold_bcs and missed at both fast_hot crossings (4.42 and 4.28 us), where the loop crosses at 232 and 222 kHz. The supply current at 27 C and 3.3 V reaches 39.18 uA with slow transistors and bcs passives, against the 40 uA limit that the specification sets at the typical corner only.
