@@ -38,76 +38,89 @@ The DVCC, mirror and core form a self-biased loop that also has a state with no 
 
 ## Results
 
-The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit c4addc7 on 2026-12-26, with an empty HOME, which took 976 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 36 of 36 spec items met in 679 s, and the three planted circuit faults were caught in 234 s. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
+The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 3107ba5 on 2026-12-26, with an empty HOME, which took 1218 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 55 of 55 spec items met in 808 s, and the four planted circuit faults were caught in 308 s. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
 
 In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up, trim and curvature correction are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the five schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical: VREF after trim | 498 to 502 mV | 499.41 (code 13) | | | met |
-| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 499.41 (code 13) | 499.56 (code 12) | 500.22 (code 14) | met |
-| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.83 to 501.20 (codes 10 to 16) | | | met |
-| vref_untrimmed: VREF at code 16 | reported | 507.01 | 509.76 | 505.27 | reported |
-| vref_untrimmed_sigma: 30 samples | reported | 3.92 mV | | | reported |
-| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 3.92 mV | | | met |
-| trim_step | 2.25 to 2.75 mV | 2.535 | 2.549 | 2.526 | met |
-| trim_range | at least 7.5 % | 7.750 | 7.750 | 7.750 | met |
-| tc_box: -40 to 125 C after trim | at most 60 ppm/C | 10.5 | 19.0 | 18.8 | met |
-| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 49.2 (samples 10.5 to 41.0) | | | met |
-| tc_box_stretch | at most 25 ppm/C | 10.5 | 19.0 | 18.8 | met, stretch |
-| tc_box_budget: the correction's budget | at most 20 ppm/C | 10.5 | 19.0 | 18.8 | met |
+| function_typical: VREF after trim | 498 to 502 mV | 499.37 |  |  | met |
+| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 499.37 | 499.53 | 500.18 | met |
+| trim_step | 2.25 to 2.75 mV | 2.535 | 2.548 | 2.526 | met |
+| trim_range | at least 7.5 % | 7.750 | 7.748 | 7.750 | met |
+| vref_untrimmed: VREF at code 16 | reported | 506.97 | 509.72 | 505.23 | reported |
+| tc_box: -40 to 125 C after trim | at most 60 ppm/C | 10.2 | 19.1 | 18.4 | met |
+| tc_box_stretch | at most 25 ppm/C | 10.2 | 19.1 | 18.4 | met, stretch |
+| tc_box_budget: the correction's budget | at most 20 ppm/C | 10.2 | 19.1 | 18.4 | met |
 | curv_strength: exponent of Q1's current, -40 to 125 C | 0.580 to 0.785 | 0.682 | 0.681 | 0.685 | met |
-| line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.030 | 0.042 | 0.018 | met |
-| iq: enabled, 27 C, 3.3 V | at most 40 uA | 35.76 | | | met |
-| ipd: powered down, 125 C, 3.6 V | at most 100 nA | | | 4.94 | met |
-| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 4.63 | 4.38 | 5.99 | met |
-| wake_time_stretch | at most 3 us | 4.63 | 4.38 | 5.99 | missed, stretch |
-| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 507.01 | 508.34 | 503.78 | met |
-| startup_off: start-up current once running | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
-| pm_reference_loop | at least 55 deg | 72.9 | 71.6 | 74.1 | met |
-| pm_x_loop | at least 55 deg | 88.8 | 89.2 | 87.9 | met |
-| model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.040 | 0.037 | 0.033 | met |
-| toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV | | 508.38 | | met |
-| toggle_off_full_battery_cold: VREF with EN low | at most 5 mV | | 0.003 | | met |
-| toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV | | 2.542 | | met |
-| toggle_trim_up_full_battery_cold: code 15 to 16 | 2.25 to 2.75 mV | | 2.542 | | met |
-| start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 507.01 | 508.34 | 503.78 | met |
-| startup_off_vddd_late | at most 10 nA | 3.1e-7 | 3.1e-11 | 8.9e-4 | met |
-| start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV | | | 503.76 | met |
-| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA | | | 4.77 | met |
-| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA | | | 3.44, 4.72 | met |
-| running_line, running_wake, running_curv, running_noise, running_psrr: V(X) | 0.5 to 0.9 mV | 0.684 | 0.687 | 0.680 | met |
-| running_loop, running_lone_dvcc: V(X) | 0.5 to 0.9 mV | 0.651 | 0.655 | 0.646 | met |
-| model_box: box TC of the model | at most 60 ppm/C | 10.4 | 19.2 | 18.8 | met |
-| model_settle: wake-up of the model | at most 10 us | 4.88 | 5.03 | 5.54 | met, stretch |
-| noise_integrated: 10 Hz to 100 kHz | reported | 95.9 uV | 81.3 uV | 117.9 uV | reported |
-| psrr_dc, psrr_1khz, psrr_100khz, psrr_1mhz | reported | 90.2, 75.4, 36.1, 29.5 dB | 87.4, 75.6, 36.2, 29.3 dB | 93.9, 74.9, 36.1, 29.8 dB | reported |
-| zout_dc, zout_1mhz | reported | 85.5, 53.6 kOhm | 91.6, 51.8 kOhm | 82.0, 55.9 kOhm | reported |
-| sampling_dip, sampling_recovery, sampling_recovery_fine: a discharged 2 pF connects to VREF | reported | 270.8 mV, 2.01, 2.86 us | 269.4 mV, 2.36, 3.37 us | 271.3 mV, 1.73, 2.46 us | reported |
-| running_sampling: V(X) | 0.5 to 0.9 mV | 0.684 | 0.687 | 0.680 | met |
+| line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.023 | 0.035 | 0.011 | met |
+| iq: enabled, 27 C, 3.3 V | at most 40 uA | 35.76 |  |  | met |
+| iq_budget: the fast wake-up's budget | at most 36 uA | 35.76 |  |  | met |
+| ipd: powered down, 125 C, 3.6 V | at most 100 nA |  |  | 5.56 | met |
+| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 3.19 | 3.26 | 3.60 | met |
+| wake_time_stretch | at most 3 us | 3.19 | 3.26 | 3.60 | missed, stretch |
+| wake_time_fast: the project's 3 us row | at most 3 us | 3.19 | 3.26 | 3.60 | missed, stretch |
+| wake_overshoot: peak above the final value | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
+| reenable_time: EN low for 2 us, then high | at most 10 us | 2.87 | 3.07 | 3.42 | met |
+| reenable_time_stretch | at most 3 us | 2.87 | 3.07 | 3.42 | missed, stretch |
+| reenable_overshoot | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
+| brownout_time: VDD at 0.3 V for 10 us, back in 1 us | at most 10 us | 2.57 | 2.42 | 3.17 | met |
+| brownout_time_low_battery_hot: fast_hot at 2.7 V | at most 10 us |  |  | 3.91 | met |
+| brownout_time_stretch | at most 3 us | 2.57 | 2.42 | 3.17 | missed, stretch |
+| brownout_overshoot | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
+| brownout_slow_time: VDD back in 10 us | at most 10 us | 0.68 | 0.55 | 0.97 | met |
+| brownout_slow_time_low_battery_hot: fast_hot at 2.7 V | at most 10 us |  |  | 0.75 | met |
+| brownout_slow_time_stretch | at most 3 us | 0.68 | 0.55 | 0.97 | met, stretch |
+| brownout_slow_overshoot | at most 10 mV | 6.46 | 4.97 | 7.32 | met |
+| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 506.97 | 508.31 | 503.75 | met |
+| startup_off: start-up current once running | at most 10 nA | 1.9e-05 | 3.5e-09 | 3.2e-02 | met |
+| pm_reference_loop | at least 55 deg | 72.4 | 68.2 | 76.3 | met |
+| pm_reference_loop_typical | at least 70 deg | 72.4 |  |  | met |
+| ugf_reference_loop: crossover | reported | 344 kHz | 455 kHz | 233 kHz | reported |
+| pm_x_loop | at least 55 deg | 88.5 | 88.9 | 87.7 | met |
+| model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.039 | 0.037 | 0.032 | met |
+| model_box: box TC of the model | at most 60 ppm/C | 10.4 | 19.2 | 18.6 | met |
+| model_settle: wake-up of the model | at most 10 us | 4.25 | 5.49 | 4.62 | met, stretch |
+| toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV |  | 508.34 |  | met |
+| toggle_off_full_battery_cold: VREF with EN low | at most 5 mV |  | 0.002 |  | met |
+| toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV |  | 2.542 |  | met |
+| toggle_trim_up_full_battery_cold: code 15 to 16 | 2.25 to 2.75 mV |  | 2.542 |  | met |
+| start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 506.97 | 508.31 | 503.75 | met |
+| startup_off_vddd_late | at most 10 nA | 1.9e-05 | 3.5e-09 | 3.2e-02 | met |
+| start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV |  |  | 503.74 | met |
+| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA |  |  | 5.39 | met |
+| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA |  |  | 3.93, 5.34 | met |
+| noise_integrated: 10 Hz to 100 kHz | reported | 88.3 uV | 74.4 uV | 110.3 uV | reported |
+| sampling_dip: a discharged 2 pF connects to VREF | reported | 270.8 mV | 269.3 mV | 271.3 mV | reported |
+| sampling_recovery: back within 1 mV | reported | 2.00 us | 2.35 us | 1.72 us | reported |
+| sampling_recovery_fine: back within 0.1 mV | reported | 2.85 us | 3.35 us | 2.44 us | reported |
+| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.76 to 501.24 (codes 10 to 17) | | | met |
+| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 4.292 mV | | | met |
+| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 44.9 (samples 9.4 to 44.7) | | | met |
+| running_*: V(X) in every DC bench and at the end of every transient | 0.5 to 0.9 mV | 0.684 | 0.687 | 0.680 | met |
 
-In commit 338e37c IOUT takes two mirror units and every segment of R5 is two units in parallel, which halves the output resistance and keeps VREF, its step and its range. The corner rows of the trim, tc, line, psrr, curv, wake, ramp, ramp_late, vddd, loop, noise, toggle, supply and sampling benches were run again on that commit with `signoff sim signoff/ludref.toml BENCH --corner typical,slow_cold,fast_hot -j 3 --samples 0` (toggle at slow_cold, supply at typical and fast_hot, and vddd at fast_hot on commit 07e9a54, whose deck holds its step to 20 ns), the 30 mismatch samples with `signoff sim signoff/ludref.toml trim --corner typical --samples 30`, and the model rows on commit 09069e9, which holds the same circuit. Those rows show the new figures, on the same mixed netlist, and every other row, such as tc_box_mismatch, is from the CI run above. The sampling rows are the project's own and reported only: a discharged 2 pF connected to VREF, its lowest VREF and the time from the switch's edge until VREF stays within 1 mV and 0.1 mV of its value before.
+The rows from vref_untrimmed_sigma_budget down, other than the specification's, are the project's own: the spread and supply budgets, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, the wake-up's overshoot and the re-enable and brown-out benches, a check in every bench that the self-biased loop runs, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported loop, noise, supply-rejection and sampling figures. The supply rejection and output impedance rows are in the datasheet. The untrimmed sigma meets its 4.3 mV budget by 8 uV in this draw of the 30 samples, so a later change to the DVCC or the mirror must look at it first.
 
-The noise densities at 10 Hz, 1 kHz and 100 kHz and the output impedance at 1 and 100 kHz are reported rows too, and the datasheet lists them. The rows from vref_untrimmed_sigma_budget down are the project's own: the spread budget, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, a check in every DC bench that the self-biased loop is in its running state and not in its zero-current state, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported noise and supply figures. The supply current is 35.76 uA with the second IOUT unit, 0.24 uA under the 36 uA that the plan budgets for the faster wake-up and inside the 40 uA limit, and that budget stands in signoff/pending.
-
-The wake bench also prints the peak of VREF after EN rises: 672 mV at typical, 563 mV at slow_cold and 634 mV at fast_hot (wake bench on commit 338e37c). The peak grows with the supply, because the start-up injector's gate follows VDD, and reaches 845 mV at ss, -40 C and 3.6 V in the crossings run (doc/design_notes.md). VREF must not be used before the wake-up time has passed.
+The wake-up, the re-enable and the brown-out with a 1 us return all settle from below, so their overshoot rows read zero, and a 10 us return overshoots by at most 7.3 mV, because the core restarts while VDD is still rising. None of them reaches the 3 us stretch goal at every corner, and the reasons and three attempts are in doc/design_notes.md. The model's wake-up is fitted to the new waveform but settles 1.1 to 2.2 us later than the transistors', and both open points stand in signoff/pending.
 
 ### Before and after trim
 
-The 30 mismatch samples of the trim bench give these figures at 27 C and 3.3 V, from `signoff sim signoff/ludref.toml trim --corner typical --samples 30` on commit 338e37c.
+The 30 mismatch samples of the trim bench in the same CI run give these figures at 27 C and 3.3 V.
 
 | VREF | Mean | Sigma | Range |
 | --- | --- | --- | --- |
-| untrimmed, code 16 | 507.54 mV | 3.92 mV | 500.97 to 514.76 mV |
-| after trim | 500.15 mV | 0.81 mV | 498.83 to 501.20 mV (codes 10 to 16) |
+| untrimmed, code 16 | 505.95 mV | 4.29 mV | 498.61 to 514.56 mV |
+| after trim | 500.26 mV | 0.78 mV | 498.76 to 501.24 mV (codes 10 to 17) |
 
-Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505.27 to 509.76 mV) lie near the middle of that reach, so every corner keeps more than eight sigma of margin to either end. The spread depends on the draw. Commit 338e37c, whose mirror and string hold more devices and so draw their mismatch in another order, gives 3.92 mV over the default seeds. Commit c4addc7 gave 4.04 mV over the same seeds (the CI run above) and 3.38 mV with `--seed 2` (`signoff sim signoff/ludref.toml trim --corner typical --samples 30 --seed 2`). Commit 698548e, whose lumped view still held the dummy units and so drew its mismatch in another order, gave 3.29 and 3.65 mV over the same seeds, against 3.45 mV for the first circuit in the CI run of commit 05cb55d. The same seeds with every block on its schematic give 4.23 mV (the all row of `make shares` on commit 698548e, VREF at code 16 from the line bench's operating point).
+Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505.23 to 509.72 mV) lie near the middle of that reach, so every corner keeps more than eight sigma of margin to either end. The spread depends on the draw: the same seeds gave 3.92 mV on commit 338e37c, before the DVCC's pairs and load mirror were resized, and 4.04 mV in the CI run of commit c4addc7, and the load mirror's smaller devices add about 1.3 mV in quadrature by hand (doc/design_notes.md).
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 
 ![VREF after EN rises](doc/wake.png)
 
-Both plots are drawn by `make plots` (doc/plots.py) from the tc and wake folders of the same CI run, with the extracted core and DVCC. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V, and the wake-up runs at code 16. The curvature correction leaves a residual bow of about 0.7 mV at typical and a tilt at slow_cold and fast_hot, which comes from the HBT corners' shift of V_BE and which the R5 trim cannot remove.
+![VREF through a brown-out with VDD back in 1 us](doc/brownout.png)
+
+The plots are drawn by `make plots` (doc/plots.py) from the tc, wake and brownout folders of the same CI run, with the extracted core and DVCC. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V, and the wake-up and brown-out run at code 16. While VDD sits at 0.3 V, the switch tree's gates are too low to conduct, so the 2 pF load keeps most of its charge, and VREF dips when the tree reconnects it to the empty string as VDD returns. The curvature correction leaves a residual bow of about 0.7 mV at typical and a tilt at slow_cold and fast_hot, which comes from the HBT corners' shift of V_BE and which the R5 trim cannot remove.
 
 The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). Trim figures are taken at 27 C and 3.3 V at each corner. Rows that name one corner are judged there only. The stretch rows gate nothing. The four crossings that these corners leave out are run by `make crossings`, outside CI, and their table is in doc/design_notes.md.
 
@@ -123,7 +136,7 @@ In the core, the 100 npn13G2 units of Q1 and Q2 sit on the left in a 10 x 10 com
 
 ![Layout of ludref_dvcc](doc/ludref_dvcc_layout.png)
 
-The DVCC's rows hold, from the top, the X device with its cascode, the tails, the cascode-bias copy and the PG switch beside the NMOS cascodes, then the load mirror, pair A and pair B, the folded sinks, and the degeneration resistors beside the compensation cap.
+The DVCC's rows hold, from the top, the X device with its cascode, the tails, the cascode-bias copy and the PG switch beside the NMOS cascodes and the power-down switches that ground IB, NC and the fold and tail nodes, then the load mirror, pair A and pair B, the folded sinks, and the degeneration resistors beside the compensation cap.
 
 | Group | Arrangement |
 | --- | --- |
@@ -136,11 +149,11 @@ Every port of both cells is a label on its metal in the top cell. Each cell has 
 
 | Item | ludref_core | ludref_dvcc |
 | --- | --- | --- |
-| Area | 221.16 x 91.38 um (20,210 um2) | 116.65 x 135.07 um (15,756 um2) |
+| Area | 221.16 x 91.38 um (20,210 um2) | 101.65 x 138.33 um (14,061 um2) |
 | DRC, the kit's deck | no violation | no violation |
-| LVS | 769 devices and 4 ports match | 24 devices and 11 ports match |
-| Wiring capacitance in the lumped view | 1148 fF (1201 fF in Magic's netlist) | 769 fF (789 fF) |
-| Rows, typical / slow_cold / fast_hot | core_vref16: 507.85 / 509.38 / 504.44 mV (465 to 543 mV), core_balance_points: 1 / 1 / 1 | pm_x_loop_drawn: 88.9 / 89.2 / 87.9 deg (at least 55) |
+| LVS | 769 devices and 4 ports match | 28 devices and 11 ports match |
+| Wiring capacitance in the lumped view | 1148 fF (1201 fF in Magic's netlist) | 804 fF (823 fF) |
+| Rows, typical / slow_cold / fast_hot | core_vref16: 507.85 / 509.38 / 504.44 mV (465 to 543 mV), core_balance_points: 1 / 1 / 1 | pm_x_loop_drawn: 88.4 / 88.9 / 87.3 deg (at least 55) |
 | LU.b, largest distance of N+ outside NWell to a tie | 2.10 um (at most 20) | 8.03 um (at most 20) |
 | Wide-metal spacing, smallest margin over the rule | 0.10 um (Metal4, 0.34 against 0.24 um), 0 breaks | 0.26 um (Metal1, 0.48 against 0.22 um), 0 breaks |
 | Planted fault | X label on the VSS net, caught by LVS | none |
@@ -153,7 +166,7 @@ Magic writes each rppd unit's body as a net of its own, held only by capacitance
 
 ## Model
 
-model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature and their collector-substrate leakage, delta-VBE across R1, the curvature correction's copy KC and string RC, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage for the overshoot. The model bench (benches/model.py) fits its parameters at each corner from runs of the core with its RC string, the trim string and the lone DVCC with its mirror and ludref_curv, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The planted circuit fault of 93 in place of 103 units of R1 in the core's generator raised the model's box TC to 141.8, 159.8 and 130.2 ppm/C at the three corners in the same CI run (the transistors gave 141.6, 159.6 and 130.0 ppm/C), and model_box caught it. The planted fault that draws ludref_curv's copy as a whole unit lowered the exponent of Q1's current to 0.524 to 0.527, and curv_strength caught it.
+model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature and their collector-substrate leakage, delta-VBE across R1, the curvature correction's copy KC and string RC, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage, whose parameters are fitted to the transistors' wake-up at each corner. The model bench (benches/model.py) fits its parameters at each corner from runs of the core with its RC string, the trim string and the lone DVCC with its mirror and ludref_curv, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The planted circuit fault of 93 in place of 103 units of R1 in the core's generator raised the model's box TC to 130.3 to 159.8 ppm/C over the three corners in the same CI run, and model_box caught it. The planted fault that draws ludref_curv's copy as a whole unit lowered the exponent of Q1's current to 0.524 to 0.527, and curv_strength caught it. Two planted faults guard the start-up: a sense switch of 0.3/10 um in place of 8/4 um leaves the injector on (3.2 to 5.9 uA, caught by startup_off), and the PC injector wired to PG makes the wake-up overshoot by 47.9 to 152.7 mV (caught by wake_overshoot).
 
 ## Building and testing
 
@@ -171,9 +184,9 @@ make plots       # draws the datasheet plots from the last sign-off run
 make record      # the model at every code, both supply ends and 1 C steps, from the last run's parameters
 ```
 
-`make test` is what CI runs. The CI run above took 976 s on 8 cores, and the CI run of commit b50e8b0, which gave the same figures, 924 s, both inside the 1200 s that keeps a 2-core machine within CI's two hours. You need OpenVAF as `openvaf` for the model.
+`make test` is what CI runs. The CI run above took 1218 s on 8 cores, 18 s over the 1200 s that keeps a 2-core machine within CI's two hours, and the run of commit 7943827 before the last cuts took 1464 s (doc/design_notes.md and signoff/pending). You need OpenVAF as `openvaf` for the model.
 
-`make crossings` runs the trim, tc, curv, line, wake, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
+`make crossings` runs the trim, tc, curv, line, wake, reenable, brownout, brownout_slow, sampling, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 
 ## Layout of the repository
 

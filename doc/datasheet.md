@@ -46,48 +46,52 @@ The reference is a sub-bandgap circuit built around a CMOS differential voltage 
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit c4addc7 (`.ci/run` on a clean clone with an empty HOME), except the rows whose source names a later commit. Those were run again with `signoff sim signoff/ludref.toml BENCH --corner typical,slow_cold,fast_hot -j 3 --samples 0` (and `--samples 30` at typical for the trim bench's samples) after IOUT took two mirror units and the trim string two units in each segment. The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists extracted from their layouts, and the level shifters, mirror, start-up and trim from their schematics with estimated wire loads. That mixed netlist is called "extracted core" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
+Every figure comes from the CI run of commit 3107ba5 (`.ci/run` on a clean clone with an empty HOME). The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists extracted from their layouts, and the level shifters, mirror, start-up, curvature copy and trim from their schematics with estimated wire loads. That mixed netlist is called "extracted core" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
 
 | Parameter | Conditions | Min | Typical | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| VREF after trim | 27 C, 3.3 V, each corner | 499.41 | 499.41 | 500.22 | mV | trim bench, extracted core, commit 338e37c |
-| VREF after trim | 27 C, 3.3 V, 30 mismatch samples: mean 500.15, sigma 0.81 | 498.83 | | 501.20 | mV | trim bench, extracted core, commit 338e37c |
-| Trimmed code | 27 C, 3.3 V, corners and samples | 10 | 13 | 16 | | trim bench, extracted core, commit 338e37c |
-| VREF before trim, code 16 | 27 C, 3.3 V, each corner | 505.27 | 507.01 | 509.76 | mV | trim bench, extracted core, commit 338e37c |
-| VREF before trim, code 16 | 30 samples: mean 507.54, sigma 3.92 | 500.97 | | 514.76 | mV | trim bench, extracted core, commit 338e37c |
-| Trim step | mean of 31 steps | 2.526 | 2.535 | 2.549 | mV | trim bench, extracted core, commit 338e37c |
-| Trim range | half the span from code 0 to 31, over VREF at code 16 | 7.750 | 7.750 | 7.750 | % | trim bench, extracted core, commit 338e37c |
-| Temperature coefficient | box method, -40 to 125 C, after trim | 10.5 | 10.5 | 19.0 | ppm/C | tc bench, extracted core |
-| Temperature coefficient | mean plus 3 sigma over 30 samples (samples 10.5 to 41.0, mean 22.2) | | | 49.2 | ppm/C | tc bench, extracted core |
-| Line regulation | 2.7 to 3.6 V, code 16 | 0.018 | 0.030 | 0.042 | mV/V | line bench, extracted core |
-| PSRR | DC (1 mHz) | 87.4 | 90.2 | 93.9 | dB | psrr bench, extracted core |
-| PSRR | 1 kHz | 74.9 | 75.4 | 75.6 | dB | psrr bench, extracted core, commit 338e37c |
-| PSRR | 100 kHz | 36.1 | 36.1 | 36.2 | dB | psrr bench, extracted core, commit 338e37c |
-| PSRR | 1 MHz | 29.3 | 29.5 | 29.8 | dB | psrr bench, extracted core, commit 338e37c |
-| Output impedance | DC and 1 kHz, with the 2 pF load | 82.0 | 85.5 | 91.6 | kOhm | psrr bench, extracted core, commit 338e37c |
-| Output impedance | 100 kHz | 81.5 | 84.8 | 90.6 | kOhm | psrr bench, extracted core, commit 338e37c |
-| Output impedance | 1 MHz | 51.8 | 53.6 | 55.9 | kOhm | psrr bench, extracted core, commit 338e37c |
-| Output noise density | 10 Hz | 4467 | 5070 | 6017 | nV/rtHz | noise bench, extracted core, commit 338e37c |
-| Output noise density | 1 kHz | 404.7 | 471.6 | 578.6 | nV/rtHz | noise bench, extracted core, commit 338e37c |
-| Output noise density | 100 kHz | 231.2 | 269.8 | 319.1 | nV/rtHz | noise bench, extracted core, commit 338e37c |
-| Output noise | 10 Hz to 100 kHz | 81.3 | 95.9 | 117.9 | uV rms | noise bench, extracted core, commit 338e37c |
-| Supply current | enabled, VDD and VDDD, 27 C, 3.3 V | | 35.76 | | uA | supply bench, extracted core, commit 338e37c |
-| Power-down current | EN low, 125 C, 3.6 V, fast_hot | | | 4.94 | nA | supply bench, extracted core, commit 338e37c |
-| Power-down current | VDDD absent, fast_hot, 3.6 V | | | 4.77 | nA | vddd bench, extracted core, commit 07e9a54 |
-| Wake-up time | EN rising to within 1 mV of final, code 16 | 4.38 | 4.63 | 5.99 | us | wake bench, extracted core, commit 338e37c |
-| Wake-up peak | code 16 | 563 | 672 | 672 | mV | wake bench, extracted core, commit 338e37c |
-| VREF after a 10 us supply ramp | code 16, EN high | 503.78 | 507.01 | 508.34 | mV | ramp bench, extracted core |
-| Phase margin, reference loop | | 71.6 | 72.9 | 74.1 | deg | loop bench, extracted core, commit 338e37c |
-| Phase margin, X loop | lone DVCC | 87.9 | 88.8 | 89.2 | deg | loop bench, extracted core |
-| Model error | largest difference from the transistors, -40 to 125 C, trimmed code | 0.033 | 0.040 | 0.040 | mV | model bench, model against extracted core, commit 09069e9 |
-
-The wake-up peak grows with the supply, because the start-up injector's gate follows VDD. It reached 845 mV at ss, -40 C and 3.6 V, a crossing that the three corners leave out (`make crossings` on commit 762aba0, extracted core). VREF must not be sampled before the wake-up time has passed.
+| VREF after trim | 27 C, 3.3 V, each corner | 499.37 | 499.37 | 500.18 | mV | trim bench, extracted core |
+| VREF after trim | 27 C, 3.3 V, 30 mismatch samples: mean 500.26, sigma 0.78 | 498.76 | | 501.24 | mV | trim bench, extracted core |
+| Trimmed code | 27 C, 3.3 V, corners and samples | 10 | 13 | 17 | | trim bench, extracted core |
+| VREF before trim, code 16 | 27 C, 3.3 V, each corner | 505.23 | 506.97 | 509.72 | mV | trim bench, extracted core |
+| VREF before trim, code 16 | 30 samples: mean 505.95, sigma 4.29 | 498.61 | | 514.56 | mV | trim bench, extracted core |
+| Trim step | mean of 31 steps | 2.526 | 2.535 | 2.548 | mV | trim bench, extracted core |
+| Trim range | half the span from code 0 to 31, over VREF at code 16 | 7.748 | 7.750 | 7.750 | % | trim bench, extracted core |
+| Temperature coefficient | box method, -40 to 125 C, after trim | 10.2 | 10.2 | 19.1 | ppm/C | tc bench, extracted core |
+| Temperature coefficient | mean plus 3 sigma over 30 samples (samples 9.4 to 44.7, mean 19.6) | | | 44.9 | ppm/C | tc bench, extracted core |
+| Line regulation | 2.7 to 3.6 V, code 16 | 0.011 | 0.023 | 0.035 | mV/V | line bench, extracted core |
+| PSRR | DC (1 mHz) | 89.1 | 92.4 | 97.1 | dB | psrr bench, extracted core |
+| PSRR | 1 kHz | 76.7 | 77.2 | 77.3 | dB | psrr bench, extracted core |
+| PSRR | 100 kHz | 37.1 | 37.5 | 37.7 | dB | psrr bench, extracted core |
+| PSRR | 1 MHz | 25.9 | 26.7 | 27.9 | dB | psrr bench, extracted core |
+| Output impedance | DC and 1 kHz, with the 2 pF load | 82.0 | 85.5 | 91.6 | kOhm | psrr bench, extracted core |
+| Output impedance | 100 kHz | 81.5 | 84.8 | 90.6 | kOhm | psrr bench, extracted core |
+| Output impedance | 1 MHz | 51.8 | 53.6 | 55.9 | kOhm | psrr bench, extracted core |
+| Output noise density | 10 Hz | 4616 | 5393 | 6689 | nV/rtHz | noise bench, extracted core |
+| Output noise density | 1 kHz | 394.2 | 465.3 | 583.3 | nV/rtHz | noise bench, extracted core |
+| Output noise density | 100 kHz | 210.2 | 248.8 | 305.7 | nV/rtHz | noise bench, extracted core |
+| Output noise | 10 Hz to 100 kHz | 74.4 | 88.3 | 110.3 | uV rms | noise bench, extracted core |
+| Supply current | enabled, VDD and VDDD, 27 C, 3.3 V | | 35.76 | | uA | supply bench, extracted core |
+| Power-down current | EN low, 125 C, 3.6 V, fast_hot | | | 5.56 | nA | supply bench, extracted core |
+| Power-down current | VDDD absent, fast_hot, 3.6 V | | | 5.39 | nA | vddd bench, extracted core |
+| Wake-up time | EN rising to within 1 mV of final, code 16 | 3.19 | 3.19 | 3.60 | us | wake bench, extracted core |
+| Wake-up overshoot | peak above the final value | 0.00 | 0.00 | 0.00 | mV | wake bench, extracted core |
+| Re-enable time | EN low for 2 us, then high | 2.87 | 2.87 | 3.42 | us | reenable bench, extracted core |
+| Brown-out recovery | VDD at 0.3 V for 10 us, back in 1 us | 2.42 | 2.57 | 3.17 | us | brownout bench, extracted core |
+| Brown-out recovery | VDD back in 10 us | 0.55 | 0.68 | 0.97 | us | brownout_slow bench, extracted core |
+| Brown-out overshoot | VDD back in 10 us, above the value before | 4.97 | 6.46 | 7.32 | mV | brownout_slow bench, extracted core |
+| Sampling recovery | a discharged 2 pF connects, back within 1 mV | 1.72 | 2.00 | 2.35 | us | sampling bench, extracted core |
+| VREF after a 10 us supply ramp | code 16, EN high | 503.75 | 506.97 | 508.31 | mV | ramp bench, extracted core |
+| Reference loop crossover |  | 233 | 344 | 455 | kHz | loop bench, extracted core |
+| Phase margin, reference loop |  | 68.2 | 72.4 | 76.3 | deg | loop bench, extracted core |
+| Phase margin, X loop | lone DVCC | 87.7 | 88.5 | 88.9 | deg | loop bench, extracted core |
+| Model error | largest difference from the transistors, -40 to 125 C, trimmed code | 0.032 | 0.039 | 0.039 | mV | model bench |
 
 ## Trimming
 
-VREF at a code is IOUT = 2 I through 184 + code string segments of two units in parallel, which is I x (184 + code) units, so the code scales VREF in steps of 0.5 % of its value at code 16. Code 0 gives 8 % less than code 16 and code 31 gives 7.5 % more, so an untrimmed VREF between 465 and 543 mV at code 16 can be trimmed to 500 mV. The 30 mismatch samples lie from 500.97 to 514.76 mV at code 16, well inside that reach.
+VREF at a code is IOUT = 2 I through 184 + code string segments of two units in parallel, which is I x (184 + code) units, so the code scales VREF in steps of 0.5 % of its value at code 16. Code 0 gives 8 % less than code 16 and code 31 gives 7.5 % more, so an untrimmed VREF between 465 and 543 mV at code 16 can be trimmed to 500 mV. The 30 mismatch samples lie from 498.61 to 514.56 mV at code 16, well inside that reach.
 
-To trim a part, you measure VREF at 27 C and 3.3 V at code 16, compute code = round(200 x 500 mV / VREF16) - 184, apply it, and measure once more. Take the code whose VREF lies nearest 500 mV, which is that code or one of its neighbours. The benches trim in the same way. After trim, the error at 27 C is at most half a step (1.25 mV) plus the step error. The 30 samples came to 498.83 to 501.20 mV, with a sigma of 0.81 mV against 3.92 mV before trim. Trim moves VREF without moving its temperature coefficient, because the code scales the PTAT and CTAT parts alike.
+To trim a part, you measure VREF at 27 C and 3.3 V at code 16, compute code = round(200 x 500 mV / VREF16) - 184, apply it, and measure once more. Take the code whose VREF lies nearest 500 mV, which is that code or one of its neighbours. The benches trim in the same way. After trim, the error at 27 C is at most half a step (1.25 mV) plus the step error. The 30 samples came to 498.76 to 501.24 mV, with a sigma of 0.78 mV against 4.29 mV before trim. Trim moves VREF without moving its temperature coefficient, because the code scales the PTAT and CTAT parts alike.
 
 ![VREF against trim code at 27 C and 3.3 V](trim_transfer.png)
 
@@ -97,7 +101,7 @@ To trim a part, you measure VREF at 27 C and 3.3 V at code 16, compute code = ro
 
 ![VREF after trim against temperature, at each corner's supply](vref_temperature.png)
 
-The curvature correction makes Q1's current grow about as T^0.68, which cancels most of the V_BE bow. The box TC is 10.5 ppm/C at typical and 19.0 and 18.8 ppm/C at slow_cold and fast_hot after trim, against the specification's 60 ppm/C and its 25 ppm/C stretch goal, and 18.1 to 18.9 ppm/C at the four crossings. What remains at the two outer corners is mostly a tilt. The HBT corners move V_BE by a PTAT amount, which the R5 trim scales but cannot tilt back, so a part trimmed at 27 C keeps that slope.
+The curvature correction makes Q1's current grow about as T^0.68, which cancels most of the V_BE bow. The box TC is 10.2 ppm/C at typical and 19.1 and 18.4 ppm/C at slow_cold and fast_hot after trim, against the specification's 60 ppm/C and its 25 ppm/C stretch goal, and 18.0 to 18.9 ppm/C at the four crossings. What remains at the two outer corners is mostly a tilt. The HBT corners move V_BE by a PTAT amount, which the R5 trim scales but cannot tilt back, so a part trimmed at 27 C keeps that slope.
 
 ![VREF at code 16 against VDD, at each corner's temperature](line.png)
 
@@ -115,33 +119,33 @@ When the converter connects a discharged 2 pF sampling capacitance, it shares it
 
 | Figure | slow_cold | typical | fast_hot | Unit |
 | --- | --- | --- | --- | --- |
-| Lowest VREF after the connection | 269.36 | 270.83 | 271.27 | mV |
-| Back within 1 mV of its value before | 2.36 | 2.01 | 1.73 | us |
-| Back within 0.1 mV of its value before | 3.37 | 2.86 | 2.46 | us |
+| Lowest VREF after the connection | 269.32 | 270.84 | 271.32 | mV |
+| Back within 1 mV of its value before | 2.35 | 2.00 | 1.72 | us |
+| Back within 0.1 mV of its value before | 3.35 | 2.85 | 2.44 | us |
 
 ![VREF after a discharged 2 pF connects at 30 us, code 16](sampling.png)
 
-A converter that connects a discharged 2 pF once per conversion therefore finds VREF within 1 mV at every connection up to about 420 kHz (one conversion every 2.36 us at slow_cold), and within 0.1 mV up to about 290 kHz. The figures come from `signoff sim signoff/ludref.toml sampling --corner typical,slow_cold,fast_hot -j 3 --samples 0` on commit 338e37c, extracted core, with the sampling switch's edge taken where its gate has risen by a tenth of VDD. With one IOUT unit and the single-unit string (commit 57ad647 with the same bench), the recovery to 1 mV took 3.16 to 4.42 us.
+A converter that connects a discharged 2 pF once per conversion therefore finds VREF within 1 mV at every connection up to about 420 kHz (one conversion every 2.35 us at slow_cold), and within 0.1 mV up to about 300 kHz. The figures come from the sampling bench in the CI run of commit 3107ba5, extracted core, with the sampling switch's edge taken where its gate has risen by a tenth of VDD. With one IOUT unit and the single-unit string (commit 57ad647 with the same bench), the recovery to 1 mV took 3.16 to 4.42 us.
 
 ## Noise
 
 ![Output noise density](noise.png)
 
-Below about 2 kHz the noise is the flicker noise of the mirror's I2 and IOUT units, the DVCC's load mirror and its input pairs. From 10 to 100 kHz it is the thermal noise of the DVCC's input pairs and degeneration resistors, about 270 nV/rtHz at typical. The output pole rolls it off above about 800 kHz. The rppd resistors carry their thermal noise in these runs: a lone 25.76 kOhm unit gave 4kTR, and the trim string's share at VREF matches 4kT times the output resistance. Integrated from 10 Hz to 100 kHz, the noise is 96 uV rms at typical. It is an unclocked circuit, so these .noise figures are the whole noise. The converter's sampling of it is not simulated. The split by source was made on the first circuit (CI run of commit 05cb55d). The correction's larger gain from the core's errors to VREF raised the integrated noise from 85 to 98 uV rms at typical, and the split has not been made again.
+Below about 2 kHz the noise is the flicker noise of the mirror's I2 and IOUT units, the DVCC's load mirror and its input pairs. From 10 to 100 kHz it is the thermal noise of the DVCC's input pairs and degeneration resistors, about 250 nV/rtHz at typical. The output pole rolls it off above about 800 kHz. The rppd resistors carry their thermal noise in these runs: a lone 25.76 kOhm unit gave 4kTR, and the trim string's share at VREF matches 4kT times the output resistance. Integrated from 10 Hz to 100 kHz, the noise is 88 uV rms at typical. It is an unclocked circuit, so these .noise figures are the whole noise. The converter's sampling of it is not simulated. The split by source was made on the first circuit (CI run of commit 05cb55d). The correction's larger gain from the core's errors to VREF raised the integrated noise from 85 to 98 uV rms at typical, the halved output resistance and the wider DVCC pairs brought it to 88 uV rms, and the split has not been made again.
 
 ## Power-down and start-up
 
-EN low pulls the mirror's gate line to VDD, turns off the DVCC's bias and the start-up, grounds the DVCC's fold and tail nodes, and lets VREF fall to VSS through the string. The reference then draws under {IPD} nA at 125 C and 3.6 V, and the correction's string RC, which hangs on Q1's node, carries nothing. The EN level shifter is built unbalanced towards off, so the reference stays off while VDDD is absent or late, and turns off when VDDD is removed while it runs ({IPDLOST} at 2.7 and 3.6 V, fast_hot, vddd bench).
+EN low pulls the mirror's gate line to VDD, turns off the DVCC's bias and the start-up, grounds the DVCC's fold and tail nodes, and lets VREF fall to VSS through the string. The reference then draws under 5.6 nA at 125 C and 3.6 V, and the correction's string RC, which hangs on Q1's node, carries nothing. The EN level shifter is built unbalanced towards off, so the reference stays off while VDDD is absent or late, and turns off when VDDD is removed while it runs (3.93 and 5.34 nA at 2.7 and 3.6 V, fast_hot, vddd bench).
 
-The DVCC, mirror and core form a self-biased loop with a second state in which every current is zero. The start-up injects into the mirror's gate line PG and its cascode bias PC a current that falls to zero as the mirror's sense branch approaches its final current, so the loop finishes the wake-up from below. The injection stops at 43 to 71 % of the final current over the corners and both supply ends. A latch then cuts the start-up's reference current, which leaves at most {STARTUPOFF} nA in the injector once the core runs. A 10 us supply ramp from 0 V starts the reference at every corner, also with VDDD raised 20 us late (ramp and ramp_late benches).
+The DVCC, mirror and core form a self-biased loop with a second state in which every current is zero. The start-up injects into the mirror's gate line PG and its cascode bias PC a current that falls to zero as the mirror's sense branch approaches its final current, so the loop finishes the wake-up from below. The injection stops at 43 to 71 % of the final current over the corners and both supply ends. A latch then cuts the start-up's reference current, which leaves at most 0.03 nA in the injector once the core runs. A 10 us supply ramp from 0 V starts the reference at every corner, also with VDDD raised 20 us late (ramp and ramp_late benches).
 
 ![VREF after EN rises at 20 us, code 16](wake.png)
 
-VREF rises from below without overshoot and is within 1 mV of its final value {WAKE} after EN rises (wake bench). If EN falls and rises again after 2 us, VREF is back within 1 mV after {REEN}, again from below (reenable bench). The 3 us that the specification asks as a stretch goal is not reached at the corners.
+VREF rises from below without overshoot and is within 1 mV of its final value 3.19 to 3.60 us after EN rises (wake bench). If EN falls and rises again after 2 us, VREF is back within 1 mV after 2.87 to 3.42 us, again from below (reenable bench). The 3 us that the specification asks as a stretch goal is not reached at the corners.
 
 ![VREF after a brown-out: VDD at 0.3 V from 41 to 51 us and back at 52 us, code 16](brownout.png)
 
-The start-up is armed again on every return of VDD from a brown-out, with EN held high. A run memory inside the start-up is charged only while the core runs and follows VDD down, within a junction drop, during a dip, so the start-up injects again when VDD comes back, after a 1 us return as after a 10 us one. With VDD at 0.3 V for 10 us, VREF is back within 1 mV of its value before the brown-out {BO1} after VDD returns in 1 us, and {BO10} after a 10 us return, when the core restarts on the way up (brownout and brownout_slow benches, fast_hot also at 2.7 V). A loss of the reference's current while VDD stays inside its range, which no supply or EN event causes, is not detected: telling it from a running core would need a standing current of about 100 nA. Toggle EN to restart the reference in that case.
+The start-up is armed again on every return of VDD from a brown-out, with EN held high. A run memory inside the start-up is charged only while the core runs and follows VDD down, within a junction drop, during a dip, so the start-up injects again when VDD comes back, after a 1 us return as after a 10 us one. With VDD at 0.3 V for 10 us, VREF is back within 1 mV of its value before the brown-out 2.42 to 3.17 us (3.91 us at fast_hot and 2.7 V) after VDD returns in 1 us, and 0.55 to 0.97 us after a 10 us return, when the core restarts on the way up (brownout and brownout_slow benches, fast_hot also at 2.7 V). A loss of the reference's current while VDD stays inside its range, which no supply or EN event causes, is not detected: telling it from a running core would need a standing current of about 100 nA. Toggle EN to restart the reference in that case.
 
 ## Application notes
 
@@ -166,17 +170,17 @@ NREF vdd vddd 0 en t4 t3 t2 t1 t0 vref ludref_model
 
 The model bench writes the card that it fitted at each corner to ludref_model.spice in its run folder (build/signoff/ludref/spec/model/CORNER after `make test`), and `make record` reads the cards from there.
 
-The model solves the core's own equations. V_BE of a unit follows (1 + TNF (T - T_0)) (V_G (1 - T/T_0) + V_BE0 T/T_0 - ETA V_T ln(T/T_0) + NF V_T ln(I'/I_0)) + CLOG V_T ln(I'/I_0)^2, where I' is the unit's current less its collector-substrate leakage ISUB (T/T_0)^XTI_SUB exp(EG_SUB (T/T_0 - 1) / V_T). The leakage matters only for Q2, whose 92 units carry about 15 nA each. Q1 (8 units) takes (K1 + KC(T)) I - V(Y1) / (RC_UNITS RU(T)), the mirror's copy, the correction's copy and the RC string, and V(Y2) = V(Y1) - KX I R3 - VOFF. Then I_R2 = V(Y2) / R2, and V(Y2) - I_R1 R1 is V_BE of Q2 at I_R1 / 92, with R1 = R1_UNITS RU(T) and R2 = R2_UNITS RU(T). The loop current is I = I_R1 + I_R2. IOUT = K2 I, about 2 I from two mirror units, flows through TAP_BASE + code segments of the trim string, each R5_PARALLEL = 2 units in parallel, so VREF = K2 I (TAP_BASE + code) RU(T) / R5_PARALLEL (1 + LINE (VDD - VDD0)). The trim code is decoded from the T pins by their level against VDDD/2. EN, VDDD above 0.8 V and VDD above 2 V together enable the output, which follows them through two onset lags of TAU_ON, a second-order stage (F0, ZETA) and a kick stage (KICK, TAU_KICK) that adds the overshoot. The output is an ideal source, and the model draws no supply current.
+The model solves the core's own equations. V_BE of a unit follows (1 + TNF (T - T_0)) (V_G (1 - T/T_0) + V_BE0 T/T_0 - ETA V_T ln(T/T_0) + NF V_T ln(I'/I_0)) + CLOG V_T ln(I'/I_0)^2, where I' is the unit's current less its collector-substrate leakage ISUB (T/T_0)^XTI_SUB exp(EG_SUB (T/T_0 - 1) / V_T). The leakage matters only for Q2, whose 92 units carry about 15 nA each. Q1 (8 units) takes (K1 + KC(T)) I - V(Y1) / (RC_UNITS RU(T)), the mirror's copy, the correction's copy and the RC string, and V(Y2) = V(Y1) - KX I R3 - VOFF. Then I_R2 = V(Y2) / R2, and V(Y2) - I_R1 R1 is V_BE of Q2 at I_R1 / 92, with R1 = R1_UNITS RU(T) and R2 = R2_UNITS RU(T). The loop current is I = I_R1 + I_R2. IOUT = K2 I, about 2 I from two mirror units, flows through TAP_BASE + code segments of the trim string, each R5_PARALLEL = 2 units in parallel, so VREF = K2 I (TAP_BASE + code) RU(T) / R5_PARALLEL (1 + LINE (VDD - VDD0)). The trim code is decoded from the T pins by their level against VDDD/2. EN, VDDD above 0.8 V and VDD above 2 V together enable the output, which follows them through two onset lags of TAU_ON, a second-order stage (F0, ZETA) and a kick stage (KICK, TAU_KICK) that can add an overshoot. The output is an ideal source, and the model draws no supply current.
 
 The parameters are fitted at each corner by the model bench (benches/model.py) from runs of the blocks alone: the core's port curves (extracted, with the RC string) across -40 to 125 C, the trim string's taps, the lone DVCC with its mirror and ludref_curv held at the core's operating point at both supply ends, and the wake-up waveform of the whole reference. The bench then compares the model with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The block runs are made every 15 C, and no run of the whole reference enters the fit, except the wake-up waveform, whose shape the wake parameters are fitted to. The settling time of the model is therefore a fitted figure. `make record` sweeps the model at every code, both supply ends and 1 C steps with the parameters of the last sign-off run.
 
-The bench runs its comparison of the model with the whole reference at reltol=1e-6, because the project's 1e-4 left a step of 15 to 20 uV between 55 and 60 C in the transistors' table. The figures below come from `signoff sim signoff/ludref.toml model --corner typical,slow_cold,fast_hot -j 3 --samples 0` on commit 09069e9, with the model against the extracted core. The tc bench, at the project's reltol, gives 10.47, 18.95 and 18.78 ppm/C for the transistors on the same circuit.
+The bench runs its comparison of the model with the whole reference at reltol=1e-6, because the project's 1e-4 left a step of 15 to 20 uV between 55 and 60 C in the transistors' table. The bench's trim search runs at the project's reltol and only its temperature sweeps at 1e-6. The figures below come from the model bench in the CI run of commit 3107ba5, with the model against the extracted core. The tc bench gives 10.24, 19.14 and 18.44 ppm/C for the transistors in the same run. The model's wake-up, fitted to a waveform that no longer overshoots, settles 1.1 to 2.2 us later than the transistors', so use it for the settled value and not for the wake-up time.
 
 | Corner | Model error | Model box TC | Transistors' box TC | Model settling | Transistors' settling |
 | --- | --- | --- | --- | --- | --- |
-| typical | 0.040 mV at 10 C | 10.41 ppm/C | 10.31 ppm/C | 4.88 us | 4.62 us |
-| slow_cold | 0.037 mV at 20 C | 19.21 ppm/C | 19.16 ppm/C | 5.03 us | 4.37 us |
-| fast_hot | 0.033 mV at 5 C | 18.75 ppm/C | 18.62 ppm/C | 5.54 us | 5.98 us |
+| typical | 0.039 mV at 5 C | 10.35 ppm/C | 10.24 ppm/C | 4.25 us | 3.18 us |
+| slow_cold | 0.037 mV at 20 C | 19.18 ppm/C | 19.14 ppm/C | 5.49 us | 3.24 us |
+| fast_hot | 0.032 mV at 5 C | 18.60 ppm/C | 18.44 ppm/C | 4.62 us | 3.60 us |
 
 ![Model against the transistors](model.png)
 

@@ -598,3 +598,17 @@ In the crossings run of commit 18a2db1 (`make crossings JOBS=6`), the ramp_late 
 | fast_hot_wcs | 12 | 499.53 | 509.73 | 18.8 | 0.680 | 0.009 | 4.28 | 0.0 | 3.81 | 0.0 | 3.73 | 0.0 | 1.20 | 8.9 | 272.6 | 2.46 | 509.84 | 3.2e-02 | 509.84 | 3.2e-02 | 32.57 | 5.56 | 5.33 | 222 | 75.6 | 87.5 |
 
 Every crossing holds the 10 mV peak budget on the wake-up, the re-enable and both brown-outs, and every figure is inside the specification's limit for it. The 3 us wake-up is met at slow_cold_high and slow_cold_bcs and missed at both fast_hot crossings (4.42 and 4.28 us), where the loop crosses at 232 and 222 kHz. The supply current at 27 C and 3.3 V reaches 39.18 uA with slow transistors and bcs passives, against the 40 uA limit that the specification sets at the typical corner only.
+
+## CI time with the fast wake-up
+
+The first clean-clone CI run of the fast wake-up (commit 7943827) passed every row and all three configurations ended in SIGNOFF PASS, but took 1464 s on 8 cores: 992 s for the spec check and 368 s for the four planted faults. Its run folders hold 7,569 CPU seconds of spec runs. The largest were the tc bench's 33 runs (2,152 s), the trim bench's 33 runs (1,975 s, of which about 285 s for each corner's table of all 32 codes), the model bench (692 s, with its trim search at reltol=1e-6), and the new reenable, brownout, brownout_slow and sampling benches (921 s together). The R1 fault reruns the model bench at every corner and set the fault stage's time.
+
+Commit 3107ba5 made these cuts:
+
+| Change | Before | After |
+| --- | --- | --- |
+| trim at a corner: the search of the samples plus codes 0 and 31, in place of all 32 codes | about 285 s a corner | 81 to 87 s |
+| wake, re-enable and sampling transients at 50 ns steps in place of 20 ns | 70 s (wake, typical, scratch copy of the run folder) | 42 s, 3.188 against 3.189 us |
+| model bench: trim search at the project's reltol, only its temperature sweeps at 1e-6, and its wake-up at 50 ns steps | 206 to 272 s | 132 to 201 s |
+
+The mean step is the span between the end codes over 31, so the trim rows are unchanged (`signoff sim signoff/ludref.toml trim --corner typical,slow_cold,fast_hot` on commit 3107ba5 against the CI run of commit 7943827: the same codes, the same step to 1 uV and range to 0.002 %). A hold of 1.5 us per code in place of 2 us was tried for every trim table and dropped, because the step at slow_cold fell from 2.548 to 2.544 mV while the code 0 to 31 jump settled. The CI run of commit 3107ba5 took 1218 s (spec check 808 s, faults 308 s, pytest 51 s), still 18 s over the 1200 s budget, and it stands in signoff/pending. The next cuts would run pytest beside the spec check and shorten the R1 fault's model bench, whose run at slow_cold takes about 200 s.
