@@ -9,7 +9,7 @@ LEAVES := ludref_core ludref_dvcc
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := trim tc curv line wake reenable brownout brownout_slow sampling ramp ramp_late supply vddd loop
 
-.PHONY: all deps netlists schematics layout layout-png extracted characterise test pytest signoff crossings plots shares record clean
+.PHONY: all deps netlists schematics layout layout-png extracted characterise test pytest signoff signoff-runs crossings plots shares record clean
 
 all: deps netlists characterise
 
@@ -67,12 +67,22 @@ characterise: netlists layout extracted
 		signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
 	done
 
-test: netlists layout extracted pytest signoff
+# Run the pytest cases beside the sign-off runs, which take every core for
+# minutes, and print their log once both have ended
+test: netlists layout extracted
+	@$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & pytest_pid=$$!; \
+	$(MAKE) --no-print-directory signoff-runs; signoff_status=$$?; \
+	wait $$pytest_pid; pytest_status=$$?; \
+	cat build/pytest.log; \
+	echo "make test: pytest exit $$pytest_status, signoff exit $$signoff_status"; \
+	[ $$signoff_status -eq 0 ] && [ $$pytest_status -eq 0 ]
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists layout extracted
+signoff: netlists layout extracted signoff-runs
+
+signoff-runs:
 	signoff run $(CONFIG)
 	for config in $(DRAWN); do signoff run $$config || exit 1; done
 

@@ -177,7 +177,7 @@ make             # installs the Python packages, draws both leaves and runs ever
 make layout      # draws build/gds/ludref_core.gds and build/gds/ludref_dvcc.gds
 make extracted   # extracts both leaves and writes their lumped views in build/lumped/
 make layout-png  # draws doc/ludref_core_layout.png and doc/ludref_dvcc_layout.png from them
-make test        # draws the layouts, runs the pytest cases, then signoff run on every configuration in signoff/
+make test        # draws the layouts, then runs the pytest cases beside signoff run on every configuration in signoff/
 make crossings   # the benches at the four crossings, outside CI
 make shares      # the untrimmed spread split by device group, outside CI
 make plots       # draws the datasheet plots from the last sign-off run
