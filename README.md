@@ -38,7 +38,7 @@ The DVCC, mirror and core form a self-biased loop that also has a state with no 
 
 ## Results
 
-The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 3107ba5 on 2026-12-26, with an empty HOME, which took 1218 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 55 of 55 spec items met in 808 s, and the four planted circuit faults were caught in 308 s. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
+The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 777cb0a on 2026-12-26, with an empty HOME, which took 994 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 55 of 55 spec items met in 735 s, and the four planted circuit faults were caught in 220 s. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
 
 In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up, trim and curvature correction are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the five schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist.
 
@@ -184,7 +184,7 @@ make plots       # draws the datasheet plots from the last sign-off run
 make record      # the model at every code, both supply ends and 1 C steps, from the last run's parameters
 ```
 
-`make test` is what CI runs. The CI run above took 1218 s on 8 cores, 18 s over the 1200 s that keeps a 2-core machine within CI's two hours, and the run of commit 7943827 before the last cuts took 1464 s (doc/design_notes.md and signoff/pending). You need OpenVAF as `openvaf` for the model.
+`make test` is what CI runs, with the pytest cases beside the sign-off runs. The CI run above took 994 s on 8 cores, inside the 1200 s that keeps a 2-core machine within CI's two hours. The run of commit 3107ba5, which ran pytest first and gave the same figures in every row, took 1218 s, and the run of commit 7943827 before the last cuts 1464 s (doc/design_notes.md). You need OpenVAF as `openvaf` for the model.
 
 `make crossings` runs the trim, tc, curv, line, wake, reenable, brownout, brownout_slow, sampling, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 

@@ -46,7 +46,7 @@ The reference is a sub-bandgap circuit built around a CMOS differential voltage 
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 3107ba5 (`.ci/run` on a clean clone with an empty HOME). The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists extracted from their layouts, and the level shifters, mirror, start-up, curvature copy and trim from their schematics with estimated wire loads. That mixed netlist is called "extracted core" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
+Every figure comes from the CI run of commit 777cb0a (`.ci/run` on a clean clone with an empty HOME). The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists extracted from their layouts, and the level shifters, mirror, start-up, curvature copy and trim from their schematics with estimated wire loads. That mixed netlist is called "extracted core" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
 
 | Parameter | Conditions | Min | Typical | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -125,7 +125,7 @@ When the converter connects a discharged 2 pF sampling capacitance, it shares it
 
 ![VREF after a discharged 2 pF connects at 30 us, code 16](sampling.png)
 
-A converter that connects a discharged 2 pF once per conversion therefore finds VREF within 1 mV at every connection up to about 420 kHz (one conversion every 2.35 us at slow_cold), and within 0.1 mV up to about 300 kHz. The figures come from the sampling bench in the CI run of commit 3107ba5, extracted core, with the sampling switch's edge taken where its gate has risen by a tenth of VDD. With one IOUT unit and the single-unit string (commit 57ad647 with the same bench), the recovery to 1 mV took 3.16 to 4.42 us.
+A converter that connects a discharged 2 pF once per conversion therefore finds VREF within 1 mV at every connection up to about 420 kHz (one conversion every 2.35 us at slow_cold), and within 0.1 mV up to about 300 kHz. The figures come from the sampling bench in the CI run of commit 777cb0a, extracted core, with the sampling switch's edge taken where its gate has risen by a tenth of VDD. With one IOUT unit and the single-unit string (commit 57ad647 with the same bench), the recovery to 1 mV took 3.16 to 4.42 us.
 
 ## Noise
 
@@ -174,7 +174,7 @@ The model solves the core's own equations. V_BE of a unit follows (1 + TNF (T - 
 
 The parameters are fitted at each corner by the model bench (benches/model.py) from runs of the blocks alone: the core's port curves (extracted, with the RC string) across -40 to 125 C, the trim string's taps, the lone DVCC with its mirror and ludref_curv held at the core's operating point at both supply ends, and the wake-up waveform of the whole reference. The bench then compares the model with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The block runs are made every 15 C, and no run of the whole reference enters the fit, except the wake-up waveform, whose shape the wake parameters are fitted to. The settling time of the model is therefore a fitted figure. `make record` sweeps the model at every code, both supply ends and 1 C steps with the parameters of the last sign-off run.
 
-The bench runs its comparison of the model with the whole reference at reltol=1e-6, because the project's 1e-4 left a step of 15 to 20 uV between 55 and 60 C in the transistors' table. The bench's trim search runs at the project's reltol and only its temperature sweeps at 1e-6. The figures below come from the model bench in the CI run of commit 3107ba5, with the model against the extracted core. The tc bench gives 10.24, 19.14 and 18.44 ppm/C for the transistors in the same run. The model's wake-up, fitted to a waveform that no longer overshoots, settles 1.1 to 2.2 us later than the transistors', so use it for the settled value and not for the wake-up time.
+The bench runs its comparison of the model with the whole reference at reltol=1e-6, because the project's 1e-4 left a step of 15 to 20 uV between 55 and 60 C in the transistors' table. The bench's trim search runs at the project's reltol and only its temperature sweeps at 1e-6. The figures below come from the model bench in the CI run of commit 777cb0a, with the model against the extracted core. The tc bench gives 10.24, 19.14 and 18.44 ppm/C for the transistors in the same run. The model's wake-up, fitted to a waveform that no longer overshoots, settles 1.1 to 2.2 us later than the transistors', so use it for the settled value and not for the wake-up time.
 
 | Corner | Model error | Model box TC | Transistors' box TC | Model settling | Transistors' settling |
 | --- | --- | --- | --- | --- | --- |

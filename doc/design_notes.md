@@ -611,4 +611,4 @@ Commit 3107ba5 made these cuts:
 | wake, re-enable and sampling transients at 50 ns steps in place of 20 ns | 70 s (wake, typical, scratch copy of the run folder) | 42 s, 3.188 against 3.189 us |
 | model bench: trim search at the project's reltol, only its temperature sweeps at 1e-6, and its wake-up at 50 ns steps | 206 to 272 s | 132 to 201 s |
 
-The mean step is the span between the end codes over 31, so the trim rows are unchanged (`signoff sim signoff/ludref.toml trim --corner typical,slow_cold,fast_hot` on commit 3107ba5 against the CI run of commit 7943827: the same codes, the same step to 1 uV and range to 0.002 %). A hold of 1.5 us per code in place of 2 us was tried for every trim table and dropped, because the step at slow_cold fell from 2.548 to 2.544 mV while the code 0 to 31 jump settled. The CI run of commit 3107ba5 took 1218 s (spec check 808 s, faults 308 s, pytest 51 s), still 18 s over the 1200 s budget, and it stands in signoff/pending. The next cuts would run pytest beside the spec check and shorten the R1 fault's model bench, whose run at slow_cold takes about 200 s.
+The mean step is the span between the end codes over 31, so the trim rows are unchanged (`signoff sim signoff/ludref.toml trim --corner typical,slow_cold,fast_hot` on commit 3107ba5 against the CI run of commit 7943827: the same codes, the same step to 1 uV and range to 0.002 %). A hold of 1.5 us per code in place of 2 us was tried for every trim table and dropped, because the step at slow_cold fell from 2.548 to 2.544 mV while the code 0 to 31 jump settled. The CI run of commit 3107ba5 took 1218 s (spec check 808 s, faults 308 s, pytest 51 s before them), still 18 s over the 1200 s budget. Commit 777cb0a runs the pytest cases beside the sign-off runs in `make test`, and its CI run took 994 s (spec check 735 s, faults 220 s, pytest 71 s beside them) with the same figures in every row. The two runs differ by more than the 51 s of pytest, so the machine's load moved them too, and the margin of a slower machine is small. The next cut would be the R1 fault's model bench, whose run at slow_cold takes about 200 s.
