@@ -3,7 +3,7 @@ import math
 import pytest
 
 from ludref.settling import overshoot, supply_dip, value_at
-from waveforms import exponential, second_order
+from waveforms import BAD_WAVEFORMS, exponential, second_order
 
 
 def test_underdamped_step_overshoots_by_its_known_fraction():
@@ -41,17 +41,7 @@ def test_peak_before_start_is_ignored():
     assert overshoot(times, values, 2e-6, 0.5) == pytest.approx(0.003)
 
 
-@pytest.mark.parametrize(
-    "times, values, start",
-    [
-        ([], [], 0.0),
-        ([0.0, 1e-6], [0.5], 0.0),
-        ([0.0, 2e-6, 1e-6], [0.0, 0.5, 0.5], 0.0),
-        ([0.0, 1e-6, 2e-6], [0.0, 0.5, 0.5], 5e-6),
-        ([0.0, 1e-6, 2e-6], [0.0, float("nan"), 0.5], 0.0),
-        ([0.0, 1e-6, 2e-6], [0.0, "high", 0.5], 0.0),
-    ],
-)
+@pytest.mark.parametrize("times, values, start", BAD_WAVEFORMS)
 def test_bad_waveforms_raise(times, values, start):
     with pytest.raises(ValueError):
         overshoot(times, values, start, 0.5)

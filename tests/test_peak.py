@@ -3,7 +3,7 @@ import math
 import pytest
 
 from ludref.settling import peak_value
-from waveforms import exponential, second_order
+from waveforms import BAD_WAVEFORMS, exponential, second_order
 
 
 def test_underdamped_step_peaks_at_its_overshoot():
@@ -42,18 +42,7 @@ def test_peak_is_the_largest_value_not_the_largest_swing():
     assert peak_value(times, values, 0.0) == 0.4
 
 
-@pytest.mark.parametrize(
-    "times, values, start",
-    [
-        ([], [], 0.0),
-        ([0.0], [0.5], 0.0),
-        ([0.0, 1e-6], [0.5], 0.0),
-        ([0.0, 2e-6, 1e-6], [0.0, 0.5, 0.5], 0.0),
-        ([0.0, 1e-6, 2e-6], [0.0, 0.5, 0.5], 5e-6),
-        ([0.0, 1e-6, 2e-6], [0.0, float("nan"), 0.5], 0.0),
-        ([0.0, 1e-6, 2e-6], [0.0, "high", 0.5], 0.0),
-    ],
-)
+@pytest.mark.parametrize("times, values, start", BAD_WAVEFORMS + [([0.0], [0.5], 0.0)])
 def test_bad_waveforms_raise(times, values, start):
     with pytest.raises(ValueError):
         peak_value(times, values, start)

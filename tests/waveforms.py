@@ -8,6 +8,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Waveforms that every measurement must refuse: empty, unpaired, out of
+# order, a start past the end, and a value that is not a number
+BAD_WAVEFORMS = [
+    ([], [], 0.0),
+    ([0.0, 1e-6], [0.5], 0.0),
+    ([0.0, 2e-6, 1e-6], [0.0, 0.5, 0.5], 0.0),
+    ([0.0, 1e-6, 2e-6], [0.0, 0.5, 0.5], 5e-6),
+    ([0.0, 1e-6, 2e-6], [0.0, float("nan"), 0.5], 0.0),
+    ([0.0, 1e-6, 2e-6], [0.0, "high", 0.5], 0.0),
+]
+
 
 def exponential(start, tau, final, initial=0.0, stop=20e-6, points=20001):
     times = [stop * index / (points - 1) for index in range(points)]
