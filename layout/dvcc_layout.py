@@ -32,10 +32,8 @@ CHANNEL_MARGIN = 500
 TRACK_PITCH = 600
 TRACK_WIDTH = 260
 TRACK_OVERHANG = 350
-TRACK_SPACING = 500
 TRUNK_WIDTH = 260
 TRUNK_PITCH = 600
-TRUNK_STEP = 300
 TRUNK_END = 200
 STUB_WIDTH = 200
 VIA_SIZE = 190
@@ -178,7 +176,6 @@ class Unit:
     instances: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
-    obstacles: list = field(default_factory=list)
     implant: tuple = None
 
 
@@ -399,8 +396,6 @@ def compensation_cap(kit, devices):
     for x, stack, net in ((top_x, top_stack, top_net), (bottom_x, bottom_stack, bottom_net)):
         metal1 = kit.boxes(stack, METAL1)[0]
         unit.pins.append(Pin(net, x, stack_y + metal1[1], "bottom", 300))
-        for box in kit.boxes(stack, METAL3):
-            unit.obstacles.append((net, x + box[0], x + box[2]))
     return Block("cap", [unit])
 
 
@@ -469,91 +464,60 @@ def ring_pins(rows):
 
 # Routing
 
-def level(row, side):
-    return 3 * row + (0 if side == "top" else 2)
+# Trunks and tracks
+# Each net that joins two channels runs on a Metal3 trunk at the x given
+# here, in the leaf's coordinates. A resize that moves a block must move the
+# trunks above it too, and the trunk beside a cap stack or a guard column
+# keeps 0.34 um clear of it.
+TRUNKS = {
+    "SA": 24670, "SNB": 32050, "SN1": 32850, "PG": 39700, "SN2": 50410, "VDD": 51210, "DD": 53270,
+    "IB": 55400, "FD": 59590, "FO": 60390, "NC": 71340, "VSS": 71960, "SB": 76950,
+}
+
+# Metal2 track of each net in each channel, counted from the devices outward,
+# by (row from the top, side); the degeneration's links share tracks where
+# their spans leave 0.5 um between them
+TRACKS = {
+    (0, "bottom"): {"VDD": 0, "DD": 0, "IB": 0, "PG": 1, "FD": 1, "NC": 2, "SA": 3,
+                    "XA": 4, "X": 4, "SB": 4, "VSS": 5, "FO": 6},
+    (0, "top"): {"EN": 0, "PG": 0, "NC": 0, "ENB": 0, "PC": 1},
+    (1, "bottom"): {"VDD": 0, "VSS": 1, "PG": 2, "DD": 3},
+    (1, "top"): {"VDD": 0, "DD": 1},
+    (2, "bottom"): {"SA": 0, "VDD": 0, "VSS": 1, "FO": 2, "FD": 3, "SB": 4},
+    (2, "top"): {"SA": 0, "VDD": 0, "Y1": 1, "XS": 1, "Y2": 2, "VSS": 2},
+    (3, "bottom"): {"VSS": 0, "IB": 1, "SNB": 2, "SN1": 3, "FO": 4, "FD": 5, "SN2": 6},
+    (3, "top"): {"VSS": 0, "IB": 1},
+    (4, "bottom"): {"VSS": 0, "PG": 3, "VDD": 4,
+                    **{f"XRNB_{n}": 1 for n in range(1, 24, 2)},
+                    **{f"XRN1_{n}": 1 for n in (1, 3, 5, 7)}, **{f"XRN2_{n}": 2 for n in (1, 3, 5, 7)},
+                    **{f"XRN2_{n}": 1 for n in (9, 11, 13, 15)}, **{f"XRN1_{n}": 2 for n in (9, 11, 13, 15)}},
+    (4, "top"): {"VSS": 0, "SNB": 1, "SN1": 3, "SN2": 4,
+                 **{f"XRNB_{n}": 2 for n in range(2, 13, 2)}, **{f"XRNB_{n}": 1 for n in range(14, 23, 2)},
+                 "XRN1_2": 5, "XRN2_2": 6, "XRN1_4": 5, "XRN2_4": 6,
+                 **{f"XRN1_{n}": 1 for n in (6, 8)}, **{f"XRN2_{n}": 3 for n in (6, 8)},
+                 **{f"XRN2_{n}": 1 for n in (10, 12, 14)}, **{f"XRN1_{n}": 3 for n in (10, 12, 14)}},
+}
 
 
-def assign_trunks(rows, channels, ties):
-    nets = {}
-    for (row, side), pins in channels.items():
-        for net, x, _, _ in pins:
-            nets.setdefault(net, {"levels": set(), "xs": []})
-            nets[net]["levels"].add(level(row, side))
-            nets[net]["xs"].append(x)
-    for (row, side), pins in ties.items():
-        for net, x, _ in pins:
-            nets.setdefault(net, {"levels": set(), "xs": []})
-            nets[net]["levels"].add(level(row, side))
-            nets[net]["xs"].append(x)
-
-    # keep other nets' trunks off the cap's stacks
-    occupied = []
-    for number, row in enumerate(rows):
-        for block in row.blocks:
-            for unit in block.units:
-                for net, x1, x2 in unit.obstacles:
-                    occupied.append((net, unit.x + x1, unit.x + x2, 3 * number + 1, 3 * number + 1, False))
-
-    # reserve the guard ties' Metal3 columns, from their own net's trunk too,
-    # because a trunk beside a column of its net leaves a notch
-    for (number, side), pins in ties.items():
-        for net, x, kind in pins:
-            if kind == "guard":
-                occupied.append((net, x - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2, level(number, side), level(number, side) + 1, True))
-
-    trunks = {}
-    ordered = sorted((net for net in nets if len(nets[net]["levels"]) > 1),
-                     key=lambda net: (-len(nets[net]["xs"]), net))
-    for net in ordered:
-        xs = sorted(nets[net]["xs"])
-        first, last = min(nets[net]["levels"]), max(nets[net]["levels"])
-        median = xs[len(xs) // 2] // 10 * 10
-        for step in range(10000):
-            offset = (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)
-            x = median + offset
-            left, right = x - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2
-            clash = any((other != net or strict) and not (last < low or first > high)
-                        and left - TRUNK_PITCH + TRUNK_WIDTH < x2 and right + TRUNK_PITCH - TRUNK_WIDTH > x1
-                        for other, x1, x2, low, high, strict in occupied)
-            if not clash:
-                break
-        else:
-            raise SystemExit(f"no room for the trunk of {net}")
-        trunks[net] = x
-        occupied.append((net, left, right, first, last, False))
-    return trunks
-
-
-def pack_tracks(intervals):
-    """Left-edge packing of (net, left, right) into tracks; returns net -> track number."""
-    ends, tracks = [], {}
-    for net, left, right in sorted(intervals, key=lambda item: (item[1], item[0])):
-        for number, end in enumerate(ends):
-            if end + TRACK_SPACING <= left:
-                ends[number] = right
-                tracks[net] = number
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(right)
-    return tracks, len(ends)
-
-
-def plan_channels(rows, channels, ties, trunks):
+def plan_channels(rows, channels, ties):
+    """Span each net's Metal2 track over its pins and its trunk, on its listed track."""
     plans = {}
     for number, row in enumerate(rows):
         for side in ("bottom", "top"):
             spans = {}
             for net, x, *_ in channels.get((number, side), []) + ties.get((number, side), []):
                 spans.setdefault(net, []).append(x)
+            tracks = TRACKS.get((number, side), {})
+            missing = sorted(net for net in spans if net not in tracks)
+            if missing:
+                raise SystemExit(f"row {number} {side}: no track listed for {', '.join(missing)}")
             intervals = []
             for net, xs in spans.items():
-                if net in trunks:
-                    xs = xs + [trunks[net]]
+                if net in TRUNKS:
+                    xs = xs + [TRUNKS[net]]
                 intervals.append((net, min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG))
-            tracks, count = pack_tracks(intervals)
             plans[(number, side)] = (intervals, tracks)
-            setattr(row, f"{side}_tracks", count)
+            setattr(row, f"{side}_tracks", max(tracks[net] for net in spans) + 1 if spans else 0)
     return plans
 
 
@@ -745,8 +709,8 @@ def build(netlist=NETLIST, output=OUTPUT):
     print("dvcc_layout: routing")
     channels = channel_pins(rows)
     tie_pins = ring_pins(rows)
-    trunks = assign_trunks(rows, channels, tie_pins)
-    plans = plan_channels(rows, channels, tie_pins, trunks)
+    trunks = TRUNKS
+    plans = plan_channels(rows, channels, tie_pins)
     stack_rows(kit, rows)
 
     print("dvcc_layout: drawing")
