@@ -33,16 +33,6 @@ BITS = 5
 # doubles the tree's gate and junction capacitance.
 SWITCH = "w=1u l=0.6u"
 
-# Wire load estimates in fF
-# A joint is two 2 um Metal1 jumpers between heads with their contacts, one
-# for each unit of the pair. A tap adds a run of about 15 um to the tree and
-# a strap across the pair. Tree nets double in length per level, and VREF
-# carries the tree output and its run to the pin.
-JOINT_FF = 0.6
-TAP_FF = 2.3
-LEVEL_FF = [0.5, 1.0, 2.0, 4.0]
-VREF_FF = 8.0
-
 
 def string_node(height):
     if height == 0:
@@ -96,22 +86,6 @@ def build():
                 name = f"XS{level}_{index:02d}_{value}"
                 lines.append(f"{name} {child} {gate} {parent} VSS sg13_hv_nmos {SWITCH}")
 
-    # Write the wire load estimates
-    lines += [
-        "",
-        "* wire loads at 0.1 fF per um, 2 um joints, 15 um tap runs to the tree,",
-        "* tree nets doubling per level, VREF with its run to the pin",
-    ]
-    for height in range(1, SEGMENTS):
-        node = string_node(height)
-        load = TAP_FF if height >= TAP_BASE else JOINT_FF
-        lines.append(f"XCW_{node} {node} VSS cparasitic c={load:g}f")
-    for level in range(1, BITS):
-        for index in range(2 ** (BITS - level)):
-            node = tree_node(level, index)
-            lines.append(f"XCW_{node} {node} VSS cparasitic c={LEVEL_FF[level - 1]:g}f")
-    lines.append(f"XCW_VREF VREF VSS cparasitic c={VREF_FF:g}f")
-
     lines += ["", ".ends ludref_trim", ""]
     return "\n".join(lines)
 
@@ -123,8 +97,7 @@ def main():
     output.write_text(text)
     resistors = sum(line.startswith("XR") for line in text.splitlines())
     switches = sum(line.startswith("XS") for line in text.splitlines())
-    loads = sum(line.startswith("XCW_") for line in text.splitlines())
-    print(f"wrote {output}: {resistors} resistors, {switches} switches, {loads} wire loads")
+    print(f"wrote {output}: {resistors} resistors, {switches} switches")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ import ludref_core  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
+import trim_layout  # noqa: E402
 from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
 
 # Via3 is missing from kit.py
@@ -533,9 +534,9 @@ def build_core():
 
 
 # Cells
-# The DVCC module reads its device sizes from ip/ludref_dvcc.spice and
-# writes its own GDS.
-CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build}
+# The DVCC and trim modules read their device sizes from their netlists and
+# write their own GDS.
+CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build, "ludref_trim": trim_layout.build}
 
 
 def main():
