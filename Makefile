@@ -42,11 +42,10 @@ layout:
 	fi
 	$(PYTHON_EXE) layout/ludref_gds.py
 
-# Draw doc/LEAF_layout.png for every drawn leaf from the built GDS
+# Draw doc/ludref_core_layout.png and doc/ludref_dvcc_layout.png from the built GDS
 layout-png: layout
 	$(PYTHON_EXE) layout/ludref_png.py ludref_core
 	$(PYTHON_EXE) layout/ludref_png.py ludref_dvcc
-	$(PYTHON_EXE) layout/ludref_png.py ludref_trim
 
 # Extract every drawn leaf and lump its rppd bodies onto the units' terminals
 # Only Magic's .ext, left in the work folder of signoff extract, names each

@@ -17,16 +17,16 @@ from kit import (ACTIVE, CONTACT, LABEL_DATATYPE, METAL1, METAL2, METAL3, POLY, 
                  VIA2, PCellVariants, kit_library)
 
 # String field
-# Units sit at the core's 1.9 um pitch. At 3.82 um the rows' pSD abuts and
-# the heads of facing rows keep 0.36 um of poly and Metal1 space.
+# Units sit at the core's 1.9 um pitch. Rows are stacked with their pSD
+# abutting, which leaves 0.36 um of poly and Metal1 between facing heads.
 UNIT_PITCH = 1.9
-ROW_PITCH = 3.82
 SEGMENTS_PER_ROW = 13
 FIELD_TO_RING = 1.2
 
 # Tap slots
-# Every tap rises on its own Metal3 line. The slots of one strap are offset
-# by tap row, so the taps of up to three rows stay 0.55 um apart.
+# Every tap rises to the tree on its own Metal3 line. Taps of different rows
+# at the same place along the row are offset by row, so that the taps of up
+# to three rows stay 0.55 um apart.
 SLOT_PITCH = 0.55
 SLOT_WIDTH = 0.26
 
@@ -34,16 +34,14 @@ SLOT_WIDTH = 0.26
 # A pair is one nmosHV with two fingers: child 0, the TB finger, the parent,
 # the T finger and child 1. Its TB gate is contacted above the active and
 # its T gate below.
-PAIR_PITCH = 3.3
-STRIPES = (0.15, 1.13, 2.11)
-GATE_A_X = 0.64
-GATE_B_X = 1.62
-GATE_A_Y = 1.38
-GATE_B_Y = -0.38
+PAIR_GAP = 1.04
+GATE_LIFT = 0.3
+CONTACT_SIZE = 0.16
+POLY_ENCLOSURE = 0.07
 GATE_PAD = (0.3, 0.36)
-STRIPE_WIDTH = 0.16
 TRACK_WIDTH = 0.24
 TAP_TRACK_PITCH = 0.5
+TRACK_SPACE = 0.3
 GATE_TRACK_PITCH = 0.65
 CHANNEL_TRACK_PITCH = 0.5
 CHANNEL_GAP = 0.6
@@ -140,7 +138,12 @@ def sizes():
 # String
 
 class String:
-    """Segments of two units side by side, in rows that turn at the ends."""
+    """Segments of two units side by side, in rows that turn at the ends.
+
+    Row 0 runs from right to left. The taps then meet the tree's level 1
+    pairs in nearly the same order along x, so that the tap channel needs
+    half the tracks.
+    """
 
     def __init__(self, canvas, unit, x0, y0):
         self.canvas = canvas
@@ -152,6 +155,8 @@ class String:
         heads = canvas.boxes("rppd", unit, METAL1)
         self.head = {"bottom": heads[0], "top": heads[-1]}
         extent = canvas.boxes("rppd", unit, PSD)[0]
+        assert abs(spice_value(unit["w"]) - 1e-6) < 1e-12, "the unit pitch is drawn for a 1 um wide unit"
+        self.row_pitch = extent[3] - extent[1]
         self.x0 = x0 - extent[0]
         self.y0 = y0 - extent[1]
         self.box = (x0, y0, self.unit_x(self.columns) + extent[2], self.row_y(self.rows - 1) + extent[3])
@@ -161,7 +166,7 @@ class String:
         return self.x0 + (column + 1) * UNIT_PITCH
 
     def row_y(self, row):
-        return self.y0 + row * ROW_PITCH
+        return self.y0 + row * self.row_pitch
 
     def head_y(self, row, side):
         box = self.head[side]
@@ -174,7 +179,7 @@ class String:
     def place(self, segment):
         """Row, columns and the sides of the lower and upper nodes of segment 1, 2, ..."""
         row, position = divmod(segment - 1, self.per_row)
-        slot = position if row % 2 == 0 else self.per_row - 1 - position
+        slot = position if row % 2 == 1 else self.per_row - 1 - position
         sides = ("bottom", "top") if position % 2 == 0 else ("top", "bottom")
         return row, (2 * slot, 2 * slot + 1), sides
 
@@ -250,26 +255,38 @@ def tap_slots(string, straps):
 
 # Tree
 
-def pair(canvas, switch, x, y):
-    """One pair at (x, y), the active's lower left corner, with both gates contacted."""
-    canvas.place("nmosHV", switch, x, y)
-    poly = canvas.boxes("nmosHV", switch, POLY)
-    active = canvas.boxes("nmosHV", switch, ACTIVE)[0]
-    for finger, gate_x, gate_y in ((poly[0], GATE_A_X, GATE_A_Y), (poly[1], GATE_B_X, GATE_B_Y)):
-        contact_low, contact_high = gate_y - 0.08, gate_y + 0.08
-        if gate_y > 0:
-            canvas.rect(POLY, x + finger[0], y + finger[3] - 0.01, x + finger[2], y + contact_high + 0.07)
-        else:
-            canvas.rect(POLY, x + finger[0], y + contact_low - 0.07, x + finger[2], y + finger[1] + 0.01)
-        canvas.centred(CONTACT, x + gate_x, y + gate_y, 0.16, 0.16)
-        canvas.centred(METAL1, x + gate_x, y + gate_y, *GATE_PAD)
-    return active
+class Pair:
+    """Offsets in a pair from the lower left corner of its active, read from the PCell."""
 
+    def __init__(self, canvas, switch):
+        self.canvas = canvas
+        self.switch = switch
+        self.active = canvas.boxes("nmosHV", switch, ACTIVE)[0]
+        stripes = canvas.boxes("nmosHV", switch, METAL1)
+        self.fingers = canvas.boxes("nmosHV", switch, POLY)
+        assert len(stripes) == 3 and len(self.fingers) == 2, "a pair has three stripes and two fingers"
+        self.stripes = [(box[0] + box[2]) / 2 for box in stripes]
+        self.stripe_width = stripes[0][2] - stripes[0][0]
+        self.gate_x = [(box[0] + box[2]) / 2 for box in self.fingers]
+        reach = GATE_LIFT + CONTACT_SIZE / 2
+        self.gate_y = [self.active[3] + reach, self.active[1] - reach]
+        self.pitch = self.active[2] - self.active[0] + PAIR_GAP
 
-def stripe(canvas, x, y_from, y_to):
-    # extend a source or drain stripe on Metal1 and land a via on its end
-    canvas.vertical(METAL1, x, y_from, y_to, STRIPE_WIDTH)
-    canvas.via1(x, y_to)
+    def draw(self, x, y):
+        # place the pair and contact the TB finger above, the T finger below
+        canvas = self.canvas
+        canvas.place("nmosHV", self.switch, x, y)
+        for finger, gate_x, gate_y, above in zip(self.fingers, self.gate_x, self.gate_y, (True, False)):
+            end = gate_y + (1 if above else -1) * (CONTACT_SIZE / 2 + POLY_ENCLOSURE)
+            start = finger[3] - 0.01 if above else finger[1] + 0.01
+            canvas.rect(POLY, x + finger[0], y + start, x + finger[2], y + end)
+            canvas.centred(CONTACT, x + gate_x, y + gate_y, CONTACT_SIZE, CONTACT_SIZE)
+            canvas.centred(METAL1, x + gate_x, y + gate_y, *GATE_PAD)
+
+    def stripe(self, x, y_from, y_to):
+        # extend a source or drain stripe on Metal1 and land a via on its end
+        self.canvas.vertical(METAL1, x, y_from, y_to, self.stripe_width)
+        self.canvas.via1(x, y_to)
 
 
 def tree_positions():
@@ -282,61 +299,83 @@ def tree_positions():
     return positions
 
 
+def share_tracks(spans):
+    """Track number of each span, lowest left end first, on the first track that it clears."""
+    ends, tracks = [], {}
+    for key, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
+        for number, end in enumerate(ends):
+            if left - TRACK_END > end + TRACK_END + TRACK_SPACE:
+                break
+        else:
+            number = len(ends)
+            ends.append(None)
+        ends[number] = right
+        tracks[key] = number
+    return tracks
+
+
 def draw_tree(canvas, switch, slots, x0, y0):
-    """Draw the tree above y0 and return its gate tracks, VREF track and top."""
+    """Draw the tree above y0 and return its gate tracks, VREF track and box."""
     bits = ludref_trim.BITS
     pairs = 2 ** (bits - 1)
     positions = tree_positions()
-    active = canvas.boxes("nmosHV", switch, ACTIVE)[0]
-    margin = (PAIR_PITCH - active[2]) / 2
+    shape = Pair(canvas, switch)
+    active = shape.active
+    stripes = shape.stripes
+    (gate_a_x, gate_b_x), (gate_a_y, gate_b_y) = shape.gate_x, shape.gate_y
+    margin = PAIR_GAP / 2 - active[0]
 
     def pair_x(level, index):
-        return x0 + margin + positions[level, index] * PAIR_PITCH
+        return x0 + margin + positions[level, index] * shape.pitch
 
-    # tap channel, TOP on the lowest track
+    # tap channel, TOP alone on the lowest track so that it can run on to its pad
     taps = len(slots)
-    track_y = {tap: y0 + (taps - 1 - tap) * TAP_TRACK_PITCH for tap in slots}
-    first_y = y0 + taps * TAP_TRACK_PITCH - TAP_TRACK_PITCH + CHANNEL_GAP - GATE_B_Y
+    spans = {tap: sorted((slots[tap][1], pair_x(1, tap // 2) + stripes[2 * (tap % 2)])) for tap in slots}
+    tracks = share_tracks({tap: span for tap, span in spans.items() if tap != taps - 1})
+    track_y = {tap: y0 + (track + 1) * TAP_TRACK_PITCH for tap, track in tracks.items()}
+    track_y[taps - 1] = y0
 
-    # rows
-    lower_y = first_y
-    upper_y = lower_y + GATE_A_Y + 2 * CHANNEL_GAP + (bits - 2) * GATE_TRACK_PITCH - GATE_B_Y
+    # rows, with the gate tracks below and above each
+    lower_y = max(track_y.values()) + CHANNEL_GAP - gate_b_y
+    upper_y = lower_y + gate_a_y + 2 * CHANNEL_GAP + (bits - 2) * GATE_TRACK_PITCH - gate_b_y
     row_y = {level: lower_y if level == 1 else upper_y for level in range(1, bits + 1)}
-    gate_tracks = {"T0": lower_y + GATE_B_Y, "TB0": lower_y + GATE_A_Y}
+    gate_tracks = {"T0": lower_y + gate_b_y, "TB0": lower_y + gate_a_y}
     for bit in range(1, bits):
-        gate_tracks[f"T{bit}"] = upper_y + GATE_B_Y - (bit - 1) * GATE_TRACK_PITCH
-        gate_tracks[f"TB{bit}"] = upper_y + GATE_A_Y + (bit - 1) * GATE_TRACK_PITCH
-    joint_y = lower_y + GATE_A_Y + CHANNEL_GAP
+        gate_tracks[f"T{bit}"] = upper_y + gate_b_y - (bit - 1) * GATE_TRACK_PITCH
+        gate_tracks[f"TB{bit}"] = upper_y + gate_a_y + (bit - 1) * GATE_TRACK_PITCH
+    joint_y = lower_y + gate_a_y + CHANNEL_GAP
     channel_y = {level: gate_tracks[f"TB{bits - 1}"] + CHANNEL_GAP + (level - 3) * CHANNEL_TRACK_PITCH
                  for level in range(3, bits + 2)}
 
     # place the pairs and tie their gates to the tracks
     for (level, index), _ in sorted(positions.items()):
         x, y = pair_x(level, index), row_y[level]
-        pair(canvas, switch, x, y)
+        shape.draw(x, y)
         bit = level - 1
-        for name, gate_x, gate_y in ((f"TB{bit}", GATE_A_X, GATE_A_Y), (f"T{bit}", GATE_B_X, GATE_B_Y)):
+        for name, gate_x, gate_y in ((f"TB{bit}", gate_a_x, gate_a_y), (f"T{bit}", gate_b_x, gate_b_y)):
             track = gate_tracks[name]
             if abs(track - (y + gate_y)) > 1e-6:
                 canvas.vertical(METAL1, x + gate_x, y + gate_y, track, VIA_LANDING[0])
             canvas.via1(x + gate_x, track)
 
     # thick oxide over each row
-    left = x0 + margin - 0.27
-    right = x0 + margin + (pairs - 1) * PAIR_PITCH + active[2] + 0.27
+    oxide = canvas.boxes("nmosHV", switch, THICK_OXIDE)[0]
+    left = pair_x(1, 0) + oxide[0]
+    right = pair_x(1, pairs - 1) + oxide[2]
+    reach = CONTACT_SIZE / 2 + POLY_ENCLOSURE + OXIDE_MARGIN
     for y in (lower_y, upper_y):
-        canvas.rect(THICK_OXIDE, left, y + GATE_B_Y - 0.15 - OXIDE_MARGIN, right, y + GATE_A_Y + 0.15 + OXIDE_MARGIN)
+        canvas.rect(THICK_OXIDE, left, y + gate_b_y - reach, right, y + gate_a_y + reach)
 
     # taps up to level 1: Metal3 from the slot, Metal2 across, Metal1 down from the stripe
     for tap, (_, slot_x, slot_y) in slots.items():
         index, value = divmod(tap, 2)
-        stripe_x = pair_x(1, index) + STRIPES[2 * value]
+        stripe_x = pair_x(1, index) + stripes[2 * value]
         y = track_y[tap]
         canvas.stack(slot_x, slot_y)
         canvas.vertical(METAL3, slot_x, slot_y - 0.15, y + 0.15, SLOT_WIDTH)
         canvas.via2(slot_x, y)
         canvas.horizontal(METAL2, slot_x, stripe_x, y)
-        stripe(canvas, stripe_x, lower_y, y)
+        shape.stripe(stripe_x, lower_y + active[1], y)
 
     # join every level to the one above
     # Level 1 to level 2 crosses the channel between the rows. The upper
@@ -347,27 +386,26 @@ def draw_tree(canvas, switch, slots, x0, y0):
         x, y = pair_x(level, index), row_y[level]
         for value in (0, 1):
             child = (level - 1, 2 * index + value)
-            child_x = pair_x(*child) + STRIPES[1]
-            input_x = x + STRIPES[2 * value]
+            child_x = pair_x(*child) + stripes[1]
+            input_x = x + stripes[2 * value]
             if level == 2:
-                stripe(canvas, child_x, row_y[1] + active[3], joint_y)
-                stripe(canvas, input_x, y, joint_y)
+                shape.stripe(child_x, row_y[1] + active[3], joint_y)
+                shape.stripe(input_x, y + active[1], joint_y)
                 canvas.horizontal(METAL2, child_x, input_x, joint_y)
             else:
-                stripe(canvas, child_x, y + active[3], channel_y[level])
-                stripe(canvas, input_x, y + active[3], channel_y[level])
+                shape.stripe(child_x, y + active[3], channel_y[level])
+                shape.stripe(input_x, y + active[3], channel_y[level])
                 canvas.horizontal(METAL2, child_x, input_x, channel_y[level])
 
     # bring the last parent up to the VREF track
-    vref_x = pair_x(bits, 0) + STRIPES[1]
+    vref_x = pair_x(bits, 0) + stripes[1]
     vref_y = channel_y[bits + 1]
-    stripe(canvas, vref_x, upper_y + active[3], vref_y)
+    shape.stripe(vref_x, upper_y + active[3], vref_y)
 
-    left_edge = x0 + margin
-    right_edge = x0 + margin + (pairs - 1) * PAIR_PITCH + active[2]
-    print(f"  tree: {pairs} level 1 pairs, {pairs - 1} upper pairs, {taps} tap tracks")
+    print(f"  tree: {pairs} level 1 pairs, {pairs - 1} upper pairs, "
+          f"{taps} taps on {len(set(track_y.values()))} tracks")
     return {"gates": gate_tracks, "vref": (vref_x, vref_y), "top_tap": (slots[taps - 1][1], track_y[taps - 1]),
-            "box": (left_edge, y0, right_edge, vref_y + TRACK_WIDTH / 2)}
+            "box": (left - oxide[0] + active[0], y0, right - oxide[2] + active[2], vref_y + TRACK_WIDTH / 2)}
 
 
 # Ring
@@ -413,7 +451,7 @@ def build(output=OUTPUT):
     slots = tap_slots(string, straps)
 
     # tree above the string, centred on it
-    tree_width = 2 ** (ludref_trim.BITS - 1) * PAIR_PITCH
+    tree_width = 2 ** (ludref_trim.BITS - 1) * Pair(canvas, switch).pitch
     tree_x = (string.box[0] + string.box[2] - tree_width) / 2
     tree = draw_tree(canvas, switch, slots, tree_x, string.box[3] + CHANNEL_GAP + TAP_TRACK_PITCH)
 
@@ -439,7 +477,7 @@ def build(output=OUTPUT):
         canvas.horizontal(METAL2, outer[0] + PORT_PAD / 2, outer[2] - PORT_PAD / 2, y)
         placed.append(port_pad(canvas, name, side, outer, y))
         canvas.via2(placed[-1][2], y)
-    placed.append(port_pad(canvas, "TOP", "left", outer, tree["top_tap"][1], tree["top_tap"][0]))
+    placed.append(port_pad(canvas, "TOP", "right", outer, tree["top_tap"][1], tree["top_tap"][0]))
     placed.append(port_pad(canvas, "VREF", "left", outer, tree["vref"][1], tree["vref"][0]))
     vss_y = (bottom + string.box[3]) / 2
     vss_x = outer[2] - RING_WIDTH / 2
@@ -459,7 +497,7 @@ def build(output=OUTPUT):
     canvas.layout.write(str(output))
     print("  ports: " + ", ".join(f"{name} {side} ({x - box.left:.2f}, {y - box.bottom:.2f})"
                                   for name, side, x, y in placed))
-    print(f"  wrote {output.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um, "
+    print(f"  wrote {output.name}: {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2")
     return output
 
