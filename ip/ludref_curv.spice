@@ -11,8 +11,4 @@ XMCA AC PG VDD VDD sg13_hv_pmos w=3u l=12u
 * cascode as the mirror's, keeps the copy flat against V(Y1) and VDD
 XMCC Y1 PC AC VDD sg13_hv_pmos w=2u l=2u
 
-* wire loads
-XCW_AC AC VSS cparasitic c=2f
-XCW_Y1 Y1 VSS cparasitic c=10f
-
 .ends ludref_curv

@@ -43,21 +43,4 @@ XMPD2 PC PC PD VDD sg13_hv_pmos w=0.3u l=4u
 XMEP PC EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMES ISU ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 
-* wire loads
-XCW_PG PG VSS cparasitic c=40f
-XCW_PC PC VSS cparasitic c=30f
-XCW_I1 I1 VSS cparasitic c=10f
-XCW_I2 I2 VSS cparasitic c=10f
-XCW_IOUT IOUT VSS cparasitic c=15f
-XCW_IB IB VSS cparasitic c=10f
-XCW_ISU ISU VSS cparasitic c=5f
-XCW_A1_1 A1_1 VSS cparasitic c=2f
-XCW_A1_2 A1_2 VSS cparasitic c=2f
-XCW_A1_3 A1_3 VSS cparasitic c=2f
-XCW_A2 A2 VSS cparasitic c=2f
-XCW_AO_1 AO_1 VSS cparasitic c=2f
-XCW_AO_2 AO_2 VSS cparasitic c=2f
-XCW_AB AB VSS cparasitic c=2f
-XCW_PD PD VSS cparasitic c=1f
-
 .ends ludref_mirror

@@ -14,6 +14,8 @@ import ludref_core  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
+import ludref_curv_layout  # noqa: E402
+import ludref_mirror_layout  # noqa: E402
 from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
 
 # Via3 is missing from kit.py
@@ -533,9 +535,14 @@ def build_core():
 
 
 # Cells
-# The DVCC module reads its device sizes from ip/ludref_dvcc.spice and
-# writes its own GDS.
-CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build}
+# The DVCC, mirror and correction modules read their device sizes from
+# their netlists in ip/ and write their own GDS.
+CELLS = {
+    "ludref_core": build_core,
+    "ludref_dvcc": dvcc_layout.build,
+    "ludref_mirror": ludref_mirror_layout.build,
+    "ludref_curv": ludref_curv_layout.build,
+}
 
 
 def main():

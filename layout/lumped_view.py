@@ -452,8 +452,9 @@ def main():
             raise NetlistError(f"{args.netlist}: the body net {args.body_net} is not in {cell}")
 
         # Find the units and their bodies
+        # A leaf without resistors has no records to read, and nothing to lump
         on_lines = [element for element in rppd if element.nodes[2] != args.body_net]
-        if args.ext:
+        if args.ext and rppd:
             if on_lines:
                 first = on_lines[0]
                 raise NetlistError(

@@ -180,3 +180,14 @@ def test_schematic_switches_must_agree(tmp_path):
     assert result.returncode != 0
     assert "differ" in result.stderr
     assert not output.exists()
+
+
+def test_leaf_without_resistors_needs_no_records(tmp_path):
+    # make extracted passes Magic's .ext for every leaf, and a leaf with no
+    # rppd has no record in it, so the view is written without reading it
+    output = tmp_path / "view.spice"
+    result = run("lumped_mos_only.spice", output, "lumped_missing.ext")
+    assert result.returncode == 0, result.stderr
+    capacitance, others = read_view(output)
+    assert_capacitance(capacitance, {("PG", "VSS"): 3.0, ("a", "OUT"): 0.5})
+    assert [fields[0] for fields in others] == ["X0", "X1", "X2"]

@@ -612,3 +612,27 @@ Commit 3107ba5 made these cuts:
 | model bench: trim search at the project's reltol, only its temperature sweeps at 1e-6, and its wake-up at 50 ns steps | 206 to 272 s | 132 to 201 s |
 
 The mean step is the span between the end codes over 31, so the trim rows are unchanged (`signoff sim signoff/ludref.toml trim --corner typical,slow_cold,fast_hot` on commit 3107ba5 against the CI run of commit 7943827: the same codes, the same step to 1 uV and range to 0.002 %). A hold of 1.5 us per code in place of 2 us was tried for every trim table and dropped, because the step at slow_cold fell from 2.548 to 2.544 mV while the code 0 to 31 jump settled. The CI run of commit 3107ba5 took 1218 s (spec check 808 s, faults 308 s, pytest 51 s before them), still 18 s over the 1200 s budget. Commit 777cb0a runs the pytest cases beside the sign-off runs in `make test`, and its CI run took 994 s (spec check 735 s, faults 220 s, pytest 71 s beside them) with the same figures in every row. The two runs differ by more than the 51 s of pytest, so the machine's load moved them too, and the margin of a slower machine is small. The next cut would be the R1 fault's model bench, whose run at slow_cold takes about 200 s.
+
+## Drawn mirror and correction
+
+ludref_mirror (22.80 x 75.65 um) and ludref_curv (20.40 x 13.97 um) are drawn by layout/ludref_mirror_layout.py and layout/ludref_curv_layout.py. With both on their extracted views, `signoff sim signoff/ludref.toml wake --corner typical -j 1` gave 3.192 us to within 1 mV of 506.97 mV with no overshoot, and the line bench 0.023 mV/V, as with the two leaves on their schematics. In that operating point every 6/12 copy runs with 0.91 V of VSD against 0.46 V of VDSAT, and every cascode with 1.74 V against 0.27 V.
+
+### Split copies would have carried more than the X device
+
+The first row drew every 6/12 copy as two 3/12 halves, placed symmetrically about the DVCC's bias in the middle. A 3/12 + 2/2 pair carries 0.5071, 0.5089 and 0.5050 of a 6/12 + 4/2 unit at typical, slow_cold and fast_hot (`signoff sim signoff/ludref_curv.toml ratio --corner typical,slow_cold,fast_hot`), because of the narrow-width effect in the kit's models. The halves would have made every copy 1 to 2 % stronger than the DVCC's X device, which is one 6/12 device, and so moved I2 away from the R3 current that the core is designed around. The row now holds whole 6/12 units in the order I1, IOUT, I1, I2, bias, IOUT, rest, I1 between two dummies, where the centroids of I1, I2 and IOUT all fall on the I2 place. The same effect sets the correction's ratio, which stays within its 2 % row with 0.1 % to spare at slow_cold, as it did on the schematic.
+
+### One-contact gate pads were under the Metal1 area rule
+
+`signoff run signoff/ludref_mirror.toml --only drc,lvs` found two M1.d errors at the gates of XMEP and XMES, whose one-contact pads with their via pads cover 0.075 um2 against 0.09 um2. Both now carry a 0.30 x 0.33 um pad, and the same run passed.
+
+### The sense reset's drain was left off ISU
+
+The same run's LVS found the drain of XMES on a net of its own. The ISU port line started at the gate of XMPN, short of the reset's drain, and it now starts at that drain.
+
+### The lumped view refused a leaf without resistors
+
+`make extracted` passes Magic's .ext of every leaf to layout/lumped_view.py, which stopped with "no rppd record" for ludref_mirror. The script now reads the records only when the netlist holds rppd units, and a test case covers a leaf of MOS devices alone.
+
+### Two rules figures have no value on these leaves
+
+rules.py prints no LU.b distance for ludref_curv, which has no N+ active outside its NWell, and no wide-metal margin for ludref_mirror, whose wide lines (the VDD rail and the substrate tie) have no neighbour within the rules' reach. `signoff run` counts a row without a value as failed, so these two rows are left out of the leaves' configurations, each with a comment. The remaining rules rows hold for both leaves, and the mirror's NMOS lie within 2.68 um of its substrate tie.
