@@ -7,9 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from dvcc_layout import mos_size, read_netlist  # noqa: E402
 from kit import METAL1, METAL2, NWELL, PSD, THICK_OXIDE  # noqa: E402
-from ludref_mirror_layout import (COLUMN_GAP, IMPLANT_BOTTOM, IMPLANT_MARGIN, PAD, PAD_PITCH, SLOT_GAP,  # noqa: E402
-                                  STRAP, TAP_CLEARANCE, TAP_WIDTH, TRACK_END, VIA1_PAD, WELL_MARGIN,
-                                  WELL_TAP_OVERLAP, EDGE_MARGIN, Sheet, tie_dummy)
+from ludref_mirror_layout import (ACTIVE_BEYOND_GATE, COLUMN_GAP, EDGE_MARGIN, IMPLANT_BOTTOM,  # noqa: E402
+                                  IMPLANT_MARGIN, PAD, PAD_PITCH, SLOT_GAP, SOURCE_EDGE, STRAP, STRIPE_HALF,
+                                  TAP_CLEARANCE, TAP_METAL, TAP_WIDTH, TRACK_END, TRACK_PITCH, VIA1_PAD,
+                                  WELL_MARGIN, WELL_TAP_OVERLAP, Sheet, tie_dummy)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "ip" / "ludref_curv.spice"
@@ -22,8 +23,8 @@ PTAP_GAP = 700
 
 def draw(sheet, devices):
     copy, cascode = devices["XMCA"], devices["XMCC"]
-    a_length = mos_size(copy)[1] + 680
-    c_length = mos_size(cascode)[1] + 680
+    a_length = mos_size(copy)[1] + ACTIVE_BEYOND_GATE
+    c_length = mos_size(cascode)[1] + ACTIVE_BEYOND_GATE
 
     # columns, as in the mirror's row
     x_tap = 0
@@ -32,7 +33,7 @@ def draw(sheet, devices):
     c_right = x_c + c_length
     pg_x = x_a + a_length // 2
     pc_x = x_c + c_length // 2
-    y1_x = c_right + 600
+    y1_x = c_right + TRACK_PITCH
 
     # the copy between two dummies of its own size
     y = 0
@@ -43,10 +44,10 @@ def draw(sheet, devices):
         if name == "dummy":
             tie_dummy(sheet, a, rail_x=x_a)
             tie_dummy(sheet, c)
-            sheet.horizontal(METAL1, a.drain - 80, c.source + 80, strap_y)
+            sheet.horizontal(METAL1, a.drain - STRIPE_HALF, c.source + STRIPE_HALF, strap_y)
         else:
-            sheet.horizontal(METAL1, a.drain - 80, c.source + 80, strap_y)
-            sheet.horizontal(METAL1, c.drain - 80, y1_x + VIA1_PAD[0] // 2, strap_y)
+            sheet.horizontal(METAL1, a.drain - STRIPE_HALF, c.source + STRIPE_HALF, strap_y)
+            sheet.horizontal(METAL1, c.drain - STRIPE_HALF, y1_x + VIA1_PAD[0] // 2, strap_y)
             sheet.via1(y1_x, strap_y)
             sheet.via1(pg_x, (a.gate[1] + a.gate[3]) // 2)
             sheet.via1(pc_x, (c.gate[1] + c.gate[3]) // 2)
@@ -62,13 +63,14 @@ def draw(sheet, devices):
     # NWell tie along the left, under the VDD rail
     tap = sheet.kit.variant("ntap1", {"w": f"{TAP_WIDTH / 1000:g}u", "l": f"{top / 1000:g}u"})
     sheet.kit.place(tap, x_tap, 0)
-    sheet.rect(METAL1, x_tap + 80, 110, x_a + 230, top - 110)
+    sheet.rect(METAL1, x_tap + TAP_METAL[0], TAP_METAL[1], x_a + SOURCE_EDGE, top - TAP_METAL[1])
 
     # substrate tie above the well, for VSS
     tie_y = well_top + PTAP_GAP
     ptap = sheet.kit.variant("ptap1", {"w": f"{(c_right - x_a) / 1000:g}u", "l": f"{TAP_WIDTH / 1000:g}u"})
     sheet.kit.place(ptap, x_a, tie_y)
-    sheet.rect(METAL1, x_a + 80, tie_y + 110, c_right - 80, tie_y + TAP_WIDTH - 110)
+    sheet.rect(METAL1, x_a + TAP_METAL[0], tie_y + TAP_METAL[1], c_right - TAP_METAL[0],
+               tie_y + TAP_WIDTH - TAP_METAL[1])
 
     # trunks over the whole column, so each port line can leave at its own height
     for x in (pg_x, pc_x, y1_x):
@@ -81,7 +83,7 @@ def draw(sheet, devices):
         "Y1": (y1_x, STRAP[1] + PAD // 2 + PAD_PITCH),
         "PG": (pg_x, STRAP[1] + PAD // 2 + 2 * PAD_PITCH),
         "PC": (pc_x, STRAP[1] + PAD // 2 + 3 * PAD_PITCH),
-        "VSS": (x_a + 600, tie_y + TAP_WIDTH // 2),
+        "VSS": (x_a + TAP_WIDTH // 2, tie_y + TAP_WIDTH // 2),
     }
     for name in ("VDD", "VSS"):
         sheet.stack(*lines[name])
@@ -97,7 +99,8 @@ def build(netlist=NETLIST, output=OUTPUT):
     pads = draw(sheet, devices)
     width, height, shift = sheet.finish(output)
     for name, (x, y) in pads.items():
-        print(f"ludref_curv: port {name} on Metal3 at ({(x + shift[0]) / 1000:.2f}, {(y + shift[1]) / 1000:.2f}) um, right edge")
+        print(f"ludref_curv: port {name} on Metal3 at "
+              f"({(x + shift[0]) / 1000:.2f}, {(y + shift[1]) / 1000:.2f}) um, right edge")
     print(f"ludref_curv: wrote {output.relative_to(ROOT)} ({width / 1000:.2f} x {height / 1000:.2f} um, "
           f"{width * height / 1e6:.0f} um2)")
     return output

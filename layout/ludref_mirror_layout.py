@@ -16,6 +16,14 @@ OUTPUT = ROOT / "build" / "gds" / "ludref_mirror.gds"
 CELL_NAME = "ludref_mirror"
 
 # Dimensions in nm
+# The kit's MOS PCell runs its active 0.34 um past the gate at each end, and
+# its contact stripes are 0.16 um wide.
+ACTIVE_BEYOND_GATE = 680
+STRIPE_HALF = 80
+# the tap PCells inset their Metal1 0.08 um across a strip and 0.11 um along it
+TAP_METAL = (80, 110)
+# right edge of a MOS's left stripe, from the left of its active
+SOURCE_EDGE = 230
 TAP_WIDTH = 1000
 TAP_CLEARANCE = 1200
 COLUMN_GAP = 500
@@ -116,7 +124,7 @@ class Sheet:
 
     def stripe_to(self, x, y_top, height):
         """Raise a source or drain stripe to height, for a tie drawn above the active."""
-        self.rect(METAL1, x - 80, y_top - 10, x + 80, height)
+        self.rect(METAL1, x - STRIPE_HALF, y_top - 10, x + STRIPE_HALF, height)
 
     def port(self, name, x, y, right):
         # a Metal3 line from the net's via to a pad on the right edge
@@ -141,48 +149,51 @@ class Sheet:
 def tie_dummy(sheet, placed, rail_x=None):
     """Join a dummy's gate, drain and source over its gate pad, and to the rail on the left."""
     left = rail_x if rail_x is not None else placed.source
-    x1, y1, x2, y2 = placed.gate
-    sheet.rect(METAL1, min(left, placed.source) - 80, y1, max(placed.drain, placed.source) + 80, y2)
+    _, bottom, _, top = placed.gate
+    sheet.rect(METAL1, min(left, placed.source) - STRIPE_HALF, bottom,
+               max(placed.drain, placed.source) + STRIPE_HALF, top)
     for x in (placed.source, placed.drain):
-        sheet.stripe_to(x, placed.top, y2)
+        sheet.stripe_to(x, placed.top, top)
 
 
 def draw_rest(sheet, devices, x_a, y, pg_x, pc_x, isu_x):
     """Start-up sense, cascode bias and power-down switch, stacked in one place of the row."""
     sense = sheet.mos(devices["XMSA"], 1, "p", x_a, y)
     sense_y = y + sum(STRAP) // 2
-    sheet.horizontal(METAL1, sense.drain - 80, isu_x + VIA1_PAD[0] // 2, sense_y)
+    sheet.horizontal(METAL1, sense.drain - STRIPE_HALF, isu_x + VIA1_PAD[0] // 2, sense_y)
     sheet.via1(isu_x, sense_y)
     pg_y = (sense.gate[1] + sense.gate[3]) // 2
     sheet.via1(pg_x, pg_y)
     y = sense.top + SLOT_GAP
 
     # the long PMOS diode stack, its middle node PD joined by a strap
-    diode_top = sheet.mos(devices["XMPD1"], 1, "p", x_a, y)
-    diode_bottom = sheet.mos(devices["XMPD2"], 1, "p", diode_top.right + COLUMN_GAP, y)
-    sheet.horizontal(METAL1, diode_top.drain - 80, diode_bottom.source + 80, y + (diode_top.top - y) // 2,
-                     diode_top.top - y)
-    pad = diode_bottom.gate
-    sheet.rect(METAL1, diode_top.gate[0], pad[1], diode_bottom.drain + 80, pad[3])
-    sheet.stripe_to(diode_bottom.drain, diode_bottom.top, pad[3])
+    diode_upper = sheet.mos(devices["XMPD1"], 1, "p", x_a, y)
+    diode_lower = sheet.mos(devices["XMPD2"], 1, "p", diode_upper.right + COLUMN_GAP, y)
+    sheet.horizontal(METAL1, diode_upper.drain - STRIPE_HALF, diode_lower.source + STRIPE_HALF,
+                     y + (diode_upper.top - y) // 2, diode_upper.top - y)
+    pad = diode_lower.gate
+    sheet.rect(METAL1, diode_upper.gate[0], pad[1], diode_lower.drain + STRIPE_HALF, pad[3])
+    sheet.stripe_to(diode_lower.drain, diode_lower.top, pad[3])
     pc_ys = [(pad[1] + pad[3]) // 2]
     sheet.via1(pc_x, pc_ys[-1])
-    y = max(diode_top.top, diode_bottom.top) + SLOT_GAP
+    y = max(diode_upper.top, diode_lower.top) + SLOT_GAP
 
     switch = sheet.mos(devices["XMEP"], 1, "p", x_a, y)
     pc_ys.append(y + (switch.top - y) // 2)
-    sheet.horizontal(METAL1, switch.drain - 80, pc_x + VIA1_PAD[0] // 2, pc_ys[-1])
+    sheet.horizontal(METAL1, switch.drain - STRIPE_HALF, pc_x + VIA1_PAD[0] // 2, pc_ys[-1])
     sheet.via1(pc_x, pc_ys[-1])
     en = ((switch.gate[0] + switch.gate[2]) // 2, (switch.gate[1] + switch.gate[3]) // 2)
     sheet.stack(*en)
     sheet.box(METAL1, *en, *SMALL_GATE_PAD)
-    return {"top": switch.gate[3], "right": diode_bottom.right, "pg": pg_y, "pc": pc_ys, "en": en,
+    return {"top": switch.gate[3], "right": diode_lower.right, "pg": pg_y, "pc": pc_ys, "en": en,
             "isu": (isu_x, sense_y)}
 
 
 def cascode_of(devices, name):
+    """The MOS whose source is the drain of the named one."""
     drain = devices[name].nodes[0]
-    found = [device for device in devices.values() if len(device.nodes) == 4 and device.nodes[2] == drain and device.name != name]
+    found = [device for device in devices.values()
+             if len(device.nodes) == 4 and device.nodes[2] == drain and device.name != name]
     if len(found) != 1:
         raise SystemExit(f"{name}: no single cascode on its drain {drain}")
     return found[0]
@@ -192,9 +203,9 @@ def draw(sheet, devices):
     """Draw the leaf and return its port pads and the centroids of the copies."""
     unit_a = devices[ROW[1]]
     unit_c = cascode_of(devices, unit_a.name)
-    a_height, a_length, _ = mos_size(unit_a)
-    c_length = mos_size(unit_c)[1] + 680
-    a_length += 680
+    a_height, a_gate, _ = mos_size(unit_a)
+    a_length = a_gate + ACTIVE_BEYOND_GATE
+    c_length = mos_size(unit_c)[1] + ACTIVE_BEYOND_GATE
     pitch = a_height + SLOT_GAP
 
     # columns
@@ -208,8 +219,8 @@ def draw(sheet, devices):
     for name in ROW:
         if name in devices:
             net = cascode_of(devices, name).nodes[0]
-            output_track.setdefault(net, c_right + 600 + TRACK_PITCH * len(output_track))
-    isu_x = c_right + 600 + TRACK_PITCH * len(output_track)
+            output_track.setdefault(net, c_right + TRACK_PITCH * (len(output_track) + 1))
+    isu_x = c_right + TRACK_PITCH * (len(output_track) + 1)
 
     gates_pg, gates_pc = [], []
     places = []
@@ -220,7 +231,7 @@ def draw(sheet, devices):
             c = sheet.mos(unit_c, 1, "p", x_c, y)
             tie_dummy(sheet, a, rail_x=x_a)
             tie_dummy(sheet, c)
-            sheet.horizontal(METAL1, a.drain - 80, c.source + 80, y + sum(STRAP) // 2)
+            sheet.horizontal(METAL1, a.drain - STRIPE_HALF, c.source + STRIPE_HALF, y + sum(STRAP) // 2)
             continue
         if name == "rest":
             rest = draw_rest(sheet, devices, x_a, y, pg_x, pc_x, isu_x)
@@ -235,12 +246,12 @@ def draw(sheet, devices):
         a = sheet.mos(devices[name], 1, "p", x_a, y)
         c = sheet.mos(cascode, 1, "p", x_c, y)
         strap_y = y + sum(STRAP) // 2
-        sheet.horizontal(METAL1, a.drain - 80, c.source + 80, strap_y)
+        sheet.horizontal(METAL1, a.drain - STRIPE_HALF, c.source + STRIPE_HALF, strap_y)
         places.append((cascode.nodes[0], number))
 
         # drain of the cascode to its output track
         out = output_track[cascode.nodes[0]]
-        sheet.horizontal(METAL1, c.drain - 80, out + VIA1_PAD[0] // 2, strap_y)
+        sheet.horizontal(METAL1, c.drain - STRIPE_HALF, out + VIA1_PAD[0] // 2, strap_y)
         sheet.via1(out, strap_y)
 
         # gates onto the PG and PC trunks
@@ -248,7 +259,7 @@ def draw(sheet, devices):
             pad_y = (placed.gate[1] + placed.gate[3]) // 2
             sheet.via1(trunk, pad_y)
             found.append(pad_y)
-    row_top = a.top
+    row_top = (len(ROW) - 1) * pitch + a_height
     pmos_right = max(c_right, rest["right"])
 
     # wells, implant and oxide of the PMOS
@@ -259,12 +270,12 @@ def draw(sheet, devices):
     # NWell tie along the left, under the VDD rail
     tap = sheet.kit.variant("ntap1", {"w": f"{TAP_WIDTH / 1000:g}u", "l": f"{row_top / 1000:g}u"})
     sheet.kit.place(tap, x_tap, 0)
-    sheet.rect(METAL1, x_tap + 80, 110, x_a + 230, row_top - 110)
+    sheet.rect(METAL1, x_tap + TAP_METAL[0], TAP_METAL[1], x_a + SOURCE_EDGE, row_top - TAP_METAL[1])
 
     # NMOS above the well: the cascode-bias copy, its drain under the PC trunk, and the sense reset
     y_n = well_top + NMOS_GAP
     copy_size = mos_size(devices["XMPN"])
-    copy = sheet.mos(devices["XMPN"], 1, "n", pc_x - (copy_size[1] + 680 - 150), y_n)
+    copy = sheet.mos(devices["XMPN"], 1, "n", pc_x - (copy_size[1] + ACTIVE_BEYOND_GATE - 150), y_n)
     reset = sheet.mos(devices["XMES"], 1, "n", x_a + 2000, y_n)
     n_top = max(copy.gate[3], reset.gate[3])
     sheet.rect(THICK_OXIDE, x_a - WELL_MARGIN, -WELL_MARGIN, pmos_right + WELL_MARGIN, n_top + 70 + OXIDE_MARGIN)
@@ -273,7 +284,8 @@ def draw(sheet, devices):
     tie_y = n_top + 70 + OXIDE_MARGIN + PTAP_GAP
     ptap = sheet.kit.variant("ptap1", {"w": f"{(pmos_right - x_a) / 1000:g}u", "l": f"{TAP_WIDTH / 1000:g}u"})
     sheet.kit.place(ptap, x_a, tie_y)
-    sheet.rect(METAL1, x_a + 80, tie_y + 110, pmos_right - 80, tie_y + TAP_WIDTH - 110)
+    sheet.rect(METAL1, x_a + TAP_METAL[0], tie_y + TAP_METAL[1], pmos_right - TAP_METAL[0],
+               tie_y + TAP_WIDTH - TAP_METAL[1])
     for placed in (copy, reset):
         sheet.stripe_to(placed.source, placed.top, tie_y + 200)
 
@@ -317,7 +329,7 @@ def draw(sheet, devices):
         "EN": rest["en"],
         "ENB": (enb_x, enb_y),
         "ISU": (reset.drain, isu_y),
-        "VSS": (x_a + 600, tie_y + TAP_WIDTH // 2),
+        "VSS": (x_a + TAP_WIDTH // 2, tie_y + TAP_WIDTH // 2),
     }
     for name in ("VDD", "VSS"):
         sheet.stack(*lines[name])
@@ -341,7 +353,8 @@ def build(netlist=NETLIST, output=OUTPUT):
     print("ludref_mirror: centroids of the copies, in places of the row: "
           + ", ".join(f"{net} {value:g}" for net, value in sorted(centroids.items())))
     for name, (x, y) in pads.items():
-        print(f"ludref_mirror: port {name} on Metal3 at ({(x + shift[0]) / 1000:.2f}, {(y + shift[1]) / 1000:.2f}) um, right edge")
+        print(f"ludref_mirror: port {name} on Metal3 at "
+              f"({(x + shift[0]) / 1000:.2f}, {(y + shift[1]) / 1000:.2f}) um, right edge")
     print(f"ludref_mirror: wrote {output.relative_to(ROOT)} ({width / 1000:.2f} x {height / 1000:.2f} um, "
           f"{width * height / 1e6:.0f} um2)")
     return output
