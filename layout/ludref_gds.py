@@ -14,6 +14,8 @@ import ludref_core  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
+import ludref_curv_layout  # noqa: E402
+import ludref_mirror_layout  # noqa: E402
 import trim_layout  # noqa: E402
 from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
 
@@ -534,9 +536,15 @@ def build_core():
 
 
 # Cells
-# The DVCC and trim modules read their device sizes from their netlists and
-# write their own GDS.
-CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build, "ludref_trim": trim_layout.build}
+# The other leaves' modules read their device sizes from their netlists in
+# ip/ and write their own GDS.
+CELLS = {
+    "ludref_core": build_core,
+    "ludref_dvcc": dvcc_layout.build,
+    "ludref_trim": trim_layout.build,
+    "ludref_mirror": ludref_mirror_layout.build,
+    "ludref_curv": ludref_curv_layout.build,
+}
 
 
 def main():
