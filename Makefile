@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/ludref.toml
-DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml
+DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml signoff/ludref_ls.toml
 BENCHES := trim tc line wake ramp ramp_late supply vddd loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
-LEAVES := ludref_core ludref_dvcc
+LEAVES := ludref_core ludref_dvcc ludref_ls
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := trim tc curv line wake reenable brownout brownout_slow sampling ramp ramp_late supply vddd loop
 
@@ -51,13 +51,18 @@ layout-png: layout
 # Only Magic's .ext, left in the work folder of signoff extract, names each
 # unit's body. The leaf's view is unset during the extraction because it is
 # made from it, and the old view is removed first, so a failed step leaves
-# none behind.
+# none behind. A leaf whose schematic holds no rppd has no bodies to lump,
+# so Magic's netlist is its view as it stands.
 extracted: layout
 	@for cell in $(LEAVES); do \
 		rm -f build/lumped/$$cell.spice; \
 		signoff extract -D lumped= signoff/$$cell.toml $$cell || exit 1; \
-		$(PYTHON) layout/lumped_view.py build/extracted/$$cell.spice build/lumped/$$cell.spice \
-			--ext build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.ext --schematic ip/$$cell.spice || exit 1; \
+		if grep -qi '^x.* rppd ' ip/$$cell.spice; then \
+			$(PYTHON) layout/lumped_view.py build/extracted/$$cell.spice build/lumped/$$cell.spice \
+				--ext build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.ext --schematic ip/$$cell.spice || exit 1; \
+		else \
+			mkdir -p build/lumped && cp build/extracted/$$cell.spice build/lumped/$$cell.spice || exit 1; \
+		fi; \
 	done
 
 # Run every bench once at the typical corner

@@ -51,13 +51,4 @@ XMN_OUTB OUTB LATCH VSS VSS sg13_hv_nmos w=1.2u l=0.6u
 * same as XMP_OUT
 XMP_OUTB OUTB LATCH VDD VDD sg13_hv_pmos w=2.5u l=0.5u
 
-* Add estimated wire loads
-* About 0.1 fF per um. LATCHB runs about 30 um to the pull-up, LATCH about
-* 20 um and the other nets about 10 um.
-XCW_INB INB VSS cparasitic c=1f
-XCW_LATCH LATCH VSS cparasitic c=2f
-XCW_LATCHB LATCHB VSS cparasitic c=3f
-XCW_OUT OUT VSS cparasitic c=1f
-XCW_OUTB OUTB VSS cparasitic c=1f
-
 .ends ludref_ls

@@ -14,6 +14,7 @@ import ludref_core  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
+import ludref_ls_layout  # noqa: E402
 from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
 
 # Via3 is missing from kit.py
@@ -535,7 +536,7 @@ def build_core():
 # Cells
 # The DVCC module reads its device sizes from ip/ludref_dvcc.spice and
 # writes its own GDS.
-CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build}
+CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build, "ludref_ls": ludref_ls_layout.build}
 
 
 def main():
