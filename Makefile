@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/ludref.toml
-DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml signoff/ludref_ls.toml
+DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml signoff/ludref_ls.toml signoff/ludref_startup.toml
 BENCHES := trim tc line wake ramp ramp_late supply vddd loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
-LEAVES := ludref_core ludref_dvcc ludref_ls
+LEAVES := ludref_core ludref_dvcc ludref_ls ludref_startup
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := trim tc curv line wake reenable brownout brownout_slow sampling ramp ramp_late supply vddd loop
 
@@ -42,10 +42,12 @@ layout:
 	fi
 	$(PYTHON_EXE) layout/ludref_gds.py
 
-# Draw doc/ludref_core_layout.png and doc/ludref_dvcc_layout.png from the built GDS
+# Draw doc/LEAF_layout.png of every drawn leaf from the built GDS
 layout-png: layout
 	$(PYTHON_EXE) layout/ludref_png.py ludref_core
 	$(PYTHON_EXE) layout/ludref_png.py ludref_dvcc
+	$(PYTHON_EXE) layout/ludref_png.py ludref_ls
+	$(PYTHON_EXE) layout/ludref_png.py ludref_startup
 
 # Extract every drawn leaf and lump its rppd bodies onto the units' terminals
 # Only Magic's .ext, left in the work folder of signoff extract, names each

@@ -62,14 +62,4 @@ XCN SUGB VSS cap_cmim w=4u l=4u
 XMV VL PG VDD VDD sg13_hv_pmos w=0.5u l=12u
 XCV VL VSS cap_cmim w=10u l=10u
 
-* wire loads
-XCW_SUG SUG VSS cparasitic c=4f
-XCW_SUGB SUGB VSS cparasitic c=4f
-XCW_INJ INJ VSS cparasitic c=2f
-XCW_ISU ISU VSS cparasitic c=3f
-XCW_KA KA VSS cparasitic c=10f
-XCW_KB KB VSS cparasitic c=1f
-XCW_SW SW VSS cparasitic c=1f
-XCW_VL VL VSS cparasitic c=3f
-
 .ends ludref_startup

@@ -65,11 +65,13 @@ class Sheet(dvcc_layout.Kit):
         self.rect(METAL2, x - VIA2_PAD[0] // 2, y - VIA2_PAD[1] // 2, x + VIA2_PAD[0] // 2, y + VIA2_PAD[1] // 2)
         self.rect(METAL3, x - VIA2_PAD[0] // 2, y - VIA2_PAD[1] // 2, x + VIA2_PAD[0] // 2, y + VIA2_PAD[1] // 2)
 
-    def stack(self, x, y):
+    def stack(self, x, y, on_rail=False):
         # widen the lower pads, because a lone via pad is under the minimum metal area
         self.via1(x, y)
         self.via2(x, y)
-        self.rect(METAL1, x - STACK_PAD[0] // 2, y - STACK_PAD[1] // 2, x + STACK_PAD[0] // 2, y + STACK_PAD[1] // 2)
+        if not on_rail:
+            self.rect(METAL1, x - STACK_PAD[0] // 2, y - STACK_PAD[1] // 2, x + STACK_PAD[0] // 2,
+                      y + STACK_PAD[1] // 2)
         self.rect(METAL2, x - STACK_PAD[1] // 2, y - TRACK_WIDTH // 2, x + STACK_PAD[1] // 2, y + TRACK_WIDTH // 2)
 
     def vertical(self, layer, x, y1, y2, width=STUB_WIDTH):

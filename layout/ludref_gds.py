@@ -15,6 +15,7 @@ import ludref_core  # noqa: E402
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
 import ludref_ls_layout  # noqa: E402
+import ludref_startup_layout  # noqa: E402
 from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
 
 # Via3 is missing from kit.py
@@ -536,7 +537,8 @@ def build_core():
 # Cells
 # The DVCC module reads its device sizes from ip/ludref_dvcc.spice and
 # writes its own GDS.
-CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build, "ludref_ls": ludref_ls_layout.build}
+CELLS = {"ludref_core": build_core, "ludref_dvcc": dvcc_layout.build, "ludref_ls": ludref_ls_layout.build,
+         "ludref_startup": ludref_startup_layout.build}
 
 
 def main():

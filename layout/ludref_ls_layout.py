@@ -170,7 +170,7 @@ def build(netlist=NETLIST, output=OUTPUT):
             sheet.via2(port_x[net], low)
         else:
             low = RAIL_STACK
-            sheet.stack(port_x[net], low)
+            sheet.stack(port_x[net], low, on_rail=True)
         pads.append(sheet.port(net, port_x[net], low, top, "top"))
     gate_x, gate_y = weak["PUB"]
     sheet.stack(gate_x, gate_y)
