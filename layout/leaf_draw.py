@@ -113,6 +113,18 @@ class Sheet(dvcc_layout.Kit):
         return left, low, right, high
 
 
+def fold(name, width, fingers, limit):
+    """The fewest fingers of at most limit nm, each a whole number of 10 nm."""
+    if limit is None:
+        return fingers
+    fingers = max(fingers, -(-width // limit))
+    while width % (10 * fingers):
+        fingers += 1
+        if width // fingers < 300:
+            raise SystemExit(f"{name}: {width} nm can't be folded into fingers of at most {limit} nm")
+    return fingers
+
+
 def row(units, x, gap=dvcc_layout.DEVICE_GAP):
     """Active left edges for units set side by side from x, and the right edge of the last."""
     places = []

@@ -27,17 +27,15 @@ CAP_INSET = 1200
 VDD_JOINT = 230
 RAIL_STACK = 750
 
-# Folds, so that no device stands taller than 1.5 um and the VDDD well stays low
-FINGERS = {"XMN_SET": 4, "XMN_RESET": 4, "XMP_OUT": 2, "XMP_OUTB": 2, "XMP_INV": 3}
+# Largest finger widths, so that no device stands taller than 1.5 um and the VDDD well stays low
+FINGER_LIMIT = {"XMN_SET": 1500, "XMN_RESET": 1500, "XMP_OUT": 1250, "XMP_OUTB": 1250, "XMP_INV": 500}
 
 
 def unit(sheet, devices, name, flip=False):
     device = devices[name]
     drain, gate, source = device.nodes[:3]
     width, length, fingers = mos_size(device)
-    fingers = FINGERS.get(name, fingers)
-    if width % (10 * fingers):
-        raise SystemExit(f"{name}: {width} nm can't be split into {fingers} fingers on the 10 nm grid")
+    fingers = leaf_draw.fold(name, width, fingers, FINGER_LIMIT.get(name))
     polarity = "p" if "pmos" in device.model else "n"
     return mos_unit(sheet, name, polarity, width, length, fingers, drain, gate, source, flip)
 

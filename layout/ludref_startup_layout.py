@@ -30,8 +30,8 @@ SEGMENT_PITCH = 1360
 ROW_TO_RESISTOR = 300
 HEAD = (-430, -130)
 
-# XMS2 is folded, so that no device stands taller than XMI1
-FINGERS = {"XMS2": 4}
+# XMS2 is folded into fingers of at most 2 um, so that it stands no taller than XMI1
+FINGER_LIMIT = {"XMS2": 2000}
 
 # Devices left to right, with the stripe order flipped where a drain should lead
 NMOS = [("XMI2", False), ("XMI1", False), ("XMI3", False), ("XMD", False), ("XMS2", False), ("XMS1", True),
@@ -46,9 +46,7 @@ def unit(sheet, devices, name, flip):
     device = devices[name]
     drain, gate, source = device.nodes[:3]
     width, length, fingers = mos_size(device)
-    fingers = FINGERS.get(name, fingers)
-    if width % (10 * fingers):
-        raise SystemExit(f"{name}: {width} nm can't be split into {fingers} fingers on the 10 nm grid")
+    fingers = leaf_draw.fold(name, width, fingers, FINGER_LIMIT.get(name))
     polarity = "p" if "pmos" in device.model else "n"
     return mos_unit(sheet, name, polarity, width, length, fingers, drain, gate, source, flip)
 

@@ -612,3 +612,11 @@ Commit 3107ba5 made these cuts:
 | model bench: trim search at the project's reltol, only its temperature sweeps at 1e-6, and its wake-up at 50 ns steps | 206 to 272 s | 132 to 201 s |
 
 The mean step is the span between the end codes over 31, so the trim rows are unchanged (`signoff sim signoff/ludref.toml trim --corner typical,slow_cold,fast_hot` on commit 3107ba5 against the CI run of commit 7943827: the same codes, the same step to 1 uV and range to 0.002 %). A hold of 1.5 us per code in place of 2 us was tried for every trim table and dropped, because the step at slow_cold fell from 2.548 to 2.544 mV while the code 0 to 31 jump settled. The CI run of commit 3107ba5 took 1218 s (spec check 808 s, faults 308 s, pytest 51 s before them), still 18 s over the 1200 s budget. Commit 777cb0a runs the pytest cases beside the sign-off runs in `make test`, and its CI run took 994 s (spec check 735 s, faults 220 s, pytest 71 s beside them) with the same figures in every row. The two runs differ by more than the 51 s of pytest, so the machine's load moved them too, and the margin of a slower machine is small. The next cut would be the R1 fault's model bench, whose run at slow_cold takes about 200 s.
+
+## The drawn level shifter
+
+The first drawing tied the NWell of the 100 um pull-up XMP_WEAK with one ntap1 beside its source, and the kit's deck reported LU.a, because the far end of the device lay 100 um from that tie inside its own well. One VDD NWell now runs along the top of the cell and down both ends to the VDD ties at the bottom, so every part of the pull-up lies within about 6 um of a tie in its own well. The pull-up's thick oxide also stood closer to the row's than the 0.86 um of TGO.e, and one oxide now covers both. Both were seen with `signoff run signoff/ludref_ls.toml --only drc,lvs -D lumped=` on the first drawing.
+
+## The drawn start-up
+
+XMI1 was first drawn as two 1.25 um fingers against the 2 um diode XMD, and the extracted injection came out 3 to 7 % above the schematic's. It is now one 2.5 um device, and the injection agrees within 1 %. XMS2 is still drawn as four 2 um fingers beside the 1 um sense diode XMS1, and the extracted trip lies 4 % above the schematic's (0.349 against 0.336 uA at typical and 2.7 V, 0.550 against 0.530 uA at 3.6 V). Eight 1 um fingers would match exactly but would widen the cell by 17 um, about 600 um2, so the fold stays and the trip row holds the shift with margin. Both were seen with `signoff sim signoff/ludref_startup.toml trip --corner typical --at vdd=2.7,3.6`, with and without `--schematic`.
