@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/ludref.toml
-DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml signoff/ludref_trim.toml signoff/ludref_mirror.toml signoff/ludref_curv.toml
+DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml signoff/ludref_trim.toml signoff/ludref_mirror.toml signoff/ludref_curv.toml signoff/ludref_ls.toml signoff/ludref_startup.toml
 BENCHES := trim tc line wake ramp ramp_late supply vddd loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
-LEAVES := ludref_core ludref_dvcc ludref_trim ludref_mirror ludref_curv
+LEAVES := ludref_core ludref_dvcc ludref_trim ludref_mirror ludref_curv ludref_ls ludref_startup
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := trim tc curv line wake reenable brownout brownout_slow sampling ramp ramp_late supply vddd loop
 
@@ -48,6 +48,8 @@ layout-png: layout
 	$(PYTHON_EXE) layout/ludref_png.py ludref_core
 	$(PYTHON_EXE) layout/ludref_png.py ludref_dvcc
 	$(PYTHON_EXE) layout/ludref_png.py ludref_curv
+	$(PYTHON_EXE) layout/ludref_png.py ludref_ls
+	$(PYTHON_EXE) layout/ludref_png.py ludref_startup
 
 # Extract every drawn leaf and lump its rppd bodies onto the units' terminals
 # Only Magic's .ext, left in the work folder of signoff extract, names each

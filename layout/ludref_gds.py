@@ -15,7 +15,9 @@ import ludref_core  # noqa: E402
 sys.path.insert(0, str(ROOT / "layout"))
 import dvcc_layout  # noqa: E402
 import ludref_curv_layout  # noqa: E402
+import ludref_ls_layout  # noqa: E402
 import ludref_mirror_layout  # noqa: E402
+import ludref_startup_layout  # noqa: E402
 import trim_layout  # noqa: E402
 from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
 
@@ -544,6 +546,8 @@ CELLS = {
     "ludref_trim": trim_layout.build,
     "ludref_mirror": ludref_mirror_layout.build,
     "ludref_curv": ludref_curv_layout.build,
+    "ludref_startup": ludref_startup_layout.build,
+    "ludref_ls": ludref_ls_layout.build,
 }
 
 

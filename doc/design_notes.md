@@ -636,3 +636,11 @@ The same run's LVS found the drain of XMES on a net of its own. The ISU port lin
 ### Two rules figures have no value on these leaves
 
 rules.py prints no LU.b distance for ludref_curv, which has no N+ active outside its NWell, and no wide-metal margin for ludref_mirror, whose wide lines (the VDD rail and the substrate tie) have no neighbour within the rules' reach. `signoff run` counts a row without a value as failed, so these two rows are left out of the leaves' configurations, each with a comment. The remaining rules rows hold for both leaves, and the mirror's NMOS lie within 2.68 um of its substrate tie.
+
+## The drawn level shifter
+
+The first drawing tied the NWell of the 100 um pull-up XMP_WEAK with one ntap1 beside its source, and the kit's deck reported LU.a, because the far end of the device lay 100 um from that tie inside its own well. One VDD NWell now runs along the top of the cell and down both ends to the VDD ties at the bottom, so every part of the pull-up lies within about 6 um of a tie in its own well. The pull-up's thick oxide also stood closer to the row's than the 0.86 um of TGO.e, and one oxide now covers both. Both were seen with `signoff run signoff/ludref_ls.toml --only drc,lvs -D lumped=` on the first drawing.
+
+## The drawn start-up
+
+XMI1 was first drawn as two 1.25 um fingers against the 2 um diode XMD, and the extracted injection came out 3 to 7 % above the schematic's. It is now one 2.5 um device, and the injection agrees within 1 %. XMS2 is still drawn as four 2 um fingers beside the 1 um sense diode XMS1, and the extracted trip lies 4 % above the schematic's (0.349 against 0.336 uA at typical and 2.7 V, 0.550 against 0.530 uA at 3.6 V). Eight 1 um fingers would match exactly but would widen the cell by 17 um, about 600 um2, so the fold stays and the trip row holds the shift with margin. Both were seen with `signoff sim signoff/ludref_startup.toml trip --corner typical --at vdd=2.7,3.6`, with and without `--schematic`.
