@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/ludref.toml
-DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml signoff/ludref_trim.toml signoff/ludref_mirror.toml signoff/ludref_curv.toml signoff/ludref_ls.toml signoff/ludref_startup.toml
+DRAWN := signoff/ludref_core.toml signoff/ludref_dvcc.toml signoff/ludref_trim.toml signoff/ludref_mirror.toml signoff/ludref_curv.toml signoff/ludref_ls.toml signoff/ludref_startup.toml signoff/ludref_top.toml
 BENCHES := trim tc line wake ramp ramp_late supply vddd loop
 GENERATED := build/gen/ludref_core.spice build/gen/ludref_trim.spice
 LEAVES := ludref_core ludref_dvcc ludref_trim ludref_mirror ludref_curv ludref_ls ludref_startup
@@ -33,14 +33,17 @@ schematics: $(GENERATED)
 	cp build/gen/ludref_core.spice ip/ludref_core.spice
 	cp build/gen/ludref_trim.spice ip/ludref_trim.spice
 
-# Draw the GDS of every drawn leaf with the klayout module in PYTHON_EXE
-# The script is fast, so it always runs, and a planted fault's patch is never
-# hidden behind an older GDS.
+# Draw the GDS of every drawn leaf with the klayout module in PYTHON_EXE, then
+# the top cell from them and its LEF abstract
+# The scripts are fast, so they always run, and a planted fault's patch is
+# never hidden behind an older GDS.
 layout:
 	@if [ -z "$(PYTHON_EXE)" ]; then \
 		echo "make layout: set PYTHON_EXE to a Python that has the klayout module" >&2; exit 1; \
 	fi
 	$(PYTHON_EXE) layout/ludref_gds.py
+	$(PYTHON_EXE) layout/ludref_top.py
+	$(PYTHON_EXE) layout/ludref_lef.py build/gds/ludref.gds ludref build/lef/ludref.lef
 
 # Draw the layout pictures doc/*_layout.png from the built GDS
 # The mirror's tall row would give a picture over the size limit, so it has none.
@@ -50,12 +53,14 @@ layout-png: layout
 	$(PYTHON_EXE) layout/ludref_png.py ludref_curv
 	$(PYTHON_EXE) layout/ludref_png.py ludref_ls
 	$(PYTHON_EXE) layout/ludref_png.py ludref_startup
+	$(PYTHON_EXE) layout/ludref_png.py ludref
 
-# Extract every drawn leaf and lump its rppd bodies onto the units' terminals
+# Extract every drawn leaf and the top cell, and lump their rppd bodies onto
+# the units' terminals
 # Only Magic's .ext, left in the work folder of signoff extract, names each
-# unit's body. The leaf's view is unset during the extraction because it is
-# made from it, and the old view is removed first, so a failed step leaves
-# none behind.
+# unit's body. The view is unset during the extraction because it is made
+# from it, and the old view is removed first, so a failed step leaves none
+# behind. The top cell's npn13G2 switches come from the core's schematic.
 extracted: layout
 	@for cell in $(LEAVES); do \
 		rm -f build/lumped/$$cell.spice; \
@@ -63,6 +68,10 @@ extracted: layout
 		$(PYTHON) layout/lumped_view.py build/extracted/$$cell.spice build/lumped/$$cell.spice \
 			--ext build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.ext --schematic ip/$$cell.spice || exit 1; \
 	done
+	rm -f build/lumped/ludref.spice
+	signoff extract -D lumped= signoff/ludref_top.toml ludref
+	$(PYTHON) layout/lumped_view.py build/extracted/ludref.spice build/lumped/ludref.spice \
+		--ext build/signoff/ludref_top.extract.ludref/cells/ludref/flat.ext --schematic ip/ludref_core.spice
 
 # Run every bench once at the typical corner
 characterise: netlists layout extracted
@@ -86,9 +95,18 @@ pytest:
 
 signoff: netlists layout extracted signoff-runs
 
+# The drawn cells' configurations run one after another on one core, beside
+# the whole reference's, whose benches take the other cores, and every one
+# runs even when an earlier one fails
 signoff-runs:
-	signoff run $(CONFIG)
-	for config in $(DRAWN); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@( status=0; for config in $(DRAWN); do signoff run $$config -j 1 || status=1; done; exit $$status ) \
+		> build/drawn.log 2>&1 & drawn_pid=$$!; \
+	signoff run $(CONFIG) -j 7; config_status=$$?; \
+	wait $$drawn_pid; drawn_status=$$?; \
+	cat build/drawn.log; \
+	echo "make signoff-runs: $(CONFIG) exit $$config_status, drawn cells exit $$drawn_status"; \
+	[ $$config_status -eq 0 ] && [ $$drawn_status -eq 0 ]
 
 # Run the benches at the four crossings, outside CI; JOBS=N limits the cores
 crossings: netlists layout extracted

@@ -53,7 +53,14 @@ def find_pins(layout, cell):
             if not shapes:
                 raise SystemExit(f"ludref_lef: the label {shape.text.string} has no {LEF_LAYERS[layer]} "
                                  f"shape of the top cell under it")
-            pins.setdefault(shape.text.string, []).append((layer, shapes[0]))
+
+            # the pin is the pad on the cell's edge, not the wire that leads to it
+            outline = cell.bbox()
+            on_edge = [box for box in shapes if box.left == outline.left or box.right == outline.right
+                       or box.bottom == outline.bottom or box.top == outline.top]
+            if not on_edge:
+                raise SystemExit(f"ludref_lef: the pin {shape.text.string} does not reach the cell's edge")
+            pins.setdefault(shape.text.string, []).append((layer, min(on_edge, key=lambda box: box.area())))
     return pins
 
 
@@ -70,7 +77,7 @@ def obstructions(layout, cell, pins):
             for pin_layer, box in shapes:
                 if pin_layer == layer:
                     keep_out.insert(box.enlarged(int(PIN_CLEARANCE * 1000)))
-        region = (outline - keep_out).decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids)
+        region = (outline - keep_out).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
         blocked[layer] = sorted(polygon.bbox() for polygon in region.each())
     return blocked
 
