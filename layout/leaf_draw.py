@@ -5,12 +5,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dvcc_layout  # noqa: E402
-from kit import METAL1, METAL2, METAL3, METAL5, PSD, THICK_OXIDE, TOP_METAL1, VIA1, VIA2  # noqa: E402
+from kit import (METAL1, METAL2, METAL3, METAL4, METAL5, PSD, THICK_OXIDE, TOP_METAL1, TOP_METAL2,  # noqa: E402
+                 VIA1, VIA2)
 
 # Dimensions in nm
 VIA_SIZE = 190
-VIA1_PAD = (260, 290)
-VIA2_PAD = (290, 260)
+LOWER_PAD = (260, 290)
+UPPER_PAD = (290, 260)
 TRACK_WIDTH = 260
 TRACK_OVERHANG = 350
 TRACK_SPACE = 500
@@ -20,6 +21,7 @@ STACK_PAD = (300, 560)
 RISER_WIDTH = 300
 TIE_HEIGHT = 1000
 TIE_METAL = (80, 920)
+TIE_WELL = 240
 OXIDE_MARGIN = 400
 MIM_PLATE_MARGIN = 600
 MIM_STACK_OFFSET = 1200
@@ -56,14 +58,14 @@ class Sheet(dvcc_layout.Kit):
     def via1(self, x, y):
         half = VIA_SIZE // 2
         self.rect(VIA1, x - half, y - half, x + half, y + half)
-        self.rect(METAL1, x - VIA1_PAD[0] // 2, y - VIA1_PAD[1] // 2, x + VIA1_PAD[0] // 2, y + VIA1_PAD[1] // 2)
-        self.rect(METAL2, x - VIA2_PAD[0] // 2, y - VIA2_PAD[1] // 2, x + VIA2_PAD[0] // 2, y + VIA2_PAD[1] // 2)
+        self.rect(METAL1, x - LOWER_PAD[0] // 2, y - LOWER_PAD[1] // 2, x + LOWER_PAD[0] // 2, y + LOWER_PAD[1] // 2)
+        self.rect(METAL2, x - UPPER_PAD[0] // 2, y - UPPER_PAD[1] // 2, x + UPPER_PAD[0] // 2, y + UPPER_PAD[1] // 2)
 
     def via2(self, x, y):
         half = VIA_SIZE // 2
         self.rect(VIA2, x - half, y - half, x + half, y + half)
-        self.rect(METAL2, x - VIA2_PAD[0] // 2, y - VIA2_PAD[1] // 2, x + VIA2_PAD[0] // 2, y + VIA2_PAD[1] // 2)
-        self.rect(METAL3, x - VIA2_PAD[0] // 2, y - VIA2_PAD[1] // 2, x + VIA2_PAD[0] // 2, y + VIA2_PAD[1] // 2)
+        self.rect(METAL2, x - UPPER_PAD[0] // 2, y - UPPER_PAD[1] // 2, x + UPPER_PAD[0] // 2, y + UPPER_PAD[1] // 2)
+        self.rect(METAL3, x - UPPER_PAD[0] // 2, y - UPPER_PAD[1] // 2, x + UPPER_PAD[0] // 2, y + UPPER_PAD[1] // 2)
 
     def stack(self, x, y, on_rail=False):
         # widen the lower pads, because a lone via pad is under the minimum metal area
@@ -103,14 +105,11 @@ class Sheet(dvcc_layout.Kit):
         self.label(METAL3, net, x, centre)
         return net, x, centre, edge
 
-    def cover(self, layer, units, y, margin, bottom=None, top=None):
+    def cover(self, layer, units, y, margin):
         """One rectangle of a layer over a group of placed units."""
         left = min(unit.x + unit.left for unit in units) - margin
         right = max(unit.x + unit.right for unit in units) + margin
-        low = y + min(unit.bottom for unit in units) if bottom is None else bottom
-        high = y + max(unit.top for unit in units) if top is None else top
-        self.rect(layer, left, low, right, high)
-        return left, low, right, high
+        self.rect(layer, left, y + min(unit.bottom for unit in units), right, y + max(unit.top for unit in units))
 
 
 def fold(name, width, fingers, limit):
@@ -162,7 +161,7 @@ def draw_tracks(sheet, pins, tracks, reach=None):
 
 
 def oxide_and_wells(sheet, units, y, well):
-    """Thick oxide over a group, and for a PMOS group one NWell and one pSD over all of it."""
+    """Thick oxide over a group, and one pSD over all of a PMOS group."""
     sheet.cover(THICK_OXIDE, units, y, OXIDE_MARGIN)
     if well:
         implants = [(unit.x, unit.implant) for unit in units if unit.implant]
@@ -171,7 +170,7 @@ def oxide_and_wells(sheet, units, y, well):
 
 
 def finish(sheet, output, ports, obstructions=()):
-    """Flatten the cell, move its lower left corner to the origin, write it and report it."""
+    """Flatten the cell, move its lower left corner to the origin, check it, write it and report it."""
     name = sheet.top.name
     sheet.top.flatten(-1, True)
     box = sheet.top.bbox()
@@ -179,11 +178,9 @@ def finish(sheet, output, ports, obstructions=()):
     sheet.top.transform(sheet.db.Trans(*shift))
     ports = [(net, x + shift[0], y + shift[1], edge) for net, x, y, edge in ports]
     obstructions = [(x1 + shift[0], y1 + shift[1], x2 + shift[0], y2 + shift[1]) for x1, y1, x2, y2 in obstructions]
-    output.parent.mkdir(parents=True, exist_ok=True)
-    sheet.layout.write(str(output))
 
-    box = sheet.top.bbox()
-    for layer in ((50, 0), (67, 0), (126, 0), (134, 0)):
+    # keep Metal4 and above inside the caps' boxes, so that top-level wires can cross the rest
+    for layer in (METAL4, METAL5, TOP_METAL1, TOP_METAL2):
         index = sheet.layout.find_layer(*layer)
         if index is None:
             continue
@@ -191,7 +188,11 @@ def finish(sheet, output, ports, obstructions=()):
         for obstruction in obstructions:
             shapes -= sheet.db.Region(sheet.db.Box(*obstruction))
         if not shapes.is_empty():
-            raise SystemExit(f"{name}: layer {layer[0]}/{layer[1]} is drawn outside the cap's obstruction")
+            raise SystemExit(f"{name}: layer {layer[0]}/{layer[1]} is drawn outside the caps' boxes")
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    sheet.layout.write(str(output))
+    box = sheet.top.bbox()
     width, height = box.width() / 1000, box.height() / 1000
     print(f"{name}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
     for net, x, y, edge in ports:

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import leaf_draw  # noqa: E402
 from dvcc_layout import mos_size, mos_unit, nm, read_netlist, spice_value  # noqa: E402
-from kit import CONTACT, METAL1, METAL3, NWELL, POLY, THICK_OXIDE  # noqa: E402
+from kit import ACTIVE, CONTACT, METAL1, METAL3, NWELL, POLY, THICK_OXIDE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "ip" / "ludref_ls.spice"
@@ -18,7 +18,7 @@ DEVICE_Y = 1900
 GROUP_GAP = 1600
 WELL_MARGIN = 620
 WELL_SPACE = 1800
-TRACK_PITCH = 620
+TRACK_PITCH = 600
 FIRST_TRACK = -80
 WEAK_X = 620
 WEAK_CONTACT = 640
@@ -28,7 +28,7 @@ VDD_JOINT = 230
 RAIL_STACK = 750
 
 # Largest finger widths, so that no device stands taller than 1.5 um and the VDDD well stays low
-FINGER_LIMIT = {"XMN_SET": 1500, "XMN_RESET": 1500, "XMP_OUT": 1250, "XMP_OUTB": 1250, "XMP_INV": 500}
+FINGER_LIMIT = {"XMN_SET": 1500, "XMN_RESET": 1500, "XMP_OUT": 1250, "XMP_OUTB": 1250, "XMP_INV": 300}
 
 
 def unit(sheet, devices, name, flip=False):
@@ -46,7 +46,7 @@ def weak_device(sheet, device, x, y):
     width, length, _ = mos_size(device)
     cell = sheet.variant("pmosHV", {"w": leaf_draw.um_text(width), "l": leaf_draw.um_text(length), "ng": "1"})
     sheet.place(cell, x, y)
-    active = sheet.boxes(cell, (1, 0))[0]
+    active = sheet.boxes(cell, ACTIVE)[0]
     gate_box = sheet.boxes(cell, POLY)[0]
     stripes = sheet.boxes(cell, METAL1)
 
@@ -116,18 +116,17 @@ def build(netlist=NETLIST, output=OUTPUT):
     # inside its own well (LU.a). A Metal2 line under the rails joins the two
     # VDD ties.
     right_well = input_well[1] + WELL_SPACE
-    sheet.rect(NWELL, 0, -240, pmos_right + WELL_MARGIN, top)
+    sheet.rect(NWELL, 0, -leaf_draw.TIE_WELL, pmos_right + WELL_MARGIN, top)
     sheet.rect(NWELL, 0, weak_y - WELL_MARGIN, right, top)
-    sheet.rect(NWELL, right_well, -240, right, top)
-    sheet.rect(NWELL, input_well[0], -240, input_well[1], input_top)
-    sheet.tie("ntap1", 240, pmos_right + WELL_MARGIN - 240)
+    sheet.rect(NWELL, right_well, -leaf_draw.TIE_WELL, right, top)
+    sheet.rect(NWELL, input_well[0], -leaf_draw.TIE_WELL, input_well[1], input_top)
+    sheet.tie("ntap1", leaf_draw.TIE_WELL, pmos_right + WELL_MARGIN - leaf_draw.TIE_WELL)
     sheet.tie("ptap1", nmos_places[0], nmos_right)
-    sheet.tie("ntap1", input_well[0] + 240, input_well[1] - 240)
-    sheet.tie("ntap1", right_well + 240, right - 240)
-    joint_y = VDD_JOINT
+    sheet.tie("ntap1", input_well[0] + leaf_draw.TIE_WELL, input_well[1] - leaf_draw.TIE_WELL)
+    sheet.tie("ntap1", right_well + leaf_draw.TIE_WELL, right - leaf_draw.TIE_WELL)
     for x in (pmos_right, right_well + 600):
-        sheet.via1(x, joint_y)
-    sheet.track("VDD", joint_y, pmos_right - 300, right_well + 900)
+        sheet.via1(x, VDD_JOINT)
+    sheet.track("VDD", VDD_JOINT, pmos_right - 300, right_well + 900)
 
     # Strap the pull-up's source down to the right VDD tie
     source_x, _ = weak["VDD"]

@@ -15,10 +15,10 @@ CELL_NAME = "ludref_startup"
 
 # Dimensions in nm
 DEVICE_Y = 1900
-ROW_X = 1400
-GROUP_GAP = 1600
+ROW_X = 700
+GROUP_GAP = 1000
 WELL_MARGIN = 620
-TRACK_PITCH = 620
+TRACK_PITCH = 600
 FIRST_TRACK = -80
 VDD_JOINT = 230
 RAIL_STACK = 750
@@ -27,6 +27,7 @@ JOG = 900
 # The reference resistor, as equal series segments of one width
 SEGMENTS = 52
 SEGMENT_PITCH = 1360
+RESISTOR_X = 200
 ROW_TO_RESISTOR = 300
 HEAD = (-430, -130)
 
@@ -74,9 +75,7 @@ def resistor(sheet, device, x, y):
     bottom = heads[0]
     centre = (bottom[0] + bottom[2]) // 2
     last = x + (SEGMENTS - 1) * SEGMENT_PITCH
-    right = last + sheet.bbox(cell)[2]
-    top = y + sheet.bbox(cell)[3]
-    return (x + centre, y + bottom[3]), (last + centre, y + bottom[3]), right, top, segment
+    return (x + centre, y + bottom[3]), (last + centre, y + bottom[3]), segment
 
 
 def build(netlist=NETLIST, output=OUTPUT):
@@ -100,9 +99,9 @@ def build(netlist=NETLIST, output=OUTPUT):
 
     # Ties and the NWell
     well = (pmos_places[0] - WELL_MARGIN, pmos_right + WELL_MARGIN)
-    sheet.rect(NWELL, well[0], -240, well[1], DEVICE_Y + max(device.top for device in pmos))
+    sheet.rect(NWELL, well[0], -leaf_draw.TIE_WELL, well[1], DEVICE_Y + max(device.top for device in pmos))
     sheet.tie("ptap1", nmos_places[0], nmos_right + GROUP_GAP // 2)
-    sheet.tie("ntap1", well[0] + 240, well[1] - 240)
+    sheet.tie("ntap1", well[0] + leaf_draw.TIE_WELL, well[1] - leaf_draw.TIE_WELL)
 
     # Track lines
     first = DEVICE_Y + max(device.top for device in nmos + pmos) + FIRST_TRACK
@@ -119,11 +118,10 @@ def build(netlist=NETLIST, output=OUTPUT):
 
     # The reference resistor above the tracks, VDD at its left end and KA at its right
     resistor_y = top_line + leaf_draw.TRACK_WIDTH // 2 + ROW_TO_RESISTOR - HEAD[0]
-    vdd_end, ka_end, resistor_right, resistor_top, segment = resistor(sheet, devices["XRK"], 200, resistor_y)
+    vdd_end, ka_end, segment = resistor(sheet, devices["XRK"], RESISTOR_X, resistor_y)
     sheet.vertical(METAL1, ka_end[0], ka_end[1], tracks["KA"], 300)
     sheet.via1(ka_end[0], tracks["KA"])
     sheet.stack(vdd_end[0], vdd_end[1] - 150)
-    right = max(resistor_right, well[1])
 
     # Caps over the resistor, each stack lifted off its neighbour by a Metal3 jog
     reach = {"KA": [ka_end[0]]}
@@ -148,28 +146,28 @@ def build(netlist=NETLIST, output=OUTPUT):
         risers.append((bottom_net, inner_x, bottom_y))
 
     # The XCN plate reaches the substrate ties straight down, the XCV plate the VSS line
-    xcn_net, xcn_x, xcn_y = risers[0]
+    _, xcn_x, xcn_y = risers[0]
     sheet.vertical(METAL3, xcn_x, RAIL_STACK, xcn_y, leaf_draw.RISER_WIDTH)
     sheet.stack(xcn_x, RAIL_STACK, on_rail=True)
-    xcv_net, xcv_x, xcv_y = risers[1]
+    _, xcv_x, xcv_y = risers[1]
     sheet.vertical(METAL3, xcv_x, tracks["VSS"], xcv_y, leaf_draw.RISER_WIDTH)
     sheet.via2(xcv_x, tracks["VSS"])
     reach["VSS"] = [xcv_x]
 
-    # Join the two ties' VDD with the resistor's top end by a Metal2 line under the rails
+    # Join the resistor's VDD end to the NWell tie by a Metal2 line under the substrate tie
     sheet.via1(well[0] + 600, VDD_JOINT)
     sheet.vertical(METAL3, vdd_end[0], VDD_JOINT, vdd_end[1] - 150, leaf_draw.RISER_WIDTH)
     sheet.via2(vdd_end[0], VDD_JOINT)
     sheet.track("VDD", VDD_JOINT, vdd_end[0] - 300, well[0] + 900)
 
     # Ports, all on the bottom side
-    port_x = {"VDD": vdd_end[0], "EN": nmos_places[0] + 900, "PC": nmos_places[3] - 250,
+    port_x = {"VDD": vdd_end[0], "EN": nmos_places[0] + 1700, "PC": nmos_places[3] - 250,
               "PG": nmos_places[4] + 2500, "ISU": nmos_places[6] - 250, "VSS": nmos_places[8] - 250,
               "ENB": nmos_right + 700}
     for net in ("EN", "PC", "PG", "ISU", "VSS", "ENB"):
         reach.setdefault(net, []).append(port_x[net])
     leaf_draw.draw_tracks(sheet, pins, tracks, reach)
-    bottom = -240
+    bottom = -leaf_draw.TIE_WELL
     pads = [sheet.port("VDD", port_x["VDD"], VDD_JOINT, bottom, "bottom")]
     for net in ("EN", "PC", "PG", "ISU", "VSS", "ENB"):
         sheet.via2(port_x[net], tracks[net])
@@ -179,7 +177,7 @@ def build(netlist=NETLIST, output=OUTPUT):
     missing = set(ports) - {pad[0] for pad in pads}
     if missing:
         raise SystemExit(f"ludref_startup: no pad for {', '.join(sorted(missing))}")
-    print(f"ludref_startup: XRK as {SEGMENTS} segments of {segment / 1000:g} um, right edge {right / 1000:.2f} um")
+    print(f"ludref_startup: XRK as {SEGMENTS} segments of {segment / 1000:g} um")
 
     leaf_draw.finish(sheet, output, pads, obstructions)
     return output
