@@ -4,8 +4,8 @@
 VDD vdd 0 {vdd}
 VDDD vddd 0 1.08
 
-* IN high from 1 us to 3 us, 2 ns edges
-VIN in 0 PWL(0 0 1u 0 1.002u 1.08 3u 1.08 3.002u 0)
+* IN high from 0.5 us to 1.5 us, 2 ns edges
+VIN in 0 PWL(0 0 0.5u 0 0.502u 1.08 1.5u 1.08 1.502u 0)
 
 * the EN shifter (pull-up on) and a trim shifter (pull-up off), each driving
 * 100 fF of trim-tree gates on both outputs
@@ -21,7 +21,7 @@ BLOW low 0 V = 0.1 * V(vdd)
 BHIGH high 0 V = 0.9 * V(vdd)
 
 .control
-tran 0.5n 5u 0 0.5n
+tran 0.5n 2u 0 1n
 meas tran in_rise when v(in)=0.54 rise=1
 meas tran in_fall when v(in)=0.54 fall=1
 meas tran en_out_up when v(en_out)=v(high) rise=1
