@@ -620,3 +620,5 @@ The first drawing tied the NWell of the 100 um pull-up XMP_WEAK with one ntap1 b
 ## The drawn start-up
 
 XMI1 was first drawn as two 1.25 um fingers against the 2 um diode XMD, and the extracted injection came out 3 to 7 % above the schematic's. It is now one 2.5 um device, and the injection agrees within 1 %. XMS2 is still drawn as four 2 um fingers beside the 1 um sense diode XMS1, and the extracted trip lies 4 % above the schematic's (0.349 against 0.336 uA at typical and 2.7 V, 0.550 against 0.530 uA at 3.6 V). Eight 1 um fingers would match exactly but would widen the cell by 17 um, about 600 um2, so the fold stays and the trip row holds the shift with margin. Both were seen with `signoff sim signoff/ludref_startup.toml trip --corner typical --at vdd=2.7,3.6`, with and without `--schematic`.
+
+With the start-up extracted, the ramp benches' probe of XMI1's current by name finds nothing, because the extracted devices are renumbered, so start_ramp and startup_off give no value (`signoff sim signoff/ludref.toml ramp --corner typical`). The start-up's reference current can be read from node voltages on both views as (VDD - V(KA)) / 340 kOhm. In a scratch copy of the ramp deck it read 0.003 nA at typical and 0.14 nA at fast_hot once the core ran, with VREF at 506.97 and 503.75 mV as before, and 4.3 uA with the planted sense_too_weak fault. The two planted start-up faults need `make layout extracted` as their build step, and the layout then follows the patched schematic: LVS passed on both, and the wake bench at typical showed 169 mV of overshoot with the PC injector on PG.
