@@ -1,4 +1,4 @@
-# Drawing helpers for the small leaves
+# Drawing routines for the small leaves
 
 import sys
 from pathlib import Path

@@ -34,7 +34,7 @@ HEAD = (-430, -130)
 # XMS2 is folded into fingers of at most 2 um, so that it stands no taller than XMI1
 FINGER_LIMIT = {"XMS2": 2000}
 
-# Devices left to right, with the stripe order flipped where a drain should lead
+# Devices left to right, with the stripe order flipped where a drain should come first
 NMOS = [("XMI2", False), ("XMI1", False), ("XMI3", False), ("XMD", False), ("XMS2", False), ("XMS1", True),
         ("XMN4", False), ("XMN3", False), ("XMN5", False)]
 PMOS = [("XMPWE", False), ("XMPW", True), ("XMV", True), ("XMKE", False), ("XMK", True)]
