@@ -411,6 +411,61 @@ def finish_devices(lines, models, switch_model, switches):
     return kept, dropped
 
 
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def mos_signature(tokens):
+    """Terminal nets, model, W and L of a MOS instance line, or None for any other line."""
+    lower = [token.lower() for token in tokens]
+    if not tokens or not lower[0].startswith("x"):
+        return None
+    model = next((name for name in MOS_MODELS if name in lower), None)
+    if model is None:
+        return None
+    params = dict(token.partition("=")[::2] for token in lower if "=" in token)
+    try:
+        size = tuple(round(parse_value(params[name]) * 1e9) for name in ("w", "l"))
+    except (KeyError, ValueError):
+        return None
+    return tuple(lower[1:lower.index(model)]), model, size
+
+
+def schematic_names(path, cell):
+    """Name of each MOS of the cell's schematic by its signature; signatures that repeat map to None."""
+    names, inside = {}, False
+    for _, text in logical_lines(path):
+        tokens = strip_comment(text).split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == cell.lower()
+        elif tokens[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            signature = mos_signature(tokens)
+            if signature is not None:
+                names[signature] = None if signature in names else tokens[0]
+    return names
+
+
+def restore_names(lines, names):
+    """Rename each MOS whose signature matches one schematic device, so probes by name reach it."""
+    taken = {line.split()[0].lower() for line in lines if line.split()}
+    wanted = {name.lower() for name in names.values() if name}
+    if taken & wanted:
+        raise NetlistError(f"extracted instances already carry schematic names: {', '.join(sorted(taken & wanted))}")
+    counts = Counter(mos_signature(line.split()) for line in lines)
+    renamed = []
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        signature = mos_signature(tokens)
+        name = names.get(signature) if signature is not None else None
+        if name and counts[signature] == 1:
+            lines[index] = " ".join([name] + tokens[1:])
+            renamed.append(name)
+    return renamed
+
+
 def floating_nets(elements, ports):
     """Nets that reach nothing but capacitors and float ties."""
     reached = defaultdict(set)
@@ -473,6 +528,11 @@ def main():
         result["lines"], dummies = finish_devices(result["lines"], (args.model, "npn13g2"), "npn13g2", switches)
         settings = " ".join(f"{name}={value}" for name, value in switches.items()) or "none"
         print(f"{tag}: {dummies} shorted dummies dropped, npn13G2 switches from the schematic: {settings}", flush=True)
+
+        # Give MOS devices their schematic names where the match is one to one
+        if args.schematic:
+            renamed = restore_names(result["lines"], schematic_names(args.schematic, cell))
+            print(f"{tag}: {len(renamed)} MOS devices carry their schematic names", flush=True)
 
         # Report the shared bodies
         for body, pairs in result["bodies"].items():

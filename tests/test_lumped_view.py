@@ -191,3 +191,16 @@ def test_leaf_without_resistors_needs_no_records(tmp_path):
     capacitance, others = read_view(output)
     assert_capacitance(capacitance, {("PG", "VSS"): 3.0, ("a", "OUT"): 0.5})
     assert [fields[0] for fields in others] == ["X0", "X1", "X2"]
+
+
+def test_mos_devices_take_their_schematic_names(tmp_path):
+    # the copy and its cascode match one schematic device each and are
+    # renamed, so a probe such as @m.xdut.xma... reaches them; the dummy
+    # matches two schematic devices and keeps its extracted name
+    output = tmp_path / "view.spice"
+    result = run("lumped_mos_only.spice", output, "lumped_missing.ext", schematic="lumped_names_schematic.spice")
+    assert result.returncode == 0, result.stderr
+    assert "2 MOS devices carry their schematic names" in result.stdout
+    _, others = read_view(output)
+    assert [fields[0] for fields in others] == ["XMA", "XMC", "X2"]
+    assert others[1][1:4] == ["OUT", "PC", "a"]
