@@ -445,7 +445,7 @@ def build(output=OUTPUT):
     unit, switch = sizes()
     canvas = Canvas()
 
-    # string from VSS at the lower left, its end dummies tied to the ring below
+    # string from VSS at the lower right, its end dummies tied to the ring below
     string = String(canvas, unit, 0.0, 0.0)
     straps, _ = string.draw()
     slots = tap_slots(string, straps)
@@ -466,7 +466,7 @@ def build(output=OUTPUT):
     _, _, foot_left, foot_right = straps[0][0]
     canvas.rect(METAL1, foot_left, bottom, foot_right, string.head_y(0, "bottom"))
 
-    # ports, T on alternate sides so that the pads keep their space
+    # ports, the gate pins on alternate sides by bit so that the pads of one side keep their space
     placed = []
     gate_sides = {"T0": "left", "TB0": "right"}
     for bit in range(1, ludref_trim.BITS):
@@ -497,7 +497,8 @@ def build(output=OUTPUT):
     canvas.layout.write(str(output))
     print("  ports: " + ", ".join(f"{name} {side} ({x - box.left:.2f}, {y - box.bottom:.2f})"
                                   for name, side, x, y in placed))
-    print(f"  wrote {output.name}: {box.width():.2f} x {box.height():.2f} um, "
+    shown = output.relative_to(ROOT) if output.is_relative_to(ROOT) else output
+    print(f"  wrote {shown}: {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2")
     return output
 

@@ -612,3 +612,17 @@ Commit 3107ba5 made these cuts:
 | model bench: trim search at the project's reltol, only its temperature sweeps at 1e-6, and its wake-up at 50 ns steps | 206 to 272 s | 132 to 201 s |
 
 The mean step is the span between the end codes over 31, so the trim rows are unchanged (`signoff sim signoff/ludref.toml trim --corner typical,slow_cold,fast_hot` on commit 3107ba5 against the CI run of commit 7943827: the same codes, the same step to 1 uV and range to 0.002 %). A hold of 1.5 us per code in place of 2 us was tried for every trim table and dropped, because the step at slow_cold fell from 2.548 to 2.544 mV while the code 0 to 31 jump settled. The CI run of commit 3107ba5 took 1218 s (spec check 808 s, faults 308 s, pytest 51 s before them), still 18 s over the 1200 s budget. Commit 777cb0a runs the pytest cases beside the sign-off runs in `make test`, and its CI run took 994 s (spec check 735 s, faults 220 s, pytest 71 s beside them) with the same figures in every row. The two runs differ by more than the 51 s of pytest, so the machine's load moved them too, and the margin of a slower machine is small. The next cut would be the R1 fault's model bench, whose run at slow_cold takes about 200 s.
+
+## ludref_trim
+
+### The first tap channel needed a track for every tap
+
+The first drawing of the trim leaf ran the string's row 0 from left to right. The three rows that hold the 32 taps then met the level 1 pairs of the tree in the opposite order along x, so the tap wires overlapped almost everywhere. It gave every tap its own track, shared tracks would still have needed 27, and the leaf took 57.12 x 97.44 um (5,566 um2). Row 0 now runs from right to left, the taps meet the pairs in nearly the same order, and 16 tracks hold all 32 taps. The leaf takes 57.12 x 89.44 um (5,109 um2) with the same string and tree. Shown by `make layout PYTHON_EXE=$PYTHON_EXE` on both drawings, and both passed `signoff run signoff/ludref_trim.toml`.
+
+### The leaf's step row has little margin at the resistor corners
+
+The row trim_step_drawn drives TOP from an ideal 6.75 uA, so its step follows the sheet resistance of rppd, which the reference cancels because IOUT falls as R5 rises. It reads 2.491, 2.707 and 2.285 mV at typical, slow_cold and fast_hot against the 2.25 to 2.75 mV limits. A broken string or tree moves it far outside them (a tap shorted to its neighbour gives 0 or twice the step), which is what the row is there to catch. With the reference's own current the step is 2.535 mV at typical (trim bench). The tree carries no current, so VREF equals 200/215 of V(TOP) at code 16 to 10 uV at every corner of the leaf bench.
+
+### The untrimmed sigma moved over its budget with the drawn string
+
+With the trim leaf extracted, `signoff sim signoff/ludref.toml trim --corner typical -j 2` (30 samples, 1276 s on two cores of a shared machine) gave a sigma of 4.358 mV for VREF at code 16, against the 4.3 mV of the project row vref_untrimmed_sigma_budget and 4.292 mV with the schematic string in the CI run of commit 777cb0a. Every other figure of that bench holds: VREF at code 16 is 506.97 mV without mismatch as before, the trimmed samples lie within 498.82 to 501.18 mV (codes 10 to 17), and the step and range are 2.535 mV and 7.750 %. XTRIM is the last instance of ip/ludref.spice and the drawn view holds the same 430 units and 62 switches, so the samples draw the same numbers in the same order up to the trim leaf, and only the trim's own draws go to other units (the extracted netlist lists its devices in another order). The string's own share is 0.45 mV (`make shares`, the table above). Re-drawing that part of a 4.3 mV spread can move the variance of 30 samples by about 2 x 4.3 x 0.45 / sqrt(30) = 0.7 mV squared, because the sample correlation of 30 draws scatters by 1/sqrt(30), and the move seen here is 0.57 mV squared. The string is unchanged, so no fix was made in the leaf, and the row stands at 4.358 mV until the budget or the sample count is decided.
