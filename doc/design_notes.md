@@ -626,3 +626,7 @@ The row trim_step_drawn drives TOP from an ideal 6.75 uA, so its step follows th
 ### The untrimmed sigma moved over its budget with the drawn string
 
 With the trim leaf extracted, `signoff sim signoff/ludref.toml trim --corner typical -j 2` (30 samples, 1276 s on two cores of a shared machine) gave a sigma of 4.358 mV for VREF at code 16, against the 4.3 mV of the project row vref_untrimmed_sigma_budget and 4.292 mV with the schematic string in the CI run of commit 777cb0a. Every other figure of that bench holds: VREF at code 16 is 506.97 mV without mismatch as before, the trimmed samples lie within 498.82 to 501.18 mV (codes 10 to 17), and the step and range are 2.535 mV and 7.750 %. XTRIM is the last instance of ip/ludref.spice and the drawn view holds the same 430 units and 62 switches, so the samples draw the same numbers in the same order up to the trim leaf, and only the trim's own draws go to other units (the extracted netlist lists its devices in another order). The string's own share is 0.45 mV (`make shares`, the table above). Re-drawing that part of a 4.3 mV spread can move the variance of 30 samples by about 2 x 4.3 x 0.45 / sqrt(30) = 0.7 mV squared, because the sample correlation of 30 draws scatters by 1/sqrt(30), and the move seen here is 0.57 mV squared. The string is unchanged, so no fix was made in the leaf, and the row stands at 4.358 mV until the budget or the sample count is decided.
+
+### The extracted string slows every run of the whole reference
+
+One nominal trim run (`signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1`, commit 6765abe) took 189 s with the trim leaf's lumped view, against 152 s for a scratch copy that simulated the trim from its schematic, both runs side by side on a shared machine. The view holds 1,501 capacitors. Most of them couple string nodes to one another (the units' bodies and heads face their neighbours along the row and across the rows), so the string's nodes form a mesh in the matrix where the schematic has a chain. A scratch copy of the view with every coupling split onto VSS took 163 s against 194 s for the view as made, again side by side. The couplings are Magic's, and signoff keeps the view only if it holds at least half of them, so the leaf was left as drawn. With the trim and tc benches at about 33 runs each, this adds roughly a fifth to their CPU time in CI.
