@@ -629,4 +629,4 @@ With the trim leaf extracted, `signoff sim signoff/ludref.toml trim --corner typ
 
 ### The extracted string slows every run of the whole reference
 
-One nominal trim run (`signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1`, commit 6765abe) took 189 s with the trim leaf's lumped view, against 152 s for a scratch copy that simulated the trim from its schematic, both runs side by side on a shared machine. The view holds 1,501 capacitors. Most of them couple string nodes to one another (the units' bodies and heads face their neighbours along the row and across the rows), so the string's nodes form a mesh in the matrix where the schematic has a chain. A scratch copy of the view with every coupling split onto VSS took 163 s against 194 s for the view as made, again side by side. The couplings are Magic's, and signoff keeps the view only if it holds at least half of them, so the leaf was left as drawn. With the trim and tc benches at about 33 runs each, this adds roughly a fifth to their CPU time in CI.
+One nominal trim run (`signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1`, commit 6765abe) took 189 s with the trim leaf's lumped view, against 152 s for a scratch copy that simulated the trim from its schematic, both runs side by side on a shared machine. The view holds 1,501 capacitors. Most of them couple string nodes to one another (the units' bodies and heads face their neighbours along the row and across the rows), so the string's nodes form a mesh in the matrix where the schematic has a chain. A scratch copy of the view with every coupling split onto VSS took 163 s against 194 s for the view as made, again side by side. signoff accepts such a view, because it keeps all of Magic's capacitance, but the split belongs in layout/lumped_view.py, where it would change every leaf's view, so the leaf was left as drawn. With the trim and tc benches at about 33 runs each, this adds roughly a fifth to their CPU time in CI.
