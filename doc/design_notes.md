@@ -646,3 +646,21 @@ The first drawing tied the NWell of the 100 um pull-up XMP_WEAK with one ntap1 b
 XMI1 was first drawn as two 1.25 um fingers against the 2 um diode XMD, and the extracted injection came out 3 to 7 % above the schematic's. It is now one 2.5 um device, and the injection agrees within 1 %. XMS2 is still drawn as four 2 um fingers beside the 1 um sense diode XMS1, and the extracted trip lies 4 % above the schematic's (0.349 against 0.336 uA at typical and 2.7 V, 0.550 against 0.530 uA at 3.6 V). Eight 1 um fingers would match exactly but would widen the cell by 17 um, about 600 um2, so the fold stays and the trip row holds the shift with margin. Both were seen with `signoff sim signoff/ludref_startup.toml trip --corner typical --at vdd=2.7,3.6`, with and without `--schematic`.
 
 With the start-up extracted, the ramp benches' probe of XMI1's current by name finds nothing, because the extracted devices are renumbered, so start_ramp and startup_off give no value (`signoff sim signoff/ludref.toml ramp --corner typical`). The start-up's reference current can be read from node voltages on both views as (VDD - V(KA)) / 340 kOhm. In a scratch copy of the ramp deck it read 0.003 nA at typical and 0.14 nA at fast_hot once the core ran, with VREF at 506.97 and 503.75 mV as before, and 4.3 uA with the planted sense_too_weak fault. The two planted start-up faults need `make layout extracted` as their build step, and the layout then follows the patched schematic: LVS passed on both, and the wake bench at typical showed 169 mV of overshoot with the PC injector on PG.
+
+## ludref_trim
+
+### The first tap channel needed a track for every tap
+
+The first drawing of the trim leaf ran the string's row 0 from left to right. The three rows that hold the 32 taps then met the level 1 pairs of the tree in the opposite order along x, so the tap wires overlapped almost everywhere. It gave every tap its own track, shared tracks would still have needed 27, and the leaf took 57.12 x 97.44 um (5,566 um2). Row 0 now runs from right to left, the taps meet the pairs in nearly the same order, and 16 tracks hold all 32 taps. The leaf takes 57.12 x 89.44 um (5,109 um2) with the same string and tree. Shown by `make layout PYTHON_EXE=$PYTHON_EXE` on both drawings, and both passed `signoff run signoff/ludref_trim.toml`.
+
+### The leaf's step row has little margin at the resistor corners
+
+The row trim_step_drawn drives TOP from an ideal 6.75 uA, so its step follows the sheet resistance of rppd, which the reference cancels because IOUT falls as R5 rises. It reads 2.491, 2.707 and 2.285 mV at typical, slow_cold and fast_hot against the 2.25 to 2.75 mV limits. A broken string or tree moves it far outside them (a tap shorted to its neighbour gives 0 or twice the step), which is what the row is there to catch. With the reference's own current the step is 2.535 mV at typical (trim bench). The tree carries no current, so VREF equals 200/215 of V(TOP) at code 16 to 10 uV at every corner of the leaf bench.
+
+### The untrimmed sigma moved over its budget with the drawn string
+
+With the trim leaf extracted, `signoff sim signoff/ludref.toml trim --corner typical -j 2` (30 samples, 1276 s on two cores of a shared machine) gave a sigma of 4.358 mV for VREF at code 16, against the 4.3 mV of the project row vref_untrimmed_sigma_budget and 4.292 mV with the schematic string in the CI run of commit 777cb0a. Every other figure of that bench holds: VREF at code 16 is 506.97 mV without mismatch as before, the trimmed samples lie within 498.82 to 501.18 mV (codes 10 to 17), and the step and range are 2.535 mV and 7.750 %. XTRIM is the last instance of ip/ludref.spice and the drawn view holds the same 430 units and 62 switches, so the samples draw the same numbers in the same order up to the trim leaf, and only the trim's own draws go to other units (the extracted netlist lists its devices in another order). The string's own share is 0.45 mV (`make shares`, the table above). Re-drawing that part of a 4.3 mV spread can move the variance of 30 samples by about 2 x 4.3 x 0.45 / sqrt(30) = 0.7 mV squared, because the sample correlation of 30 draws scatters by 1/sqrt(30), and the move seen here is 0.57 mV squared. The string is unchanged, so no fix was made in the leaf, and the row stands at 4.358 mV until the budget or the sample count is decided.
+
+### The extracted string slows every run of the whole reference
+
+One nominal trim run (`signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1`, commit 6765abe) took 189 s with the trim leaf's lumped view, against 152 s for a scratch copy that simulated the trim from its schematic, both runs side by side on a shared machine. The view holds 1,501 capacitors. Most of them couple string nodes to one another (the units' bodies and heads face their neighbours along the row and across the rows), so the string's nodes form a mesh in the matrix where the schematic has a chain. A scratch copy of the view with every coupling split onto VSS took 163 s against 194 s for the view as made, again side by side. signoff accepts such a view, because it keeps all of Magic's capacitance, but the split belongs in layout/lumped_view.py, where it would change every leaf's view, so the leaf was left as drawn. With the trim and tc benches at about 33 runs each, this adds roughly a fifth to their CPU time in CI.
