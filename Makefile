@@ -45,15 +45,17 @@ layout:
 	$(PYTHON_EXE) layout/ludref_top.py
 	$(PYTHON_EXE) layout/ludref_lef.py build/gds/ludref.gds ludref build/lef/ludref.lef
 
-# Draw the layout pictures doc/*_layout.png from the built GDS
-# The mirror's tall row would give a picture over the size limit, so it has none.
+# Draw the layout pictures doc/*_layout.png from the built GDS, the tall
+# cells narrower to keep each picture small
 layout-png: layout
 	$(PYTHON_EXE) layout/ludref_png.py ludref_core
 	$(PYTHON_EXE) layout/ludref_png.py ludref_dvcc
 	$(PYTHON_EXE) layout/ludref_png.py ludref_curv
 	$(PYTHON_EXE) layout/ludref_png.py ludref_ls
 	$(PYTHON_EXE) layout/ludref_png.py ludref_startup
-	$(PYTHON_EXE) layout/ludref_png.py ludref
+	$(PYTHON_EXE) layout/ludref_png.py ludref_trim 700
+	$(PYTHON_EXE) layout/ludref_png.py ludref_mirror 300
+	$(PYTHON_EXE) layout/ludref_png.py ludref 1100
 
 # Extract every drawn leaf and the top cell, and lump their rppd bodies onto
 # the units' terminals
