@@ -615,7 +615,7 @@ The mean step is the span between the end codes over 31, so the trim rows are un
 
 ## Drawn mirror and correction
 
-ludref_mirror (22.80 x 75.65 um) and ludref_curv (20.40 x 13.97 um) are drawn by layout/ludref_mirror_layout.py and layout/ludref_curv_layout.py. With both on their extracted views, `signoff sim signoff/ludref.toml BENCH --corner typical -j 1` gave the figures of the CI run of commit 777cb0a, where the two leaves were on their schematics: 3.192 us to within 1 mV of 506.97 mV with no overshoot (wake), 0.023 mV/V (line), 72.7 degrees at 344 kHz (loop, 72.4 before, with PG's wiring at 70 fF against the 40 fF estimate) and an exponent of 0.682 (curv). The tc bench gave 10.24 and 19.14 ppm/C at typical and slow_cold, and its 30 samples at typical ran from 9.5 to 49.0 ppm/C, against 9.4 to 44.7 before, because the extracted netlists order their devices differently and so draw other mismatch values. In that operating point every 6/12 copy runs with 0.91 V of VSD against 0.46 V of VDSAT, and every cascode with 1.74 V against 0.27 V.
+ludref_mirror (22.80 x 75.65 um) and ludref_curv (20.40 x 13.97 um) are drawn by layout/ludref_mirror_layout.py and layout/ludref_curv_layout.py. With both on their extracted views, `signoff sim signoff/ludref.toml BENCH --corner typical -j 1` gave the figures of the CI run of commit 777cb0a, where the two leaves were on their schematics: 3.192 us to within 1 mV of 506.97 mV with no overshoot (wake), 0.023 mV/V (line), 72.7 degrees at 344 kHz (loop, 72.4 before, with PG's wiring at 70 fF against the 40 fF estimate) and an exponent of 0.682 (curv). The tc bench gave 10.24 and 19.14 ppm/C at typical and slow_cold, and its 30 samples at typical ran from 9.5 to 49.0 ppm/C, against 9.4 to 44.7 before. The extracted netlists list their devices in another order, which likely gives each device another mismatch draw, but that was not checked. In that operating point every 6/12 copy runs with 0.91 V of VSD against 0.46 V of VDSAT, and every cascode with 1.74 V against 0.27 V.
 
 ### Split copies would have carried more than the X device
 
