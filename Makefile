@@ -9,7 +9,7 @@ LEAVES := ludref_core ludref_dvcc ludref_trim ludref_mirror ludref_curv ludref_l
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := trim tc curv line wake reenable brownout brownout_slow sampling ramp ramp_late supply vddd loop
 
-.PHONY: all deps netlists schematics layout layout-png extracted characterise test pytest signoff signoff-runs crossings plots shares record clean
+.PHONY: all deps netlists schematics layout top layout-png extracted extracted-top characterise test pytest signoff signoff-runs crossings plots shares record clean
 
 all: deps netlists characterise
 
@@ -33,8 +33,7 @@ schematics: $(GENERATED)
 	cp build/gen/ludref_core.spice ip/ludref_core.spice
 	cp build/gen/ludref_trim.spice ip/ludref_trim.spice
 
-# Draw the GDS of every drawn leaf with the klayout module in PYTHON_EXE, then
-# the top cell from them and its LEF abstract
+# Draw the GDS of every drawn leaf with the klayout module in PYTHON_EXE
 # The scripts are fast, so they always run, and a planted fault's patch is
 # never hidden behind an older GDS.
 layout:
@@ -42,12 +41,15 @@ layout:
 		echo "make layout: set PYTHON_EXE to a Python that has the klayout module" >&2; exit 1; \
 	fi
 	$(PYTHON_EXE) layout/ludref_gds.py
+
+# Place the leaves in the top cell ludref and write its LEF abstract
+top: layout
 	$(PYTHON_EXE) layout/ludref_top.py
 	$(PYTHON_EXE) layout/ludref_lef.py build/gds/ludref.gds ludref build/lef/ludref.lef
 
 # Draw the layout pictures doc/*_layout.png from the built GDS, the tall
 # cells narrower to keep each picture small
-layout-png: layout
+layout-png: top
 	$(PYTHON_EXE) layout/ludref_png.py ludref_core
 	$(PYTHON_EXE) layout/ludref_png.py ludref_dvcc
 	$(PYTHON_EXE) layout/ludref_png.py ludref_curv
@@ -57,12 +59,11 @@ layout-png: layout
 	$(PYTHON_EXE) layout/ludref_png.py ludref_mirror 300
 	$(PYTHON_EXE) layout/ludref_png.py ludref 1100
 
-# Extract every drawn leaf and the top cell, and lump their rppd bodies onto
-# the units' terminals
+# Extract every drawn leaf and lump its rppd bodies onto the units' terminals
 # Only Magic's .ext, left in the work folder of signoff extract, names each
-# unit's body. The view is unset during the extraction because it is made
-# from it, and the old view is removed first, so a failed step leaves none
-# behind. The top cell's npn13G2 switches come from the core's schematic.
+# unit's body. The leaf's view is unset during the extraction because it is
+# made from it, and the old view is removed first, so a failed step leaves
+# none behind.
 extracted: layout
 	@for cell in $(LEAVES); do \
 		rm -f build/lumped/$$cell.spice; \
@@ -70,6 +71,10 @@ extracted: layout
 		$(PYTHON) layout/lumped_view.py build/extracted/$$cell.spice build/lumped/$$cell.spice \
 			--ext build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.ext --schematic ip/$$cell.spice || exit 1; \
 	done
+
+# Extract the whole IP from the top cell in the same way, with the npn13G2
+# switches of the core's schematic
+extracted-top: top
 	rm -f build/lumped/ludref.spice
 	signoff extract -D lumped= signoff/ludref_top.toml ludref
 	$(PYTHON) layout/lumped_view.py build/extracted/ludref.spice build/lumped/ludref.spice \
@@ -84,7 +89,7 @@ characterise: netlists layout extracted
 
 # Run the pytest cases beside the sign-off runs, which take every core for
 # minutes, and print their log once both have ended
-test: netlists layout extracted
+test: netlists extracted extracted-top
 	@$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & pytest_pid=$$!; \
 	$(MAKE) --no-print-directory signoff-runs; signoff_status=$$?; \
 	wait $$pytest_pid; pytest_status=$$?; \
@@ -95,7 +100,7 @@ test: netlists layout extracted
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists layout extracted signoff-runs
+signoff: netlists extracted extracted-top signoff-runs
 
 # The drawn cells' configurations run one after another on one core, beside
 # the whole reference's, whose benches take the other cores, and every one

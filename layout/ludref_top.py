@@ -152,6 +152,14 @@ def floorplan(top):
     for name, column, row in SHIFTERS:
         top.place(name, "ludref_ls", SHIFTER_COLUMNS[column], SHIFTER_ROWS[row])
 
+    # refuse a floorplan in which a resized leaf reaches its neighbour
+    names = list(top.instances)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            if top.box(first).overlaps(top.box(second)):
+                raise SystemExit(f"ludref_top: {first} ({top.box(first)}) overlaps {second} ({top.box(second)}); "
+                                 f"move the leaves in the floorplan")
+
 
 # Wiring
 # Vertical runs are on Metal4 and horizontal runs on Metal5 outside the core.
@@ -419,16 +427,19 @@ def trim_nets(top):
 
 def main():
     top = Top()
+    print("ludref_top: placing the leaves")
     floorplan(top)
+    for instance, (leaf, _, _) in top.instances.items():
+        box = top.box(instance)
+        print(f"  {instance}: {leaf} at ({box.left:.2f}, {box.bottom:.2f}), {box.width():.2f} x {box.height():.2f} um")
+
+    print("ludref_top: wiring")
     core_nets(top)
     loop_nets(top)
     enable_nets(top)
     shifter_inputs(top)
     power_nets(top)
     trim_nets(top)
-    for instance, (leaf, dx, dy) in top.instances.items():
-        ports = top.leaves[leaf][2]
-        print(instance, str(top.box(instance)), " ".join(f"{p}@{top.pin(instance, p)[0][0]}:({top.pin(instance, p)[1]:.2f},{top.pin(instance, p)[2]:.2f})" for p in ports))
     top.write()
 
 
