@@ -102,18 +102,23 @@ pytest:
 
 signoff: netlists extracted extracted-top signoff-runs
 
-# The drawn cells' configurations run one after another on one core, beside
-# the whole reference's, whose benches take the other cores, and every one
-# runs even when an earlier one fails
+# The top cell's configuration, on two cores, and the leaves' ones, one after
+# another on one core, run beside the whole reference's, whose benches take
+# every core for most of the run but leave cores idle while its planted
+# faults run. Every configuration runs even when an earlier one fails.
+LEAF_CONFIGS := $(filter-out signoff/ludref_top.toml,$(DRAWN))
+
 signoff-runs:
 	@mkdir -p build
-	@( status=0; for config in $(DRAWN); do signoff run $$config -j 1 || status=1; done; exit $$status ) \
-		> build/drawn.log 2>&1 & drawn_pid=$$!; \
-	signoff run $(CONFIG) -j 7; config_status=$$?; \
-	wait $$drawn_pid; drawn_status=$$?; \
-	cat build/drawn.log; \
-	echo "make signoff-runs: $(CONFIG) exit $$config_status, drawn cells exit $$drawn_status"; \
-	[ $$config_status -eq 0 ] && [ $$drawn_status -eq 0 ]
+	@signoff run signoff/ludref_top.toml -j 2 > build/top.log 2>&1 & top_pid=$$!; \
+	( status=0; for config in $(LEAF_CONFIGS); do signoff run $$config -j 1 || status=1; done; exit $$status ) \
+		> build/leaves.log 2>&1 & leaves_pid=$$!; \
+	signoff run $(CONFIG); config_status=$$?; \
+	wait $$top_pid; top_status=$$?; \
+	wait $$leaves_pid; leaves_status=$$?; \
+	cat build/leaves.log build/top.log; \
+	echo "make signoff-runs: $(CONFIG) exit $$config_status, leaves exit $$leaves_status, top cell exit $$top_status"; \
+	[ $$config_status -eq 0 ] && [ $$leaves_status -eq 0 ] && [ $$top_status -eq 0 ]
 
 # Run the benches at the four crossings, outside CI; JOBS=N limits the cores
 crossings: netlists layout extracted

@@ -11,10 +11,11 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) @n.xdut.xstartup.xmi1.nsg13_hv_nmos[ids]
-* Hold the step to 50 ns. The core's units run without self-heating, whose
+* Hold the step to 40 ns. The core's units run without self-heating, whose
 * node left NaN in 40 to 60 ns steps at 125 C, and with VDDD late the ramp
-* stopped at 100 ns steps at ss, bcs, 2.7 V and -40 C (see doc/design_notes.md).
-tran 20n 100u 0 50n
+* stopped at 100 ns steps at ss, bcs, 2.7 V and -40 C, and again at 50 ns
+* steps once every leaf was extracted (see doc/design_notes.md).
+tran 20n 100u 0 40n
 
 * VREF and the injector's current at the end
 meas tran vref_end find v(vref) at=99.9u

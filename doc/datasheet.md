@@ -186,10 +186,27 @@ The bench runs its comparison of the model with the whole reference at reltol=1e
 
 ![The model at every code and both supply ends](model_record.png)
 
-## Layout
+## Layout and integration
 
-The core (ludref_core, 221.16 x 91.38 um) and the DVCC (ludref_dvcc, 101.65 x 138.33 um) are drawn. Both pass the kit's DRC and LVS, and the project's own script measures two of the kit's rules on them: every part of an N+ area outside an NWell lies within 2.1 um (core) and 8.0 um (DVCC) of a substrate tie, against 20 um (LU.b), and the smallest space beside a wide line is 0.34 um (core, Metal4, against 0.24 um) and 0.48 um (DVCC, Metal1, against 0.22 um).
+Ludref is one hard macro, the top cell ludref, 221.16 x 269.63 um (0.0596 mm2). `make top` draws it from the kit's PCells into build/gds/ludref.gds and writes its LEF abstract to build/lef/ludref.lef. Neither file is committed, so you build both from a checkout with the kit under `PDK_ROOT`. The cell passes the kit's DRC and LVS as a whole, and signoff checks the LEF against the GDS.
 
-![Layout of ludref_core](ludref_core_layout.png)
+![Layout of the whole IP](ludref_layout.png)
 
-![Layout of ludref_dvcc](ludref_dvcc_layout.png)
+The origin is the lower left corner. Every pin is a 1 x 1 um pad on the cell's edge with its label on the same metal.
+
+| Pin | Layer | Edge | Pad centre x, y (um) |
+| --- | --- | --- | --- |
+| T3 | Metal4 | top | 30.00, 269.13 |
+| T4 | Metal4 | top | 33.00, 269.13 |
+| EN | Metal4 | top | 36.30, 269.13 |
+| VDDD | Metal4 | top | 42.32, 269.13 |
+| VSS | Metal4 | top | 103.00, 269.13 |
+| VDD | Metal4 | top | 104.50, 269.13 |
+| T0 | Metal4 | top | 137.92, 269.13 |
+| T1 | Metal4 | top | 140.92, 269.13 |
+| T2 | Metal4 | top | 144.22, 269.13 |
+| VREF | Metal5 | right | 220.66, 182.47 |
+
+The LEF blocks Metal1 to Metal5 and TopMetal1 over the whole cell, except a 0.5 um clearance round each pin. TopMetal2 is free, so you can route over the macro on TopMetal2 only. The supplies carry about 40 uA, so 1 um wide straps are enough. VREF drives its load through about 85 kOhm, and a wire of a few hundred um to the converter adds tens of fF, which is small beside the 2 pF that the rows assume.
+
+The six level shifters lie along the top edge, so the logic pins EN and T4 to T0 and VDDD can come straight from the core logic above. The bipolar array and the resistor rows of the core lie along the bottom edge, and the DVCC, mirror, correction, start-up and trim string lie between them. VREF, Y1 and Y2 are high-impedance nodes, so keep switching digital wiring off TopMetal2 above the core, the DVCC and the trim string.
