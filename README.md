@@ -128,41 +128,39 @@ Every MOS device is drawn at or above the lengths at which the process specifica
 
 ## Layout
 
-ludref_core and ludref_dvcc are drawn from the kit's PCells by one script. `make layout` runs layout/ludref_gds.py with the klayout module of `PYTHON_EXE` and writes build/gds/ludref_core.gds and build/gds/ludref_dvcc.gds, which are never committed. The core takes its unit counts and sizes from ip/ludref_core.py, and the DVCC (layout/dvcc_layout.py) reads every device's W, L and ng from ip/ludref_dvcc.spice, so a size change redraws a cell when you run the script again. `make layout-png` draws the two pictures below from the GDS.
+Every block of Ludref is drawn from the kit's PCells, and the top cell ludref places and wires them. `make layout` runs layout/ludref_gds.py with the klayout module of `PYTHON_EXE`, which draws each leaf into build/gds/CELL.gds, and `make top` then runs layout/ludref_top.py and layout/ludref_lef.py, which write build/gds/ludref.gds and its LEF abstract build/lef/ludref.lef. None of these files is committed. Each leaf's script reads its device sizes from the leaf's netlist in ip/ (the core and trim string from their generators), so a size change redraws the leaf when you run the script again. `make layout-png` draws the pictures in doc/ from the GDS.
 
-![Layout of ludref_core](doc/ludref_core_layout.png)
+![Layout of the whole IP](doc/ludref_layout.png)
 
-In the core, the 100 npn13G2 units of Q1 and Q2 sit on the left in a 10 x 10 common centroid, with Q1 on eight places in a point-symmetric cluster at the centre, inside a ring of 44 dummy units whose collector, base and emitter are on VSS. R1, R2 and RC are interleaved on the right in 12 rows of 56 units of the 1 x 2.6 um rppd, with a dummy unit on VSS at each end of every row. The R1 and RC places are mirrored through the centre, so the centroids of R1, R2 and RC coincide. R2 hops on Metal2, R1 on Metal3 and RC on Metal4, and RC's top end crosses the bipolar array on Metal4 to the Y1 bus. R3 stands alone at the lower right, and a substrate ring surrounds each group.
+The whole IP is 221.16 x 269.63 um (0.0596 mm2), inside the 0.06 mm2 budget but well above the 0.04 mm2 aim, which the core and the DVCC alone (0.034 mm2) leave no room for. The core lies along the bottom edge, with the DVCC above its bipolar array. The mirror, the correction, the trim string and the start-up stand beside the DVCC, and the six level shifters lie in two columns of three along the top edge.
 
-![Layout of ludref_dvcc](doc/ludref_dvcc_layout.png)
+| Pin | Layer | Edge | Pad centre x, y (um) |
+| --- | --- | --- | --- |
+| T3, T4, EN | Metal4 | top | 30.00, 33.00 and 36.30; 269.13 |
+| VDDD | Metal4 | top | 42.32, 269.13 |
+| VSS, VDD | Metal4 | top | 103.00 and 104.50; 269.13 |
+| T0, T1, T2 | Metal4 | top | 137.92, 140.92 and 144.22; 269.13 |
+| VREF | Metal5 | right | 220.66, 182.47 |
 
-The DVCC's rows hold, from the top, the X device with its cascode, the tails, the cascode-bias copy and the PG switch beside the NMOS cascodes and the power-down switches that ground IB, NC and the fold and tail nodes, then the load mirror, pair A and pair B, the folded sinks, and the degeneration resistors beside the compensation cap.
+The top cell's wires run vertically on Metal4 and horizontally on Metal5, and only on Metal5 over the core, which uses Metal4 itself. Each wire is placed by its own coordinates in layout/ludref_top.py, with no router. X and XS of the DVCC leave R3's head from two separate vias, so XS senses R3 itself and not the drop along the X wire. The leaves keep their ports on Metal3 pads at their edges and use nothing above Metal3 outside their MIM caps.
 
-| Group | Arrangement |
-| --- | --- |
-| Pair A, pair B | each a common-centroid quad (ABBA) of half devices with a dummy at each end, in an NWell tie ring (pair A's well on its tail node SA) inside a substrate guard ring |
-| Sinks | XMN1 and XMN2 as an ABBA quad of half devices, with the bias diode XMNB's halves at both ends and a dummy beyond each |
-| Degeneration | XRN1 and XRN2 from 16 segments each (w = 1 um, l = 24 um), interdigitated and mirrored about the middle of the row, with XRNB's 24 segments split between the two ends and a dummy segment at each end |
-| Load mirror | XMPL1 and XMPL2 as an ABBA quad of half devices with dummies, in an NWell tie ring inside a substrate guard ring |
-
-Every port of both cells is a label on its metal in the top cell. Each cell has a configuration of kind analog with the three corners, the kit's DRC, LVS and one row on the cell alone. The figures come from the same CI run, on the extracted layouts.
-
-| Item | ludref_core | ludref_dvcc |
+| Leaf | Size (um) | Arrangement |
 | --- | --- | --- |
-| Area | 221.16 x 91.38 um (20,210 um2) | 101.65 x 138.33 um (14,061 um2) |
-| DRC, the kit's deck | no violation | no violation |
-| LVS | 769 devices and 4 ports match | 28 devices and 11 ports match |
-| Wiring capacitance in the lumped view | 1148 fF (1201 fF in Magic's netlist) | 804 fF (823 fF) |
-| Rows, typical / slow_cold / fast_hot | core_vref16: 507.85 / 509.38 / 504.44 mV (465 to 543 mV), core_balance_points: 1 / 1 / 1 | pm_x_loop_drawn: 88.4 / 88.9 / 87.3 deg (at least 55) |
-| LU.b, largest distance of N+ outside NWell to a tie | 2.10 um (at most 20) | 8.03 um (at most 20) |
-| Wide-metal spacing, smallest margin over the rule | 0.10 um (Metal4, 0.34 against 0.24 um), 0 breaks | 0.26 um (Metal1, 0.48 against 0.22 um), 0 breaks |
-| Planted fault | X label on the VSS net, caught by LVS | none |
+| ludref_core | 221.16 x 91.38 | Q1 and Q2 in a 10 x 10 common centroid inside 44 dummies, R1, R2 and RC interleaved in 12 rows with their centroids on one point, R3 alone |
+| ludref_dvcc | 101.65 x 138.33 | pairs A and B each a common-centroid quad with dummies, the sinks and the load mirror as interdigitated quads, the degeneration resistors interleaved beside the compensation cap |
+| ludref_mirror | 22.80 x 75.65 | the 6/12 copies and the bias half unit in one column, dummy, I1, IOUT, I1, I2, IB, IOUT, other, I1, dummy, so that the centroids of I1, I2 and IOUT fall on one place, with the cascodes beside them in the same order |
+| ludref_curv | 20.40 x 13.97 | the correction's half unit and its cascode with dummies |
+| ludref_trim | 57.12 x 89.44 | R5 as 17 rows of 13 segments, each two of the core's 1 x 2.6 um units side by side, with a dummy at each row end, and the switch tree above it |
+| ludref_startup | 74.40 x 34.96 | XRK as 52 series segments of 25 um, the devices in one row below it and both MIM caps above it |
+| ludref_ls | 102.92 x 6.46 | the devices in one row under the 100 um pull-up, placed six times |
 
-The core's row (benches/core.sp) feeds I into Y2 and X and 3.5 I into Y1 from bench sources with 100 MOhm of source impedance, finds the current at which V(Y1) - V(Y2) = V(X), as the DVCC forces it, and multiplies that current by 200 trim units, the R5 of code 16. It reads 1 to 3 mV from the whole reference at code 16, whose DVCC offset and mirror it leaves out. The same sweep from 0.05 to 8 uA, with a second one from 1 to 50 nA that covers the leakage currents of the zero-current state at 125 C, counts the currents at which the core balances (core_balance_points), which must be one, so the RC string gives the loop no state beside zero and running. The DVCC's row (benches/dvcc_xloop.sp) holds Y1 and Y2 at their operating voltages through 10 kOhm, loads X with R3 and PG with gates of the mirror's sizes, makes IB and PC from kit devices as the mirror does, and breaks the X loop between X and XS.
+Every leaf and the top cell has a configuration of kind analog in signoff/ with the kit's DRC and LVS, its lumped extracted view, the project's rule measurements (layout/rules.py: the kit's LU.b distance of every N+ area outside an NWell to a substrate tie, at most 20 um, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2) and one row on the cell alone. The top cell's configuration also checks the LEF, and its row is the wake-up of the whole extracted IP at the three corners, so the wiring between the blocks is simulated once. Two rule rows have no value on a leaf and are left out of its configuration: ludref_curv has no N+ area outside an NWell, and no wide line of ludref_mirror has a neighbour within the rule's reach.
 
-The two rule rows come from layout/rules.py, the project's own measurement of the kit's LU.b rule (every part of an N+ area outside an NWell within 20 um of a substrate tie) and of the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It runs as a command bench with no corners on each drawn leaf, prints the worst case and where it lies, and its pytest cases build small layouts in the test.
+RESULTS_TABLE
 
-Magic writes each rppd unit's body as a net of its own, held only by capacitance, which made the whole reference several times slower to simulate than its schematic. `make extracted` runs `signoff extract` on each drawn leaf and layout/lumped_view.py, which splits every body's capacitance between its unit's two terminals and writes build/lumped/CELL.spice. signoff signs off on that view through the `extracted` key, after matching it against the schematic, and every bench of the whole reference simulates it (doc/design_notes.md).
+The mirror's row holds PG from a diode-connected unit and lets the leaf make PC itself, and compares the copies' currents with the outputs at their operating voltages. The correction's row compares its copy with a 6/12 and 4/2 unit of kit devices on the same PG and PC. The trim string's row drives an ideal 6.75 uA into TOP, so at the resistor corners its step moves by the sheet resistance that the real IOUT cancels. The start-up's row raises the sense current into ISU and finds the current at which the injection into PG falls to 10 % of its value, which must stay below the smallest running sense current (about 0.8 uA). The shifter's row takes the longer of both edges, with 100 fF on each output and VDDD at 1.08 V.
+
+Magic writes each rppd unit's body as a net of its own, held only by capacitance, which made the whole reference several times slower to simulate than its schematic. `make extracted` runs `signoff extract` on each drawn leaf and layout/lumped_view.py, which splits every body's capacitance between its unit's two terminals, drops shorted dummies, gives each MOS device its schematic name where the match is one to one (so a probe such as the start-up's injector current reaches it), and writes build/lumped/CELL.spice. `make extracted-top` does the same for the whole IP. signoff signs off on these views through the `extracted` key, after matching them against the schematic, and every bench of the whole reference simulates the leaves' views (doc/design_notes.md).
 
 ## Model
 
@@ -173,11 +171,13 @@ model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with n
 You need ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3, a Python with the klayout module in `PYTHON_EXE` (.ci/run installs klayout into python3 where none is given), Magic, Netgen and KLayout, and the `signoff` command, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
 
 ```
-make             # installs the Python packages, draws both leaves and runs every bench at the typical corner
-make layout      # draws build/gds/ludref_core.gds and build/gds/ludref_dvcc.gds
-make extracted   # extracts both leaves and writes their lumped views in build/lumped/
-make layout-png  # draws doc/ludref_core_layout.png and doc/ludref_dvcc_layout.png from them
-make test        # draws the layouts, then runs the pytest cases beside signoff run on every configuration in signoff/
+make               # installs the Python packages, draws the leaves and runs every bench at the typical corner
+make layout        # draws every leaf into build/gds/
+make top           # draws the top cell build/gds/ludref.gds and its LEF build/lef/ludref.lef
+make extracted     # extracts every leaf and writes its lumped view in build/lumped/
+make extracted-top # extracts the whole IP from the top cell in the same way
+make layout-png    # draws the layout pictures doc/*_layout.png
+make test          # draws and extracts everything, then runs the pytest cases beside signoff run on every configuration in signoff/
 make crossings   # the benches at the four crossings, outside CI
 make shares      # the untrimmed spread split by device group, outside CI
 make plots       # draws the datasheet plots from the last sign-off run
@@ -193,7 +193,7 @@ make record      # the model at every code, both supply ends and 1 C steps, from
 | Path | Contents |
 | --- | --- |
 | ip/ | one subcircuit a file; ludref_core.spice and ludref_trim.spice are typed out by the scripts beside them |
-| layout/ | the GDS generator of the drawn leaves, the lumped extracted view, the rule measurement and the layout picture script |
+| layout/ | one layout script a leaf, the top cell and its LEF writer, the lumped extracted view, the rule measurement and the layout picture script |
 | benches/ | ngspice decks, the Python commands of the trim, tc and model benches, the spread share script, and ludref.benches.toml, the library, simulator options and bench list that signoff/ludref.toml and the crossings both include |
 | ludref/ | measurement code: box TC, settling time and peak, trim-code search, the model's parameter fit, compile and card, the ngspice session |
 | model/ | the Verilog-A model and the script of its long record |

@@ -664,3 +664,25 @@ With the trim leaf extracted, `signoff sim signoff/ludref.toml trim --corner typ
 ### The extracted string slows every run of the whole reference
 
 One nominal trim run (`signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1`, commit 6765abe) took 189 s with the trim leaf's lumped view, against 152 s for a scratch copy that simulated the trim from its schematic, both runs side by side on a shared machine. The view holds 1,501 capacitors. Most of them couple string nodes to one another (the units' bodies and heads face their neighbours along the row and across the rows), so the string's nodes form a mesh in the matrix where the schematic has a chain. A scratch copy of the view with every coupling split onto VSS took 163 s against 194 s for the view as made, again side by side. signoff accepts such a view, because it keeps all of Magic's capacitance, but the split belongs in layout/lumped_view.py, where it would change every leaf's view, so the leaf was left as drawn. With the trim and tc benches at about 33 runs each, this adds roughly a fifth to their CPU time in CI.
+
+## The whole IP drawn
+
+layout/ludref_top.py places the seven leaves (the shifter six times) in the top cell ludref, 221.16 x 269.63 um (0.0596 mm2), and wires them by listed coordinates: vertical runs on Metal4, horizontal runs on Metal5, and only Metal5 over the core, whose resistor rows use Metal4. The first drawing passed the kit's LVS of the whole IP (1406 devices and 10 ports) and its DRC, and `signoff run signoff/ludref_top.toml -j 3` ended in SIGNOFF PASS with the wake-up of the whole extracted IP at 3.227, 3.264 and 3.594 us, against 3.19, 3.26 and 3.60 us with only the leaves extracted. The DVCC's track packer gave way to trunks and tracks listed per net in layout/dvcc_layout.py. The listed values are the ones that the packer had chosen, and the GDS is the same to the last shape (an XOR of both drawings on every layer was empty).
+
+The 0.04 mm2 aim is out of reach with this core and DVCC. They take 0.034 mm2 of their own, the six shifters are each as wide as their 100 um pull-up, and the wiring channels between the leaves take about 0.005 mm2.
+
+### A leaf's fault built the top cell
+
+The first `make extracted` also extracted the top cell. In the planted fault that draws ludref_curv's copy as a whole unit, the correction grew 9 um taller, reached the start-up in the top cell, and the top cell's extraction found VDD shorted to VSS, so the fault's build failed in place of its row (`.ci/run` on a clean clone of commit eddaaea, signoff/ludref_curv.toml). The top cell is now drawn by `make top` and extracted by `make extracted-top`, which no leaf's fault calls, and layout/ludref_top.py refuses a floorplan whose leaves overlap.
+
+### The ramp rows lost their probe on the drawn start-up
+
+benches/ramp_run.spice reads the injector's current as `@n.xdut.xstartup.xmi1.nsg13_hv_nmos[ids]`. Magic names its devices X0, X1 and so on, so the ramp benches gave no value for start_ramp, startup_off and their VDDD-late rows once the start-up was drawn. layout/lumped_view.py now gives each MOS device its schematic name where exactly one schematic device has its terminals and size. `signoff sim signoff/ludref.toml ramp --corner typical` on commit 77ac5ff then read startup_off at 1.9e-05 nA, as on the schematic.
+
+### The VDDD-late ramp stopped again at slow_cold
+
+With every leaf extracted, the VDDD-late ramp at slow_cold stopped at 3.678 us with "Timestep too small" in an npn13G2 unit of the core, as it had at 100 ns steps before (`.ci/run` on a clean clone of commit eddaaea). A copy of the run folder's deck stopped at the same time with 50 ns steps, also with a 10 ns first step, and ran through with 40 ns steps (VREF 508.31 mV, startup_off 3.5e-09 nA, as before). The ramp benches now hold their steps to 40 ns.
+
+### The untrimmed spread with every leaf extracted
+
+With every leaf extracted, the 30 samples of the same CI run gave a sigma of 3.72 mV for VREF at code 16 (mean 506.43 mV), against 4.29 mV with the schematic leaves and 4.36 mV with only the trim leaf extracted. The circuit did not change. Each extracted leaf lists its devices in its own order, so the samples hand their draws to other units, and a sigma over 30 samples scatters by about 13 % between draws. The box TC over the same samples gives 53.1 ppm/C mean plus three sigma (limit 120 ppm/C).
