@@ -40,7 +40,7 @@ The DVCC, mirror and core form a self-biased loop that also has a state with no 
 
 The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 777cb0a on 2026-12-26, with an empty HOME, which took 994 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 55 of 55 spec items met in 735 s, and the four planted circuit faults were caught in 220 s. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
 
-In every bench of the whole reference, ludref_core and ludref_dvcc are simulated from the project's lumped view of the netlists that signoff extracts from their layouts (capacitance only), and the level shifters, mirror, start-up, trim and curvature correction are simulated from their schematics with estimated wire loads. signoff's own table calls such a mixed run "on the schematic" and lists the five schematic blocks in a note. The mismatch rows use 30 fixed-seed samples at the typical corner on the same mixed netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist.
+In every bench of the whole reference, every leaf (the core, DVCC, mirror, correction, start-up, trim string and level shifters) is simulated from the project's lumped view of the netlist that signoff extracts from its layout (capacitance only), so signoff's table calls every row extracted. The mismatch rows use 30 fixed-seed samples at the typical corner on the same netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist. The wiring between the leaves is simulated once, in the wake-up row of the top cell's own configuration (see Layout).
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -120,7 +120,7 @@ Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505
 
 ![VREF through a brown-out with VDD back in 1 us](doc/brownout.png)
 
-The plots are drawn by `make plots` (doc/plots.py) from the tc, wake and brownout folders of the same CI run, with the extracted core and DVCC. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V, and the wake-up and brown-out run at code 16. While VDD sits at 0.3 V, the switch tree's gates are too low to conduct, so the 2 pF load keeps most of its charge, and VREF dips when the tree reconnects it to the empty string as VDD returns. The curvature correction leaves a residual bow of about 0.7 mV at typical and a tilt at slow_cold and fast_hot, which comes from the HBT corners' shift of V_BE and which the R5 trim cannot remove.
+The plots are drawn by `make plots` (doc/plots.py) from the tc, wake and brownout folders of the same CI run, with every leaf extracted. The temperature sweep runs at each corner's supply after a trim at 27 C and 3.3 V, and the wake-up and brown-out run at code 16. While VDD sits at 0.3 V, the switch tree's gates are too low to conduct, so the 2 pF load keeps most of its charge, and VREF dips when the tree reconnects it to the empty string as VDD returns. The curvature correction leaves a residual bow of about 0.7 mV at typical and a tilt at slow_cold and fast_hot, which comes from the HBT corners' shift of V_BE and which the R5 trim cannot remove.
 
 The corners are typical (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). Trim figures are taken at 27 C and 3.3 V at each corner. Rows that name one corner are judged there only. The stretch rows gate nothing. The four crossings that these corners leave out are run by `make crossings`, outside CI, and their table is in doc/design_notes.md.
 
