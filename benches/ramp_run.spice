@@ -11,10 +11,12 @@ XLOAD vref 0 cap_cmim w=36.45u l=36.45u
 
 .control
 save v(vref) @n.xdut.xstartup.xmi1.nsg13_hv_nmos[ids]
-* Hold the step to 40 ns. The core's units run without self-heating, whose
-* node left NaN in 40 to 60 ns steps at 125 C, and with VDDD late the ramp
-* stopped at 100 ns steps at ss, bcs, 2.7 V and -40 C, and again at 50 ns
-* steps once every leaf was extracted (see doc/design_notes.md).
+* Hold the step to 40 ns and raise gmin from 1e-12 to 1e-11 S. With VDDD
+* late the core's units sit at zero current at -40 C while VDD rises, and
+* with every leaf extracted the ramp stopped there at 50, 40 or 30 ns steps,
+* each at one ss corner or crossing (see doc/design_notes.md). The higher
+* gmin moves VREF by under 0.07 mV.
+option gmin=1e-11
 tran 20n 100u 0 40n
 
 * VREF and the injector's current at the end

@@ -681,8 +681,43 @@ benches/ramp_run.spice reads the injector's current as `@n.xdut.xstartup.xmi1.ns
 
 ### The VDDD-late ramp stopped again at slow_cold
 
-With every leaf extracted, the VDDD-late ramp at slow_cold stopped at 3.678 us with "Timestep too small" in an npn13G2 unit of the core, as it had at 100 ns steps before (`.ci/run` on a clean clone of commit eddaaea). A copy of the run folder's deck stopped at the same time with 50 ns steps, also with a 10 ns first step, and ran through with 40 ns steps (VREF 508.31 mV, startup_off 3.5e-09 nA, as before). The ramp benches now hold their steps to 40 ns.
+With every leaf extracted, the VDDD-late ramp at slow_cold stopped at 3.678 us with "Timestep too small" in an npn13G2 unit of the core, as it had at 100 ns steps before (`.ci/run` on a clean clone of commit eddaaea). While VDDD is late, EN is low and the core's units sit at zero current at -40 C as VDD rises. Copies of the run folder's deck, and of the crossing slow_cold_high's deck from the crossings run below, gave:
+
+| Deck | 50 ns | 40 ns | 30 ns | 40 ns, cshunt 1e-17 F | 40 ns, gmin 1e-11 S |
+| --- | --- | --- | --- | --- | --- |
+| slow_cold | stops at 3.678 us | 508.31 mV | stops at 3.681 us | 508.31 mV | 508.37 mV |
+| slow_cold_high | | stops at 2.793 us | 508.34 mV | stops at 2.793 us | 508.41 mV |
+
+A shorter step is no cure, because the stop moves from one corner to another. The ramp benches now run at 40 ns steps with gmin at 1e-11 S, which ran through at slow_cold and at all four crossings (the table below) and moves VREF by under 0.07 mV, against the rows' 460 to 540 mV limits. The start-up current once running is the same to three digits.
 
 ### The untrimmed spread with every leaf extracted
 
 With every leaf extracted, the 30 samples of the same CI run gave a sigma of 3.72 mV for VREF at code 16 (mean 506.43 mV), against 4.29 mV with the schematic leaves and 4.36 mV with only the trim leaf extracted. The circuit did not change. Each extracted leaf lists its devices in its own order, so the samples hand their draws to other units, and a sigma over 30 samples scatters by about 13 % between draws. The box TC over the same samples gives 53.1 ppm/C mean plus three sigma (limit 120 ppm/C).
+
+### The drawn start-up overshoots at ss, -40 C and 3.6 V
+
+At the crossing slow_cold_high, the wake-up of the reference with every leaf extracted overshoots by 18.7 mV and settles in 3.26 us, and the re-enable by 8.7 mV (`make crossings JOBS=8` on commit 0737d19), where the same crossing gave no overshoot and 2.31 us with the start-up on its schematic. The three sign-off corners still settle from below. Scratch runs of `signoff sim crossings/ludref_crossings.toml wake --corner slow_cold_high` on copies of commit f857b76, which holds the same circuit, isolated the drawn start-up:
+
+| Change in the copy | Wake-up overshoot |
+| --- | --- |
+| none | 18.7 mV |
+| the start-up on its schematic | 0 mV (2.34 us) |
+| the schematic's XMS2 split into four 2 um devices, as drawn | 0 mV (2.30 us) |
+| the drawn start-up without the 40 capacitors on SUG | 11.8 mV |
+| the drawn start-up without the 38 capacitors on SUGB | 18.0 mV |
+| XMS2 widened from 8 to 10 um, drawn and extracted (first attempt at a fix) | 42.3 mV |
+
+So the fold of the sense switch is not the cause, and about a third comes from the 22 fF of wiring on SUG, against the 4 fF that the schematic's wire load had assumed. The wider sense switch, which ends the injection earlier, made the peak larger, so the hand-over is not simply too late. The cause was not found within this work. The peak stays open in signoff/pending with its figure, and the 10 mV budget at every crossing is not met at this one.
+
+## Crossings with every leaf drawn
+
+`make crossings JOBS=8` on commit 0737d19 ran every bench at the four crossings with every leaf on its lumped extracted view, in 1251 s on 8 cores. Its VDDD-late ramp stopped at slow_cold_high (the note above), so the ramp and ramp_late benches were run again at all four crossings with gmin raised (`signoff sim crossings/ludref_crossings.toml ramp ramp_late` with the same corners, on the working copy of commit f857b76 with the change of the next commit), and the table takes those two benches from that run. The circuit is the same in both.
+
+| Crossing | Code | VREF trimmed (mV) | VREF code 16 (mV) | Box TC (ppm/C) | Alpha | Line (mV/V) | Wake (us) | Wake overshoot (mV) | Re-enable (us) | Re-enable overshoot (mV) | Brown-out, 1 us back (us) | Brown-out overshoot, 1 us back (mV) | Brown-out, 10 us back (us) | Brown-out overshoot, 10 us back (mV) | Sampling dip (mV) | Sampling recovery to 1 mV (us) | Ramp VREF (mV) | Start-up (nA) | Ramp VREF, VDDD late (mV) | Start-up, VDDD late (nA) | IQ (uA) | IPD (nA) | IPD, VDDD lost (nA) | Loop crossover (kHz) | PM reference (deg) | PM X (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 12 | 499.52 | 509.72 | 18.9 | 0.681 | 0.035 | 3.26 | 18.7 | 2.53 | 8.7 | 2.75 | 0.0 | 0.51 | 5.2 | 270.4 | 2.30 | 508.40 | 3.7e-09 | 508.40 | 3.7e-09 | 33.22 | 0.06 | 0.07 | 454 | 68.7 | 88.5 |
+| fast_hot_low | 14 | 500.18 | 505.23 | 18.3 | 0.685 | 0.011 | 4.39 | 0.0 | 4.37 | 0.0 | 3.97 | 0.0 | 0.95 | 0.0 | 268.5 | 1.84 | 503.77 | 3.1e-02 | 503.77 | 3.1e-02 | 38.41 | 4.72 | 4.30 | 230 | 76.7 | 88.0 |
+| slow_cold_bcs | 14 | 500.17 | 505.23 | 18.0 | 0.685 | 0.037 | 2.69 | 0.0 | 2.59 | 0.0 | 2.14 | 0.0 | 0.33 | 3.3 | 268.4 | 1.66 | 504.90 | 3.4e-09 | 504.90 | 3.4e-09 | 39.18 | 0.05 | 0.07 | 474 | 70.0 | 89.1 |
+| fast_hot_wcs | 12 | 499.53 | 509.73 | 18.8 | 0.680 | 0.009 | 4.33 | 0.0 | 3.75 | 0.0 | 3.86 | 0.0 | 0.93 | 6.3 | 272.1 | 2.47 | 509.88 | 3.2e-02 | 509.88 | 3.2e-02 | 32.57 | 5.77 | 5.34 | 221 | 75.9 | 87.5 |
+
+Against the crossings with only the core and DVCC drawn, every figure is within a few per cent except at slow_cold_high. There the wake-up now overshoots by 18.7 mV, against the 10 mV budget, and settles in 3.26 us in place of 2.31 us, the re-enable overshoots by 8.7 mV, and the brown-out with a 1 us return takes 2.75 us in place of 1.39 us (the note on the drawn start-up above). The other three crossings hold the peak budget. The 3 us wake-up is met at slow_cold_bcs only. Every figure other than that peak is inside the specification's limit for it.
