@@ -53,3 +53,30 @@ class PCellVariants:
             pcell_id = self.library.layout().pcell_id(pcell)
             self.cells[key] = self.layout.add_pcell_variant(self.library, pcell_id, params)
         return self.cells[key]
+
+
+# Substrate ring
+RING_WIDTH = 1.0
+RING_CORNER_GAP = 0.4
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def substrate_ring(canvas, left, bottom, right, top):
+    """ptap1 strips around the box, kept apart at the corners, under one Metal1 ring."""
+    outer = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
+    across = f"{snap(outer[2] - outer[0]):.3f}u"
+    along = f"{snap(top - bottom - 2 * RING_CORNER_GAP):.3f}u"
+    ring = f"{RING_WIDTH:.3f}u"
+    canvas.place("ptap1", {"w": across, "l": ring}, outer[0], outer[1])
+    canvas.place("ptap1", {"w": across, "l": ring}, outer[0], top)
+    canvas.place("ptap1", {"w": ring, "l": along}, outer[0], bottom + RING_CORNER_GAP)
+    canvas.place("ptap1", {"w": ring, "l": along}, right, bottom + RING_CORNER_GAP)
+    canvas.rect(METAL1, outer[0], outer[1], outer[2], bottom)
+    canvas.rect(METAL1, outer[0], top, outer[2], outer[3])
+    canvas.rect(METAL1, outer[0], outer[1], left, outer[3])
+    canvas.rect(METAL1, right, outer[1], outer[2], outer[3])
+    return outer

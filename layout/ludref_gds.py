@@ -19,7 +19,8 @@ import ludref_ls_layout  # noqa: E402
 import ludref_mirror_layout  # noqa: E402
 import ludref_startup_layout  # noqa: E402
 import trim_layout  # noqa: E402
-from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, PCellVariants, kit_library  # noqa: E402
+from kit import (LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, RING_WIDTH, VIA1, VIA2, PCellVariants,  # noqa: E402
+                 kit_library, snap, substrate_ring)
 
 # Via3 is missing from kit.py
 VIA3 = (49, 0)
@@ -27,7 +28,6 @@ VIA3 = (49, 0)
 LABEL = {layer: (layer[0], LABEL_DATATYPE) for layer in (METAL1, METAL2, METAL3)}
 VIA_SIZE = 0.19
 PAD_SIZE = 0.5
-GRID = 0.005
 
 # Bipolar array
 # The npn13G2 cell is 6.7 x 7.11 um and abuts cleanly, so the units sit at
@@ -73,8 +73,6 @@ LANES = {
 }
 
 # Rings
-RING_WIDTH = 1.0
-RING_CORNER_GAP = 0.4
 BIPOLAR_TO_RING = 2.0
 ROWS_TO_RING = 3.2
 RING_TO_RING = 3.0
@@ -86,10 +84,6 @@ def size_parameters(text):
 
 def microns(text):
     return float(text.rstrip("u"))
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Canvas:
@@ -415,25 +409,6 @@ def draw_r3(canvas, x0, y0):
     print(f"  R3: {size['w']} x {size['l']}, alone beside the rows")
     return {"box": (x0, y0, x0 + extent.width(), y0 + extent.height()), "width": width,
             "foot": (x + width / 2, y - head), "head": (x + width / 2, y + body + head)}
-
-
-# Substrate ties
-
-def substrate_ring(canvas, left, bottom, right, top):
-    # ptap1 strips around the box, kept apart at the corners, under one Metal1 ring
-    outer = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-    across = f"{snap(outer[2] - outer[0]):.3f}u"
-    along = f"{snap(top - bottom - 2 * RING_CORNER_GAP):.3f}u"
-    ring = f"{RING_WIDTH:.3f}u"
-    canvas.place("ptap1", {"w": across, "l": ring}, outer[0], outer[1])
-    canvas.place("ptap1", {"w": across, "l": ring}, outer[0], top)
-    canvas.place("ptap1", {"w": ring, "l": along}, outer[0], bottom + RING_CORNER_GAP)
-    canvas.place("ptap1", {"w": ring, "l": along}, right, bottom + RING_CORNER_GAP)
-    canvas.rect(METAL1, outer[0], outer[1], outer[2], bottom)
-    canvas.rect(METAL1, outer[0], top, outer[2], outer[3])
-    canvas.rect(METAL1, outer[0], outer[1], left, outer[3])
-    canvas.rect(METAL1, right, outer[1], outer[2], outer[3])
-    return outer
 
 
 # Ports

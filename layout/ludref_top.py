@@ -9,7 +9,7 @@ GDS_FOLDER = ROOT / "build" / "gds"
 CELL_NAME = "ludref"
 
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, VIA2, kit_library  # noqa: E402
+from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, VIA2, kit_library, snap  # noqa: E402
 
 VIA3 = (49, 0)
 VIA4 = (66, 0)
@@ -18,14 +18,10 @@ VIAS = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3, METAL4: VIA4}
 VIA_SIZE = 0.19
 VIA_PAD = 0.5
 M2_PAD_HEIGHT = 0.29
-GRID = 0.005
 
 LEAVES = ["ludref_core", "ludref_dvcc", "ludref_mirror", "ludref_curv", "ludref_startup", "ludref_trim",
           "ludref_ls"]
 
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Top:

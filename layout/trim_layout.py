@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import ludref_trim  # noqa: E402
 from dvcc_layout import read_netlist, spice_value  # noqa: E402
 from kit import (ACTIVE, CONTACT, LABEL_DATATYPE, METAL1, METAL2, METAL3, POLY, PSD, THICK_OXIDE, VIA1,  # noqa: E402
-                 VIA2, PCellVariants, kit_library)
+                 RING_WIDTH, VIA2, PCellVariants, kit_library, snap, substrate_ring)
 
 # String field
 # Units sit at the core's 1.9 um pitch. Rows are stacked with their pSD
@@ -54,15 +54,6 @@ VIA_LANDING = (0.26, 0.36)
 VIA_STACK_PAD = (0.6, 0.26)
 TRACK_END = 0.2
 PORT_PAD = 1.0
-
-# Ring
-RING_WIDTH = 1.0
-RING_CORNER_GAP = 0.4
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Canvas:
@@ -406,25 +397,6 @@ def draw_tree(canvas, switch, slots, x0, y0):
           f"{taps} taps on {len(set(track_y.values()))} tracks")
     return {"gates": gate_tracks, "vref": (vref_x, vref_y), "top_tap": (slots[taps - 1][1], track_y[taps - 1]),
             "box": (left - oxide[0] + active[0], y0, right - oxide[2] + active[2], vref_y + TRACK_WIDTH / 2)}
-
-
-# Ring
-
-def substrate_ring(canvas, left, bottom, right, top):
-    # ptap1 strips around the box, kept apart at the corners, under one Metal1 ring
-    outer = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-    across = f"{snap(outer[2] - outer[0]):.3f}u"
-    along = f"{snap(top - bottom - 2 * RING_CORNER_GAP):.3f}u"
-    ring = f"{RING_WIDTH:.3f}u"
-    canvas.place("ptap1", {"w": across, "l": ring}, outer[0], outer[1])
-    canvas.place("ptap1", {"w": across, "l": ring}, outer[0], top)
-    canvas.place("ptap1", {"w": ring, "l": along}, outer[0], bottom + RING_CORNER_GAP)
-    canvas.place("ptap1", {"w": ring, "l": along}, right, bottom + RING_CORNER_GAP)
-    canvas.rect(METAL1, outer[0], outer[1], outer[2], bottom)
-    canvas.rect(METAL1, outer[0], top, outer[2], outer[3])
-    canvas.rect(METAL1, outer[0], outer[1], left, outer[3])
-    canvas.rect(METAL1, right, outer[1], outer[2], outer[3])
-    return outer
 
 
 # Ports
