@@ -38,16 +38,16 @@ The DVCC, mirror and core form a self-biased loop that also has a state with no 
 
 ## Results
 
-The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 777cb0a on 2026-12-26, with an empty HOME, which took 994 s on 8 cores. `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 55 of 55 spec items met in 735 s, and the four planted circuit faults were caught in 220 s. signoff/ludref_core.toml and signoff/ludref_dvcc.toml both ended in SIGNOFF PASS.
+The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). Every figure below comes from one CI run: `.ci/run` on a clean clone of commit f3274d9 on 2026-12-26, with an empty HOME, which took 3065 s on 8 cores of a shared machine (see Building and testing for the time). `signoff run signoff/ludref.toml` ended in SIGNOFF PASS with 55 of 55 spec items met in 2427 s, and the four planted circuit faults were caught in 592 s. The configurations of the seven leaves and of the top cell in signoff/ all ended in SIGNOFF PASS.
 
 In every bench of the whole reference, every leaf (the core, DVCC, mirror, correction, start-up, trim string and level shifters) is simulated from the project's lumped view of the netlist that signoff extracts from its layout (capacitance only), so signoff's table calls every row extracted. The mismatch rows use 30 fixed-seed samples at the typical corner on the same netlist. The model rows compare the Verilog-A model, fitted at each corner, with that netlist. The wiring between the leaves is simulated once, in the wake-up row of the top cell's own configuration (see Layout).
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
 | function_typical: VREF after trim | 498 to 502 mV | 499.37 |  |  | met |
-| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 499.37 | 499.53 | 500.18 | met |
+| vref_trimmed: VREF after trim, 27 C, 3.3 V | 498 to 502 mV | 499.37 | 499.52 | 500.18 | met |
 | trim_step | 2.25 to 2.75 mV | 2.535 | 2.548 | 2.526 | met |
-| trim_range | at least 7.5 % | 7.750 | 7.748 | 7.750 | met |
+| trim_range | at least 7.5 % | 7.749 | 7.747 | 7.750 | met |
 | vref_untrimmed: VREF at code 16 | reported | 506.97 | 509.72 | 505.23 | reported |
 | tc_box: -40 to 125 C after trim | at most 60 ppm/C | 10.2 | 19.1 | 18.4 | met |
 | tc_box_stretch | at most 25 ppm/C | 10.2 | 19.1 | 18.4 | met, stretch |
@@ -56,52 +56,52 @@ In every bench of the whole reference, every leaf (the core, DVCC, mirror, corre
 | line_regulation: 2.7 to 3.6 V | at most 2 mV/V | 0.023 | 0.035 | 0.011 | met |
 | iq: enabled, 27 C, 3.3 V | at most 40 uA | 35.76 |  |  | met |
 | iq_budget: the fast wake-up's budget | at most 36 uA | 35.76 |  |  | met |
-| ipd: powered down, 125 C, 3.6 V | at most 100 nA |  |  | 5.56 | met |
-| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 3.19 | 3.26 | 3.60 | met |
-| wake_time_stretch | at most 3 us | 3.19 | 3.26 | 3.60 | missed, stretch |
-| wake_time_fast: the project's 3 us row | at most 3 us | 3.19 | 3.26 | 3.60 | missed, stretch |
+| ipd: powered down, 125 C, 3.6 V | at most 100 nA |  |  | 5.77 | met |
+| wake_time: EN to within 1 mV, 2 pF | at most 10 us | 3.23 | 3.27 | 3.59 | met |
+| wake_time_stretch | at most 3 us | 3.23 | 3.27 | 3.59 | missed, stretch |
+| wake_time_fast: the project's 3 us row | at most 3 us | 3.23 | 3.27 | 3.59 | missed, stretch |
 | wake_overshoot: peak above the final value | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
-| reenable_time: EN low for 2 us, then high | at most 10 us | 2.87 | 3.07 | 3.42 | met |
-| reenable_time_stretch | at most 3 us | 2.87 | 3.07 | 3.42 | missed, stretch |
+| reenable_time: EN low for 2 us, then high | at most 10 us | 2.84 | 3.03 | 3.34 | met |
+| reenable_time_stretch | at most 3 us | 2.84 | 3.03 | 3.34 | missed, stretch |
 | reenable_overshoot | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
-| brownout_time: VDD at 0.3 V for 10 us, back in 1 us | at most 10 us | 2.57 | 2.42 | 3.17 | met |
-| brownout_time_low_battery_hot: fast_hot at 2.7 V | at most 10 us |  |  | 3.91 | met |
-| brownout_time_stretch | at most 3 us | 2.57 | 2.42 | 3.17 | missed, stretch |
+| brownout_time: VDD at 0.3 V for 10 us, back in 1 us | at most 10 us | 2.72 | 2.61 | 3.26 | met |
+| brownout_time_low_battery_hot: fast_hot at 2.7 V | at most 10 us |  |  | 3.97 | met |
+| brownout_time_stretch | at most 3 us | 2.72 | 2.61 | 3.26 | missed, stretch |
 | brownout_overshoot | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
-| brownout_slow_time: VDD back in 10 us | at most 10 us | 0.68 | 0.55 | 0.97 | met |
-| brownout_slow_time_low_battery_hot: fast_hot at 2.7 V | at most 10 us |  |  | 0.75 | met |
-| brownout_slow_time_stretch | at most 3 us | 0.68 | 0.55 | 0.97 | met, stretch |
-| brownout_slow_overshoot | at most 10 mV | 6.46 | 4.97 | 7.32 | met |
-| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 506.97 | 508.31 | 503.75 | met |
+| brownout_slow_time: VDD back in 10 us | at most 10 us | 0.56 | 0.44 | 0.78 | met |
+| brownout_slow_time_low_battery_hot: fast_hot at 2.7 V | at most 10 us |  |  | 0.95 | met |
+| brownout_slow_time_stretch | at most 3 us | 0.56 | 0.44 | 0.78 | met, stretch |
+| brownout_slow_overshoot | at most 10 mV | 5.02 | 3.75 | 5.70 | met |
+| start_ramp: VREF at code 16 after a 10 us VDD ramp | 460 to 540 mV | 507.03 | 508.37 | 503.78 | met |
 | startup_off: start-up current once running | at most 10 nA | 1.9e-05 | 3.5e-09 | 3.2e-02 | met |
-| pm_reference_loop | at least 55 deg | 72.4 | 68.2 | 76.3 | met |
-| pm_reference_loop_typical | at least 70 deg | 72.4 |  |  | met |
-| ugf_reference_loop: crossover | reported | 344 kHz | 455 kHz | 233 kHz | reported |
+| pm_reference_loop | at least 55 deg | 72.8 | 68.7 | 76.6 | met |
+| pm_reference_loop_typical | at least 70 deg | 72.8 |  |  | met |
+| ugf_reference_loop: crossover | reported | 342 kHz | 453 kHz | 231 kHz | reported |
 | pm_x_loop | at least 55 deg | 88.5 | 88.9 | 87.7 | met |
 | model_agreement: model against transistors, -40 to 125 C | at most 1 mV | 0.039 | 0.037 | 0.032 | met |
 | model_box: box TC of the model | at most 60 ppm/C | 10.4 | 19.2 | 18.6 | met |
-| model_settle: wake-up of the model | at most 10 us | 4.25 | 5.49 | 4.62 | met, stretch |
+| model_settle: wake-up of the model | at most 10 us | 4.60 | 4.32 | 4.85 | met, stretch |
 | toggle_full_battery_cold: EN low then high, ss, -40 C, 3.6 V, VDDD 1.08 V | 460 to 540 mV |  | 508.34 |  | met |
 | toggle_off_full_battery_cold: VREF with EN low | at most 5 mV |  | 0.002 |  | met |
 | toggle_trim_down_full_battery_cold: code 16 to 15 | 2.25 to 2.75 mV |  | 2.542 |  | met |
 | toggle_trim_up_full_battery_cold: code 15 to 16 | 2.25 to 2.75 mV |  | 2.542 |  | met |
-| start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 506.97 | 508.31 | 503.75 | met |
+| start_ramp_vddd_late: VDDD, EN and T4 raised 20 us late | 460 to 540 mV | 507.03 | 508.37 | 503.78 | met |
 | startup_off_vddd_late | at most 10 nA | 1.9e-05 | 3.5e-09 | 3.2e-02 | met |
-| start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV |  |  | 503.74 | met |
-| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA |  |  | 5.39 | met |
-| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA |  |  | 3.93, 5.34 | met |
+| start_ramp_vddd_late_low_battery_hot: fast_hot at 2.7 V | 460 to 540 mV |  |  | 503.77 | met |
+| ipd_vddd_absent: VDD current, VDDD never raised | at most 100 nA |  |  | 5.34 | met |
+| ipd_vddd_lost: VDDD and EN removed while running, 2.7 and 3.6 V | at most 100 nA |  |  | 4.30, 5.34 | met |
 | noise_integrated: 10 Hz to 100 kHz | reported | 88.3 uV | 74.4 uV | 110.3 uV | reported |
-| sampling_dip: a discharged 2 pF connects to VREF | reported | 270.8 mV | 269.3 mV | 271.3 mV | reported |
-| sampling_recovery: back within 1 mV | reported | 2.00 us | 2.35 us | 1.72 us | reported |
-| sampling_recovery_fine: back within 0.1 mV | reported | 2.85 us | 3.35 us | 2.44 us | reported |
-| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.76 to 501.24 (codes 10 to 17) | | | met |
-| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 4.292 mV | | | met |
-| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 44.9 (samples 9.4 to 44.7) | | | met |
+| sampling_dip: a discharged 2 pF connects to VREF | reported | 270.3 mV | 268.6 mV | 270.9 mV | reported |
+| sampling_recovery: back within 1 mV | reported | 2.01 us | 2.36 us | 1.74 us | reported |
+| sampling_recovery_fine: back within 0.1 mV | reported | 2.88 us | 3.36 us | 2.50 us | reported |
+| vref_trimmed_mismatch: 30 samples | 498 to 502 mV | 498.78 to 501.26 (codes 11 to 17) | | | met |
+| vref_untrimmed_sigma_budget: 30 samples | at most 4.3 mV | 3.721 mV | | | met |
+| tc_box_mismatch: mean plus 3 sigma, 30 samples | at most 120 ppm/C | 53.1 (samples 9.6 to 51.0) | | | met |
 | running_*: V(X) in every DC bench and at the end of every transient | 0.5 to 0.9 mV | 0.684 | 0.687 | 0.680 | met |
 
-The rows from vref_untrimmed_sigma_budget down, other than the specification's, are the project's own: the spread and supply budgets, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, the wake-up's overshoot and the re-enable and brown-out benches, a check in every bench that the self-biased loop runs, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported loop, noise, supply-rejection and sampling figures. The supply rejection and output impedance rows are in the datasheet. The untrimmed sigma meets its 4.3 mV budget by 8 uV in this draw of the 30 samples, so a later change to the DVCC or the mirror must look at it first.
+The rows from vref_untrimmed_sigma_budget down, other than the specification's, are the project's own: the spread and supply budgets, the level shifters' hardest flip, start-up and power-down with VDDD late, absent or lost, the wake-up's overshoot and the re-enable and brown-out benches, a check in every bench that the self-biased loop runs, the model's own box TC and wake-up, the correction's box TC budget and strength, and the reported loop, noise, supply-rejection and sampling figures. The supply rejection and output impedance rows are in the datasheet. The untrimmed sigma reads 3.72 mV against its 4.3 mV budget in this draw of the 30 samples. The circuit is the one that gave 4.29 mV with the schematic leaves, because each extracted leaf lists its devices in another order and so takes other draws, and a sigma over 30 samples scatters by about 13 % (doc/design_notes.md).
 
-The wake-up, the re-enable and the brown-out with a 1 us return all settle from below, so their overshoot rows read zero, and a 10 us return overshoots by at most 7.3 mV, because the core restarts while VDD is still rising. None of them reaches the 3 us stretch goal at every corner, and the reasons and three attempts are in doc/design_notes.md. The model's wake-up is fitted to the new waveform but settles 1.1 to 2.2 us later than the transistors', and both open points stand in signoff/pending.
+The wake-up, the re-enable and the brown-out with a 1 us return all settle from below, so their overshoot rows read zero, and a 10 us return overshoots by at most 5.7 mV, because the core restarts while VDD is still rising. At the crossing of ss, -40 C and 3.6 V, outside these corners, the drawn start-up makes the wake-up overshoot by 18.7 mV, which stands open in signoff/pending. None of them reaches the 3 us stretch goal at every corner, and the reasons and three attempts are in doc/design_notes.md. The model's wake-up is fitted to the new waveform but settles 1.05 to 1.37 us later than the transistors', and both open points stand in signoff/pending.
 
 ### Before and after trim
 
@@ -109,10 +109,10 @@ The 30 mismatch samples of the trim bench in the same CI run give these figures 
 
 | VREF | Mean | Sigma | Range |
 | --- | --- | --- | --- |
-| untrimmed, code 16 | 505.95 mV | 4.29 mV | 498.61 to 514.56 mV |
-| after trim | 500.26 mV | 0.78 mV | 498.76 to 501.24 mV (codes 10 to 17) |
+| untrimmed, code 16 | 506.43 mV | 3.72 mV | 497.46 to 512.05 mV |
+| after trim | 499.90 mV | 0.76 mV | 498.78 to 501.26 mV (codes 11 to 17) |
 
-Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505.23 to 509.72 mV) lie near the middle of that reach, so every corner keeps more than eight sigma of margin to either end. The spread depends on the draw: the same seeds gave 3.92 mV on commit 338e37c, before the DVCC's pairs and load mirror were resized, and 4.04 mV in the CI run of commit c4addc7, and the load mirror's smaller devices add about 1.3 mV in quadrature by hand (doc/design_notes.md).
+Code 16 can be corrected from 465 to 543 mV, and the untrimmed corner means (505.23 to 509.72 mV) lie near the middle of that reach, so every corner keeps more than eight sigma of margin to either end. The spread depends on the draw: the same seeds gave 4.29 mV with the leaves other than the core and DVCC on their schematics, 3.92 mV on commit 338e37c, before the DVCC's pairs and load mirror were resized, and 4.04 mV in the CI run of commit c4addc7, and the load mirror's smaller devices add about 1.3 mV in quadrature by hand (doc/design_notes.md).
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 
@@ -156,7 +156,20 @@ The top cell's wires run vertically on Metal4 and horizontally on Metal5, and on
 
 Every leaf and the top cell has a configuration of kind analog in signoff/ with the kit's DRC and LVS, its lumped extracted view, the project's rule measurements (layout/rules.py: the kit's LU.b distance of every N+ area outside an NWell to a substrate tie, at most 20 um, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2) and one row on the cell alone. The top cell's configuration also checks the LEF, and its row is the wake-up of the whole extracted IP at the three corners, so the wiring between the blocks is simulated once. Two rule rows have no value on a leaf and are left out of its configuration: ludref_curv has no N+ area outside an NWell, and no wide line of ludref_mirror has a neighbour within the rule's reach.
 
-RESULTS_TABLE
+The figures come from the CI run of commit f3274d9, on each cell's extracted layout.
+
+| Cell | Area (um2) | LVS | Wiring (lumped view) | Row on the cell alone: typical / slow_cold / fast_hot | LU.b distance (at most 20 um) | Wide-metal margin | Planted fault |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ludref_core | 20,210 | 769 devices and 4 ports | 1148 fF | core_vref16: 507.85 / 509.38 / 504.44 mV (465 to 543) | 2.10 um | 0.10 um | X label on VSS, caught by LVS |
+| ludref_dvcc | 14,061 | 28 devices and 11 ports | 804 fF | pm_x_loop_drawn: 88.4 / 88.9 / 87.3 deg (at least 55) | 8.03 um | 0.26 um | none |
+| ludref_mirror | 1,725 | 20 devices and 11 ports | 129 fF | copy_ratio_iout: 2.0000 at every corner (1.98 to 2.02), copy_ratio_i1: 3.0000 (2.97 to 3.03) | 2.68 um | no neighbour in reach | a 5 um IOUT unit, caught by copy_ratio_iout (1.835 to 1.836) |
+| ludref_curv | 285 | 2 devices and 5 ports | 12 fF | curv_copy_ratio: 0.5071 / 0.5089 / 0.5050 (0.49 to 0.51) | no N+ outside NWell | 0.62 um | a whole-unit copy, caught by curv_copy_ratio (0.9995) |
+| ludref_trim | 5,109 | 492 devices and 13 ports | 609 fF | trim_step_drawn: 2.491 / 2.707 / 2.285 mV (2.25 to 2.75) | 11.66 um | 0.14 um | none |
+| ludref_startup | 2,601 | 17 devices and 7 ports | 293 fF | trip at 2.7 V: 0.349 / 0.308 / 0.398 uA, at 3.6 V: 0.550 / 0.498 / 0.607 uA (0.2 to 0.7) | 3.40 um | 1.26 um | none |
+| ludref_ls | 665 | 13 devices and 7 ports | 57 fF | flip_delay at 2.7 V: 24.7 / 23.1 / 29.4 ns, at 3.6 V: 18.6 / 17.8 / 22.6 ns (at most 100) | 2.40 um | 1.26 um | none |
+| ludref (top) | 59,631 | 1406 devices and 10 ports | 3747 fF | wake_time_whole: 3.23 / 3.26 / 3.59 us (at most 10; 3 us stretch missed) | 11.66 um | 0.06 um | the mirror's I2 wired to the Y1 spine, caught by LVS |
+
+Every configuration ended in SIGNOFF PASS with no DRC violation in the kit's deck, and the top cell's LEF passed signoff's check.
 
 The mirror's row holds PG from a diode-connected unit and lets the leaf make PC itself, and compares the copies' currents with the outputs at their operating voltages. The correction's row compares its copy with a 6/12 and 4/2 unit of kit devices on the same PG and PC. The trim string's row drives an ideal 6.75 uA into TOP, so at the resistor corners its step moves by the sheet resistance that the real IOUT cancels. The start-up's row raises the sense current into ISU and finds the current at which the injection into PG falls to 10 % of its value, which must stay below the smallest running sense current (about 0.8 uA). The shifter's row takes the longer of both edges, with 100 fF on each output and VDDD at 1.08 V.
 
@@ -164,7 +177,7 @@ Magic writes each rppd unit's body as a net of its own, held only by capacitance
 
 ## Model
 
-model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature and their collector-substrate leakage, delta-VBE across R1, the curvature correction's copy KC and string RC, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage, whose parameters are fitted to the transistors' wake-up at each corner. The model bench (benches/model.py) fits its parameters at each corner from runs of the core with its RC string, the trim string and the lone DVCC with its mirror and ludref_curv, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The planted circuit fault of 93 in place of 103 units of R1 in the core's generator raised the model's box TC to 130.3 to 159.8 ppm/C over the three corners in the same CI run, and model_box caught it. The planted fault that draws ludref_curv's copy as a whole unit lowered the exponent of Q1's current to 0.524 to 0.527, and curv_strength caught it. Two planted faults guard the start-up: a sense switch of 0.3/10 um in place of 8/4 um leaves the injector on (3.2 to 5.9 uA, caught by startup_off), and the PC injector wired to PG makes the wake-up overshoot by 47.9 to 152.7 mV (caught by wake_overshoot).
+model/ludref.va is a Verilog-A model for OpenVAF with the pins of ludref, with no events. It solves the core's equations (V_BE of the units with their curvature and their collector-substrate leakage, delta-VBE across R1, the curvature correction's copy KC and string RC, the DVCC's offset, the mirror's copies and the trim tap) and wakes up through onset lags, a second-order stage and a kick stage, whose parameters are fitted to the transistors' wake-up at each corner. The model bench (benches/model.py) fits its parameters at each corner from runs of the core with its RC string, the trim string and the lone DVCC with its mirror and ludref_curv, and of the wake-up waveform, with the fit in ludref/modelfit.py. It then compiles the model and compares it with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The fitted parameters, how to use the model and the long record are in the datasheet. The planted circuit fault of 93 in place of 103 units of R1 in the core's generator raised the model's box TC to 130.3 to 159.8 ppm/C over the three corners in the same CI run, with every leaf extracted, and model_box caught it. The planted fault that draws ludref_curv's copy as a whole unit lowered the exponent of Q1's current to 0.524 to 0.527, and curv_strength caught it. Two planted faults guard the start-up: a sense switch of 0.3/10 um in place of 8/4 um leaves the injector on (3.2 to 5.9 uA, caught by startup_off), and the PC injector wired to PG makes the wake-up overshoot by 84.2 to 184.3 mV (caught by wake_overshoot). Both start-up faults and the correction's fault are drawn and extracted from the patched netlist before their runs.
 
 ## Building and testing
 
@@ -184,7 +197,7 @@ make plots       # draws the datasheet plots from the last sign-off run
 make record      # the model at every code, both supply ends and 1 C steps, from the last run's parameters
 ```
 
-`make test` is what CI runs, with the pytest cases beside the sign-off runs. The CI run above took 994 s on 8 cores, inside the 1200 s that keeps a 2-core machine within CI's two hours. The run of commit 3107ba5, which ran pytest first and gave the same figures in every row, took 1218 s, and the run of commit 7943827 before the last cuts 1464 s (doc/design_notes.md). You need OpenVAF as `openvaf` for the model.
+`make test` is what CI runs, with the pytest cases beside the sign-off runs and the leaves' and top cell's configurations beside the whole reference's. The CI run above took 3065 s on this shared machine, against the 1200 s budget. The same machine took 125 s for a nominal trim run that the machine of the CI run of commit 3107ba5 ran in 81 to 87 s, so about a third of the difference is the machine, and with every leaf extracted a run of the whole reference takes about a fifth longer than with the core and DVCC alone. The CI time stays open in signoff/pending (doc/design_notes.md). You need OpenVAF as `openvaf` for the model.
 
 `make crossings` runs the trim, tc, curv, line, wake, reenable, brownout, brownout_slow, sampling, ramp, ramp_late, supply, vddd and loop benches at the four crossings of process, passives, supply and temperature that the corners leave out (crossings/ludref_crossings.toml), with the drawn leaves extracted, and prints a table of their figures. `make shares` reruns the 30 mismatch samples with the kit's per-instance mismatch switch off outside one device group at a time. The last results of both are in doc/design_notes.md.
 

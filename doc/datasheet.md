@@ -46,44 +46,44 @@ The reference is a sub-bandgap circuit built around a CMOS differential voltage 
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 777cb0a (`.ci/run` on a clean clone with an empty HOME). The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench every leaf of Ludref is simulated from the project's lumped view of the netlist extracted from its layout, which is called "extracted leaves" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
+Every figure comes from the CI run of commit f3274d9 (`.ci/run` on a clean clone with an empty HOME). The corners are typical (tt, typical passives and HBT, 3.3 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.7 V, 1.08 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 C). In every bench every leaf of Ludref is simulated from the project's lumped view of the netlist extracted from its layout, which is called "extracted leaves" below. Min and max are taken over the three corners, and over the 30 fixed-seed mismatch samples where the conditions say so. Typical is the typical corner. The plots below are drawn by `make plots` (doc/plots.py) from the bench folders of the same run, and the model's record by `make record` from the parameters that the same run fitted.
 
 | Parameter | Conditions | Min | Typical | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | VREF after trim | 27 C, 3.3 V, each corner | 499.37 | 499.37 | 500.18 | mV | trim bench, extracted leaves |
-| VREF after trim | 27 C, 3.3 V, 30 mismatch samples: mean 500.26, sigma 0.78 | 498.76 | | 501.24 | mV | trim bench, extracted leaves |
-| Trimmed code | 27 C, 3.3 V, corners and samples | 10 | 13 | 17 | | trim bench, extracted leaves |
+| VREF after trim | 27 C, 3.3 V, 30 mismatch samples: mean 499.90, sigma 0.76 | 498.78 | | 501.26 | mV | trim bench, extracted leaves |
+| Trimmed code | 27 C, 3.3 V, corners and samples | 11 | 13 | 17 | | trim bench, extracted leaves |
 | VREF before trim, code 16 | 27 C, 3.3 V, each corner | 505.23 | 506.97 | 509.72 | mV | trim bench, extracted leaves |
-| VREF before trim, code 16 | 30 samples: mean 505.95, sigma 4.29 | 498.61 | | 514.56 | mV | trim bench, extracted leaves |
+| VREF before trim, code 16 | 30 samples: mean 506.43, sigma 3.72 | 497.46 | | 512.05 | mV | trim bench, extracted leaves |
 | Trim step | mean of 31 steps | 2.526 | 2.535 | 2.548 | mV | trim bench, extracted leaves |
-| Trim range | half the span from code 0 to 31, over VREF at code 16 | 7.748 | 7.750 | 7.750 | % | trim bench, extracted leaves |
+| Trim range | half the span from code 0 to 31, over VREF at code 16 | 7.747 | 7.749 | 7.750 | % | trim bench, extracted leaves |
 | Temperature coefficient | box method, -40 to 125 C, after trim | 10.2 | 10.2 | 19.1 | ppm/C | tc bench, extracted leaves |
-| Temperature coefficient | mean plus 3 sigma over 30 samples (samples 9.4 to 44.7, mean 19.6) | | | 44.9 | ppm/C | tc bench, extracted leaves |
+| Temperature coefficient | mean plus 3 sigma over 30 samples (samples 9.6 to 51.0, mean 21.8) | | | 53.1 | ppm/C | tc bench, extracted leaves |
 | Line regulation | 2.7 to 3.6 V, code 16 | 0.011 | 0.023 | 0.035 | mV/V | line bench, extracted leaves |
 | PSRR | DC (1 mHz) | 89.1 | 92.4 | 97.1 | dB | psrr bench, extracted leaves |
-| PSRR | 1 kHz | 76.7 | 77.2 | 77.3 | dB | psrr bench, extracted leaves |
-| PSRR | 100 kHz | 37.1 | 37.5 | 37.7 | dB | psrr bench, extracted leaves |
-| PSRR | 1 MHz | 25.9 | 26.7 | 27.9 | dB | psrr bench, extracted leaves |
+| PSRR | 1 kHz | 78.7 | 79.3 | 79.5 | dB | psrr bench, extracted leaves |
+| PSRR | 100 kHz | 39.1 | 39.7 | 40.1 | dB | psrr bench, extracted leaves |
+| PSRR | 1 MHz | 27.5 | 27.9 | 28.6 | dB | psrr bench, extracted leaves |
 | Output impedance | DC and 1 kHz, with the 2 pF load | 82.0 | 85.5 | 91.6 | kOhm | psrr bench, extracted leaves |
 | Output impedance | 100 kHz | 81.5 | 84.8 | 90.6 | kOhm | psrr bench, extracted leaves |
-| Output impedance | 1 MHz | 51.8 | 53.6 | 55.9 | kOhm | psrr bench, extracted leaves |
+| Output impedance | 1 MHz | 52.0 | 53.5 | 55.7 | kOhm | psrr bench, extracted leaves |
 | Output noise density | 10 Hz | 4616 | 5393 | 6689 | nV/rtHz | noise bench, extracted leaves |
 | Output noise density | 1 kHz | 394.2 | 465.3 | 583.3 | nV/rtHz | noise bench, extracted leaves |
-| Output noise density | 100 kHz | 210.2 | 248.8 | 305.7 | nV/rtHz | noise bench, extracted leaves |
+| Output noise density | 100 kHz | 210.1 | 248.5 | 305.1 | nV/rtHz | noise bench, extracted leaves |
 | Output noise | 10 Hz to 100 kHz | 74.4 | 88.3 | 110.3 | uV rms | noise bench, extracted leaves |
-| Supply current | enabled, VDD and VDDD, 27 C, 3.3 V | | 35.76 | | uA | supply bench, extracted leaves |
-| Power-down current | EN low, 125 C, 3.6 V, fast_hot | | | 5.56 | nA | supply bench, extracted leaves |
-| Power-down current | VDDD absent, fast_hot, 3.6 V | | | 5.39 | nA | vddd bench, extracted leaves |
-| Wake-up time | EN rising to within 1 mV of final, code 16 | 3.19 | 3.19 | 3.60 | us | wake bench, extracted leaves |
+| Supply current | enabled, VDD and VDDD, 27 C, 3.3 V |  | 35.76 |  | uA | supply bench, extracted leaves |
+| Power-down current | EN low, 125 C, 3.6 V, fast_hot |  |  | 5.77 | nA | supply bench, extracted leaves |
+| Power-down current | VDDD absent, fast_hot, 3.6 V |  |  | 5.34 | nA | vddd bench, extracted leaves |
+| Wake-up time | EN rising to within 1 mV of final, code 16 | 3.23 | 3.23 | 3.59 | us | wake bench, extracted leaves |
 | Wake-up overshoot | peak above the final value | 0.00 | 0.00 | 0.00 | mV | wake bench, extracted leaves |
-| Re-enable time | EN low for 2 us, then high | 2.87 | 2.87 | 3.42 | us | reenable bench, extracted leaves |
-| Brown-out recovery | VDD at 0.3 V for 10 us, back in 1 us | 2.42 | 2.57 | 3.17 | us | brownout bench, extracted leaves |
-| Brown-out recovery | VDD back in 10 us | 0.55 | 0.68 | 0.97 | us | brownout_slow bench, extracted leaves |
-| Brown-out overshoot | VDD back in 10 us, above the value before | 4.97 | 6.46 | 7.32 | mV | brownout_slow bench, extracted leaves |
-| Sampling recovery | a discharged 2 pF connects, back within 1 mV | 1.72 | 2.00 | 2.35 | us | sampling bench, extracted leaves |
-| VREF after a 10 us supply ramp | code 16, EN high | 503.75 | 506.97 | 508.31 | mV | ramp bench, extracted leaves |
-| Reference loop crossover |  | 233 | 344 | 455 | kHz | loop bench, extracted leaves |
-| Phase margin, reference loop |  | 68.2 | 72.4 | 76.3 | deg | loop bench, extracted leaves |
+| Re-enable time | EN low for 2 us, then high | 2.84 | 2.84 | 3.34 | us | reenable bench, extracted leaves |
+| Brown-out recovery | VDD at 0.3 V for 10 us, back in 1 us | 2.61 | 2.72 | 3.26 | us | brownout bench, extracted leaves |
+| Brown-out recovery | VDD back in 10 us | 0.44 | 0.56 | 0.78 | us | brownout_slow bench, extracted leaves |
+| Brown-out overshoot | VDD back in 10 us, above the value before | 3.75 | 5.02 | 5.70 | mV | brownout_slow bench, extracted leaves |
+| Sampling recovery | a discharged 2 pF connects, back within 1 mV | 1.74 | 2.01 | 2.36 | us | sampling bench, extracted leaves |
+| VREF after a 10 us supply ramp | code 16, EN high | 503.78 | 507.03 | 508.37 | mV | ramp bench, extracted leaves |
+| Reference loop crossover |  | 231 | 342 | 453 | kHz | loop bench, extracted leaves |
+| Phase margin, reference loop |  | 68.7 | 72.8 | 76.6 | deg | loop bench, extracted leaves |
 | Phase margin, X loop | lone DVCC | 87.7 | 88.5 | 88.9 | deg | loop bench, extracted leaves |
 | Model error | largest difference from the transistors, -40 to 125 C, trimmed code | 0.032 | 0.039 | 0.039 | mV | model bench |
 
@@ -119,13 +119,13 @@ When the converter connects a discharged 2 pF sampling capacitance, it shares it
 
 | Figure | slow_cold | typical | fast_hot | Unit |
 | --- | --- | --- | --- | --- |
-| Lowest VREF after the connection | 269.32 | 270.84 | 271.32 | mV |
-| Back within 1 mV of its value before | 2.35 | 2.00 | 1.72 | us |
-| Back within 0.1 mV of its value before | 3.35 | 2.85 | 2.44 | us |
+| Lowest VREF after the connection | 268.63 | 270.28 | 270.88 | mV |
+| Back within 1 mV of its value before | 2.36 | 2.01 | 1.74 | us |
+| Back within 0.1 mV of its value before | 3.36 | 2.88 | 2.50 | us |
 
 ![VREF after a discharged 2 pF connects at 30 us, code 16](sampling.png)
 
-A converter that connects a discharged 2 pF once per conversion therefore finds VREF within 1 mV at every connection up to about 420 kHz (one conversion every 2.35 us at slow_cold), and within 0.1 mV up to about 300 kHz. The figures come from the sampling bench in the CI run of commit 777cb0a, extracted leaves, with the sampling switch's edge taken where its gate has risen by a tenth of VDD. With one IOUT unit and the single-unit string (commit 57ad647 with the same bench), the recovery to 1 mV took 3.16 to 4.42 us.
+A converter that connects a discharged 2 pF once per conversion therefore finds VREF within 1 mV at every connection up to about 420 kHz (one conversion every 2.36 us at slow_cold), and within 0.1 mV up to about 295 kHz. The figures come from the sampling bench in the CI run of commit f3274d9, extracted leaves, with the sampling switch's edge taken where its gate has risen by a tenth of VDD. With one IOUT unit and the single-unit string (commit 57ad647 with the same bench), the recovery to 1 mV took 3.16 to 4.42 us.
 
 ## Noise
 
@@ -141,11 +141,11 @@ The DVCC, mirror and core form a self-biased loop with a second state in which e
 
 ![VREF after EN rises at 20 us, code 16](wake.png)
 
-VREF rises from below without overshoot and is within 1 mV of its final value 3.19 to 3.60 us after EN rises (wake bench). If EN falls and rises again after 2 us, VREF is back within 1 mV after 2.87 to 3.42 us, again from below (reenable bench). The 3 us that the specification asks as a stretch goal is not reached at the corners.
+VREF rises from below without overshoot and is within 1 mV of its final value 3.23 to 3.59 us after EN rises (wake bench). If EN falls and rises again after 2 us, VREF is back within 1 mV after 2.84 to 3.34 us, again from below (reenable bench). At ss, -40 C and 3.6 V, a crossing outside the sign-off corners, the wake-up overshoots by 18.7 mV and the re-enable by 8.7 mV. The 3 us that the specification asks as a stretch goal is not reached at the corners.
 
 ![VREF after a brown-out: VDD at 0.3 V from 41 to 51 us and back at 52 us, code 16](brownout.png)
 
-The start-up is armed again on every return of VDD from a brown-out, with EN held high. A run memory inside the start-up is charged only while the core runs and follows VDD down, within a junction drop, during a dip, so the start-up injects again when VDD comes back, after a 1 us return as after a 10 us one. With VDD at 0.3 V for 10 us, VREF is back within 1 mV of its value before the brown-out 2.42 to 3.17 us (3.91 us at fast_hot and 2.7 V) after VDD returns in 1 us, and 0.55 to 0.97 us after a 10 us return, when the core restarts on the way up (brownout and brownout_slow benches, fast_hot also at 2.7 V). A loss of the reference's current while VDD stays inside its range, which no supply or EN event causes, is not detected: telling it from a running core would need a standing current of about 100 nA. Toggle EN to restart the reference in that case.
+The start-up is armed again on every return of VDD from a brown-out, with EN held high. A run memory inside the start-up is charged only while the core runs and follows VDD down, within a junction drop, during a dip, so the start-up injects again when VDD comes back, after a 1 us return as after a 10 us one. With VDD at 0.3 V for 10 us, VREF is back within 1 mV of its value before the brown-out 2.61 to 3.26 us (3.97 us at fast_hot and 2.7 V) after VDD returns in 1 us, and 0.44 to 0.78 us (0.95 us at fast_hot and 2.7 V) after a 10 us return, when the core restarts on the way up (brownout and brownout_slow benches, fast_hot also at 2.7 V). A loss of the reference's current while VDD stays inside its range, which no supply or EN event causes, is not detected: telling it from a running core would need a standing current of about 100 nA. Toggle EN to restart the reference in that case.
 
 ## Application notes
 
@@ -174,13 +174,13 @@ The model solves the core's own equations. V_BE of a unit follows (1 + TNF (T - 
 
 The parameters are fitted at each corner by the model bench (benches/model.py) from runs of the blocks alone: the core's port curves (extracted, with the RC string) across -40 to 125 C, the trim string's taps, the lone DVCC with its mirror and ludref_curv held at the core's operating point at both supply ends, and the wake-up waveform of the whole reference. The bench then compares the model with the whole reference at the transistors' trimmed code every 5 C from -40 to 125 C. The block runs are made every 15 C, and no run of the whole reference enters the fit, except the wake-up waveform, whose shape the wake parameters are fitted to. The settling time of the model is therefore a fitted figure. `make record` sweeps the model at every code, both supply ends and 1 C steps with the parameters of the last sign-off run.
 
-The bench runs its comparison of the model with the whole reference at reltol=1e-6, because the project's 1e-4 left a step of 15 to 20 uV between 55 and 60 C in the transistors' table. The bench's trim search runs at the project's reltol and only its temperature sweeps at 1e-6. The figures below come from the model bench in the CI run of commit 777cb0a, with the model against the extracted leaves. The tc bench gives 10.24, 19.14 and 18.44 ppm/C for the transistors in the same run. The model's wake-up, fitted to a waveform that no longer overshoots, settles 1.1 to 2.2 us later than the transistors', so use it for the settled value and not for the wake-up time.
+The bench runs its comparison of the model with the whole reference at reltol=1e-6, because the project's 1e-4 left a step of 15 to 20 uV between 55 and 60 C in the transistors' table. The bench's trim search runs at the project's reltol and only its temperature sweeps at 1e-6. The figures below come from the model bench in the CI run of commit f3274d9, with the model against the extracted leaves. The tc bench gives 10.24, 19.14 and 18.44 ppm/C for the transistors in the same run. The model's wake-up, fitted to a waveform that no longer overshoots, settles 1.05 to 1.37 us later than the transistors', so use it for the settled value and not for the wake-up time.
 
 | Corner | Model error | Model box TC | Transistors' box TC | Model settling | Transistors' settling |
 | --- | --- | --- | --- | --- | --- |
-| typical | 0.039 mV at 5 C | 10.35 ppm/C | 10.24 ppm/C | 4.25 us | 3.18 us |
-| slow_cold | 0.037 mV at 20 C | 19.18 ppm/C | 19.14 ppm/C | 5.49 us | 3.24 us |
-| fast_hot | 0.032 mV at 5 C | 18.60 ppm/C | 18.44 ppm/C | 4.62 us | 3.60 us |
+| typical | 0.039 mV at 5 C | 10.35 ppm/C | 10.24 ppm/C | 4.60 us | 3.22 us |
+| slow_cold | 0.037 mV at 20 C | 19.18 ppm/C | 19.14 ppm/C | 4.32 us | 3.25 us |
+| fast_hot | 0.032 mV at 5 C | 18.60 ppm/C | 18.44 ppm/C | 4.85 us | 3.59 us |
 
 ![Model against the transistors](model.png)
 

@@ -721,3 +721,9 @@ So the fold of the sense switch is not the cause, and about a third comes from t
 | fast_hot_wcs | 12 | 499.53 | 509.73 | 18.8 | 0.680 | 0.009 | 4.33 | 0.0 | 3.75 | 0.0 | 3.86 | 0.0 | 0.93 | 6.3 | 272.1 | 2.47 | 509.88 | 3.2e-02 | 509.88 | 3.2e-02 | 32.57 | 5.77 | 5.34 | 221 | 75.9 | 87.5 |
 
 Against the crossings with only the core and DVCC drawn, every figure is within a few per cent except at slow_cold_high. There the wake-up now overshoots by 18.7 mV, against the 10 mV budget, and settles in 3.26 us in place of 2.31 us, the re-enable overshoots by 8.7 mV, and the brown-out with a 1 us return takes 2.75 us in place of 1.39 us (the note on the drawn start-up above). The other three crossings hold the peak budget. The 3 us wake-up is met at slow_cold_bcs only. Every figure other than that peak is inside the specification's limit for it.
+
+## CI time with every leaf drawn
+
+The clean-clone CI run of commit f3274d9 passed every row, and all nine configurations ended in SIGNOFF PASS, but it took 3065 s on 8 cores of this shared machine: 2427 s for the spec check of signoff/ludref.toml and 592 s for its four planted faults, with the seven leaves' configurations on one core and the top cell's on two beside them (both chains ended before the spec check did). The spec check's run folders hold 19,167 s of runs, of which the tc bench's 33 runs take 6,306 s and the trim bench's 4,552 s, against 7,569 CPU seconds for the whole spec check of commit 7943827 on the machine of that CI run.
+
+Two measurements on this machine split the difference. A nominal trim run of commit d0458a5 (`signoff sim signoff/ludref.toml trim --corner typical --samples 0 -j 1`) took 125 s on an idle machine, against 81 to 87 s a corner on the machine of the CI run of commit 3107ba5, so this machine is about 1.5 times slower. Side by side, the nominal tc run took 208 s of CPU with every leaf extracted and 175 s with the core and DVCC alone, so the drawn leaves add about a fifth. Most of each run is its operating points: every one starts with gmin stepping and takes 15 to 20 s, and nodesets from a saved solution made it slower (71 s), so the remedy was not found here. The CI time stays open in signoff/pending.
