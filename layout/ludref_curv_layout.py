@@ -7,10 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from dvcc_layout import mos_size, read_netlist  # noqa: E402
 from kit import METAL1, METAL2, NWELL, PSD, THICK_OXIDE  # noqa: E402
-from ludref_mirror_layout import (ACTIVE_BEYOND_GATE, COLUMN_GAP, EDGE_MARGIN, IMPLANT_BOTTOM,  # noqa: E402
+from ludref_mirror_layout import (ACTIVE_BEYOND_GATE, EDGE_MARGIN, IMPLANT_BOTTOM,  # noqa: E402
                                   IMPLANT_MARGIN, PAD, PAD_PITCH, SLOT_GAP, SOURCE_EDGE, STRAP, STRIPE_HALF,
-                                  TAP_CLEARANCE, TAP_METAL, TAP_WIDTH, TRACK_END, TRACK_PITCH, VIA1_PAD,
-                                  WELL_MARGIN, WELL_TAP_OVERLAP, Sheet, tie_dummy)
+                                  TAP_METAL, TAP_WIDTH, TAP_X, TRACK_END, TRACK_PITCH, VIA1_PAD,
+                                  WELL_MARGIN, WELL_TAP_OVERLAP, Sheet, columns, tie_dummy)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "ip" / "ludref_curv.spice"
@@ -27,12 +27,7 @@ def draw(sheet, devices):
     c_length = mos_size(cascode)[1] + ACTIVE_BEYOND_GATE
 
     # columns, as in the mirror's row
-    x_tap = 0
-    x_a = x_tap + TAP_WIDTH + TAP_CLEARANCE
-    x_c = x_a + a_length + COLUMN_GAP
-    c_right = x_c + c_length
-    pg_x = x_a + a_length // 2
-    pc_x = x_c + c_length // 2
+    x_a, x_c, c_right, pg_x, pc_x = columns(a_length, c_length)
     y1_x = c_right + TRACK_PITCH
 
     # the copy between two dummies of its own size
@@ -56,14 +51,14 @@ def draw(sheet, devices):
 
     # wells, implant and oxide
     well_top = top + WELL_MARGIN
-    sheet.rect(NWELL, x_tap - WELL_TAP_OVERLAP, -WELL_MARGIN, c_right + WELL_MARGIN, well_top)
+    sheet.rect(NWELL, TAP_X - WELL_TAP_OVERLAP, -WELL_MARGIN, c_right + WELL_MARGIN, well_top)
     sheet.rect(PSD, x_a - IMPLANT_MARGIN, -IMPLANT_BOTTOM, c_right + IMPLANT_MARGIN, top + IMPLANT_BOTTOM)
     sheet.rect(THICK_OXIDE, x_a - WELL_MARGIN, -WELL_MARGIN, c_right + WELL_MARGIN, well_top)
 
     # NWell tie along the left, under the VDD rail
     tap = sheet.kit.variant("ntap1", {"w": f"{TAP_WIDTH / 1000:g}u", "l": f"{top / 1000:g}u"})
-    sheet.kit.place(tap, x_tap, 0)
-    sheet.rect(METAL1, x_tap + TAP_METAL[0], TAP_METAL[1], x_a + SOURCE_EDGE, top - TAP_METAL[1])
+    sheet.kit.place(tap, TAP_X, 0)
+    sheet.rect(METAL1, TAP_X + TAP_METAL[0], TAP_METAL[1], x_a + SOURCE_EDGE, top - TAP_METAL[1])
 
     # substrate tie above the well, for VSS
     tie_y = well_top + PTAP_GAP
@@ -79,7 +74,7 @@ def draw(sheet, devices):
     # ports, on the right edge
     right = y1_x + TRACK_END + PAD + EDGE_MARGIN
     lines = {
-        "VDD": (x_tap + TAP_WIDTH // 2, STRAP[1] + PAD // 2),
+        "VDD": (TAP_X + TAP_WIDTH // 2, STRAP[1] + PAD // 2),
         "Y1": (y1_x, STRAP[1] + PAD // 2 + PAD_PITCH),
         "PG": (pg_x, STRAP[1] + PAD // 2 + 2 * PAD_PITCH),
         "PC": (pc_x, STRAP[1] + PAD // 2 + 3 * PAD_PITCH),

@@ -24,6 +24,7 @@ STRIPE_HALF = 80
 TAP_METAL = (80, 110)
 # right edge of a MOS's left stripe, from the left of its active
 SOURCE_EDGE = 230
+TAP_X = 0
 TAP_WIDTH = 1000
 TAP_CLEARANCE = 1200
 COLUMN_GAP = 500
@@ -189,6 +190,13 @@ def draw_rest(sheet, devices, x_a, y, pg_x, pc_x, isu_x):
             "isu": (isu_x, sense_y)}
 
 
+def columns(a_length, c_length):
+    """x of the copies' column, the cascodes' column and its right edge, and of the PG and PC lines."""
+    x_a = TAP_X + TAP_WIDTH + TAP_CLEARANCE
+    x_c = x_a + a_length + COLUMN_GAP
+    return x_a, x_c, x_c + c_length, x_a + a_length // 2, x_c + c_length // 2
+
+
 def cascode_of(devices, name):
     """The MOS whose source is the drain of the named one."""
     drain = devices[name].nodes[0]
@@ -208,13 +216,7 @@ def draw(sheet, devices):
     c_length = mos_size(unit_c)[1] + ACTIVE_BEYOND_GATE
     pitch = a_height + SLOT_GAP
 
-    # columns
-    x_tap = 0
-    x_a = x_tap + TAP_WIDTH + TAP_CLEARANCE
-    x_c = x_a + a_length + COLUMN_GAP
-    c_right = x_c + c_length
-    pg_x = x_a + a_length // 2
-    pc_x = x_c + c_length // 2
+    x_a, x_c, c_right, pg_x, pc_x = columns(a_length, c_length)
     output_track = {}
     for name in ROW:
         if name in devices:
@@ -264,13 +266,13 @@ def draw(sheet, devices):
 
     # wells, implant and oxide of the PMOS
     well_top = row_top + WELL_MARGIN
-    sheet.rect(NWELL, x_tap - WELL_TAP_OVERLAP, -WELL_MARGIN, pmos_right + WELL_MARGIN, well_top)
+    sheet.rect(NWELL, TAP_X - WELL_TAP_OVERLAP, -WELL_MARGIN, pmos_right + WELL_MARGIN, well_top)
     sheet.rect(PSD, x_a - IMPLANT_MARGIN, -IMPLANT_BOTTOM, pmos_right + IMPLANT_MARGIN, row_top + IMPLANT_BOTTOM)
 
     # NWell tie along the left, under the VDD rail
     tap = sheet.kit.variant("ntap1", {"w": f"{TAP_WIDTH / 1000:g}u", "l": f"{row_top / 1000:g}u"})
-    sheet.kit.place(tap, x_tap, 0)
-    sheet.rect(METAL1, x_tap + TAP_METAL[0], TAP_METAL[1], x_a + SOURCE_EDGE, row_top - TAP_METAL[1])
+    sheet.kit.place(tap, TAP_X, 0)
+    sheet.rect(METAL1, TAP_X + TAP_METAL[0], TAP_METAL[1], x_a + SOURCE_EDGE, row_top - TAP_METAL[1])
 
     # NMOS above the well: the cascode-bias copy, its drain under the PC trunk, and the sense reset
     y_n = well_top + NMOS_GAP
@@ -325,7 +327,7 @@ def draw(sheet, devices):
         "PG": (pg_x, mid),
         "IB": (output_track["IB"], mid + PAD_PITCH),
         "PC": (pc_x, mid + 2 * PAD_PITCH),
-        "VDD": (x_tap + TAP_WIDTH // 2, mid + 3 * PAD_PITCH),
+        "VDD": (TAP_X + TAP_WIDTH // 2, mid + 3 * PAD_PITCH),
         "EN": rest["en"],
         "ENB": (enb_x, enb_y),
         "ISU": (reset.drain, isu_y),
