@@ -155,7 +155,7 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - V1
      - A brown-out at 125 C lost the reference: with EN high and VDD at 0.3 V for 10 us, VREF stayed at 1.1 to 1.7 mV at fast_hot at both supply ends, because the start-up's latch held its cleared state through the dip and the RC string holds the zero-current state at hot.
      - serious
-     - The start-up's run memory VL is charged only by a copy of PG and emptied by a VDD dip through the copy's drain junction, and the latch's clear state can rise no higher than VL, so the reference current sets the inject state on every VDD return. A loss of current with VDD in range is not re-armed, and the datasheet says so.
+     - The start-up's run memory VL is charged only by a copy of PG and emptied by a VDD dip through the copy's drain junction, and the latch's clear state can rise no higher than VL, so the reference current sets the inject state when VDD returns from a dip long enough to empty the loop and the start-up, such as the benches' 10 us at 0.3 V. A shorter dip, such as 0.3 V for 0.5 us, can leave the reference off until EN is toggled, and a loss of current with VDD in range is not re-armed; the datasheet says both and asks for EN to be toggled after any dip below 2.7 V.
      - brownout and brownout_slow benches (1 us and 10 us returns) at every corner and at fast_hot with 2.7 V: run, every recovery met, 0.55 to 3.91 us, at most 7.3 mV above the value before (commit f6f53d0). The core bench's balance count now starts at 1 nA and stays one at every corner.
    * - V2
      - Every tc table stepped by 15 to 20 uV between 55 and 60 C, from the solver's reltol of 1e-4.
@@ -170,8 +170,8 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - W1
      - A re-arm that senses lost current needs a standing current of about 100 nA to tell the stuck state from a running core.
      - serious
-     - The start-up re-arms on VDD returns and on EN only, through the run memory and the EN reset, with no standing current.
-     - brownout benches and startup_off (0.03 nA at fast_hot): run. The datasheet states that a loss of current with VDD in range is not re-armed.
+     - The start-up re-arms on EN and on VDD's return from a dip as long as the brownout benches' dip of 10 us at 0.3 V, only, through the run memory and the EN reset, with no standing current. A shorter dip can leave the reference off until EN is toggled.
+     - brownout benches and startup_off (0.03 nA at fast_hot): run. The datasheet states that a loss of current with VDD in range is not re-armed and that a shorter dip needs EN toggled.
    * - W2
      - A 0.55 MHz loop does not fit in 36 uA, because PG's gate floor and a pair near weak inversion limit the crossover.
      - serious

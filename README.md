@@ -4,7 +4,7 @@ Ludref is a 500 mV sub-bandgap voltage reference for IHP SG13G2. It feeds the on
 
 A CMOS differential voltage current conveyor (DVCC) takes the place of the error amplifier. It forces V(X) = V(Y1) - V(Y2) across R3, and its X current is copied by a cascoded PMOS mirror into the two core branches (I1 = 3 I towards Q1, I2 = I into R1, R2 and Q2) and, with two units (IOUT = 2 I), into the output string R5, whose segments are two units in parallel. The delta-VBE is set by the current ratio of Q1 (8 units) and Q2 (92 units), so no matched Rx is needed, and VREF = IOUT x R5 at the tap that the trim code selects. A curvature correction makes Q1's current grow with temperature: ludref_curv adds half a mirror unit to I1, and the string RC from Y1 to VSS takes V_BE1 / RC back out of it, so Q1 carries 3.5 I - V_BE1 / RC and the ratio that sets delta-VBE gains the convex term that cancels most of the V_BE bow. The technique follows "A New Bandgap Voltage Reference Circuit using CMOS Differential Voltage Current Conveyor" (Electrical Review, 2014), sections "Bandgap core circuit analysis" and "Circuit design".
 
-The DVCC, mirror and core form a self-biased loop that also has a state with no current, so a start-up injects current until the core conducts. A reference current from an rppd at VDD, less eight copies of the mirror's sense branch, drives injectors on the mirror's gate line PG and its cascode bias PC. The injection therefore fades to zero short of the operating point, and the loop finishes from below without overshoot. A latch then cuts the reference current, so the start-up draws nothing while the core runs. It is armed again by EN and by every return of VDD from a brown-out, through a run memory that only the running core charges. While EN is low, the DVCC's fold and tail nodes are grounded, so every wake-up starts from the same state.
+The DVCC, mirror and core form a self-biased loop that also has a state with no current, so a start-up injects current until the core conducts. A reference current from an rppd at VDD, less eight copies of the mirror's sense branch, drives injectors on the mirror's gate line PG and its cascode bias PC. The injection therefore fades to zero short of the operating point, and the loop finishes from below without overshoot. A latch then cuts the reference current, so the start-up draws nothing while the core runs. It is armed again by EN, and, through a run memory that only the running core charges, by VDD's return from a brown-out as long as the benches' dip of 10 us at 0.3 V. A shorter dip can leave the reference off, so toggle EN after any dip of VDD below 2.7 V. While EN is low, the DVCC's fold and tail nodes are grounded, so every wake-up starts from the same state.
 
 ```
                VDDD                          VDD

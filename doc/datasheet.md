@@ -145,7 +145,7 @@ VREF rises from below without overshoot and is within 1 mV of its final value 3.
 
 ![VREF after a brown-out: VDD at 0.3 V from 41 to 51 us and back at 52 us, code 16](brownout.png)
 
-The start-up is armed again on every return of VDD from a brown-out, with EN held high. A run memory inside the start-up is charged only while the core runs and follows VDD down, within a junction drop, during a dip, so the start-up injects again when VDD comes back, after a 1 us return as after a 10 us one. With VDD at 0.3 V for 10 us, VREF is back within 1 mV of its value before the brown-out 2.61 to 3.26 us (3.97 us at fast_hot and 2.7 V) after VDD returns in 1 us, and 0.44 to 0.78 us (0.95 us at fast_hot and 2.7 V) after a 10 us return, when the core restarts on the way up (brownout and brownout_slow benches, fast_hot also at 2.7 V). A loss of the reference's current while VDD stays inside its range, which no supply or EN event causes, is not detected: telling it from a running core would need a standing current of about 100 nA. Toggle EN to restart the reference in that case.
+With EN held high, the start-up is armed again when VDD returns from the brown-out that the brownout and brownout_slow benches run: VDD at 0.3 V for 10 us, back in 1 us or in 10 us. A run memory inside the start-up is charged only while the core runs and follows VDD down, within a junction drop, during such a dip, so the start-up injects again when VDD comes back, after a 1 us return as after a 10 us one. With VDD at 0.3 V for 10 us, VREF is back within 1 mV of its value before the brown-out 2.61 to 3.26 us (3.97 us at fast_hot and 2.7 V) after VDD returns in 1 us, and 0.44 to 0.78 us (0.95 us at fast_hot and 2.7 V) after a 10 us return, when the core restarts on the way up (brownout and brownout_slow benches, fast_hot also at 2.7 V). A shorter dip of VDD below its range with EN held high, such as 0.3 V for 0.5 us, fails: it is too short to empty the loop and the start-up, so the start-up's latch is left between its states and does not inject when VDD comes back, and the reference can stay off until EN is toggled. A loss of the reference's current while VDD stays inside its range is not detected either: telling it from a running core would need a standing current of about 100 nA. Toggle EN, low and then high again, after any dip of VDD below 2.7 V, and to restart the reference after such a loss.
 
 ## Application notes
 
