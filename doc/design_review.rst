@@ -170,8 +170,8 @@ The plan was reviewed before any design work by passes that saw only the specifi
    * - W1
      - A re-arm that senses lost current needs a standing current of about 100 nA to tell the stuck state from a running core.
      - serious
-     - The start-up re-arms on EN and on VDD's return from a dip as long as the brownout benches' dip of 10 us at 0.3 V, only, through the run memory and the EN reset, with no standing current. A shorter dip can leave the reference off until EN is toggled.
-     - brownout benches and startup_off (0.03 nA at fast_hot): run. The datasheet states that a loss of current with VDD in range is not re-armed and that a shorter dip needs EN toggled.
+     - The start-up re-arms on EN and on VDD's return from a dip as long as the brownout benches' 10 us at 0.3 V (V1), only, through the run memory and the EN reset, with no standing current.
+     - brownout benches and startup_off (0.03 nA at fast_hot): run. The datasheet states that a loss of current with VDD in range is not re-armed.
    * - W2
      - A 0.55 MHz loop does not fit in 36 uA, because PG's gate floor and a pair near weak inversion limit the crossover.
      - serious

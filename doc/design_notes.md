@@ -372,7 +372,7 @@ At fast_hot the reference did not come back at 2.7 V or at 3.6 V. VREF fell to 1
 
 Where the core restarts, the start-up's kick overshoots by up to 43 mV after a 1 us return, which also fails the 10 mV peak row. Like the wake-up's, this overshoot grows with the supply. With VDD at 3.6 V it reached 78.2 mV at typical and 101.8 mV at slow_cold (`signoff sim signoff/ludref.toml brownout --corner typical,slow_cold -j 2` on commit 22e131b, whose fast_hot rows also ran at 2.7 and 3.6 V there). After a 10 us return most of the restart happens while VDD is still rising, so VREF is within its band soon after VDD reaches full value. The figures come from `signoff sim signoff/ludref.toml brownout --corner typical,slow_cold,fast_hot -j 3`, the same for brownout_slow, and both again with `--corner fast_hot --at vdd=2.7`, on commit 2e2324a with the extracted core and DVCC and every other block on its schematic.
 
-With the proportional start-up, whose run memory VL re-arms it when VDD returns from a dip long enough to empty the loop and the start-up, as the benches' 10 us at 0.3 V is (the note on the start-up below; a shorter dip, such as 0.3 V for 0.5 us, can leave the reference off until EN is toggled, as the datasheet says), the reference comes back at every corner and return time (`signoff sim signoff/ludref.toml brownout brownout_slow --corner typical,slow_cold,fast_hot -j 8` on commit f6f53d0, which also ran the fast_hot rows' 2.7 V at the other corners):
+With the proportional start-up, whose run memory VL re-arms it when VDD returns from a dip as long as the benches' 10 us at 0.3 V (the note on the start-up below; the datasheet gives the shorter dip that leaves it off), the reference comes back at every corner and return time (`signoff sim signoff/ludref.toml brownout brownout_slow --corner typical,slow_cold,fast_hot -j 8` on commit f6f53d0, which also ran the fast_hot rows' 2.7 V at the other corners):
 
 | Return | Corner | Settling (us) | Peak above (mV) |
 | --- | --- | --- | --- |
